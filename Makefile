@@ -1,0 +1,53 @@
+# TEXLO: crystal-less 25 MHz reference clock macro for SKY130.
+# Every simulation runs through `signoff sim` (one bench, one corner) or `signoff run` (all).
+SIGNOFF ?= signoff
+PYTHON  ?= python3
+CONFIG  := signoff/texlo.toml
+CORNERS := tt ss_cold ff_hot
+BENCHES := startup accuracy trim supply vctrl ldo
+BLOCKS  := bias lco clock
+
+.PHONY: help tools typ corners mismatch gmid trim-standin test pytest signoff clean
+
+help:
+	@echo "make typ        the startup bench at tt: output frequency, VDD33 current, settle time"
+	@echo "make corners    every bench at tt, ss_cold and ff_hot"
+	@echo "make mismatch   the vctrl bench over 20 fixed-seed mismatch samples at tt"
+	@echo "make gmid       gm/ID tables of the kit's devices into build/gmid"
+	@echo "make test       pytest of the scripts, then the whole sign-off run"
+	@echo "make trim-standin  rewrite trim/codes.spice from transistor runs (stand-in for make trim)"
+
+tools:
+	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set: the sky130A kit under it is needed"; exit 1; }
+	@test -d "$$PDK_ROOT/sky130A" || { echo "PDK_ROOT=$$PDK_ROOT has no sky130A kit"; exit 1; }
+	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH: it runs every bench"; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH: the project's sign-off tool is needed"; exit 1; }
+
+typ: tools
+	$(SIGNOFF) sim $(CONFIG) startup --corner tt
+
+corners: tools
+	@set -e; for b in $(BENCHES); do for c in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c; done; done
+	@set -e; for b in $(BLOCKS); do for c in $(CORNERS); do \
+	  $(SIGNOFF) sim signoff/blocks.toml $$b --corner $$c; done; done
+
+mismatch: tools
+	$(SIGNOFF) sim $(CONFIG) vctrl --corner tt --samples 20
+
+gmid: tools
+	$(PYTHON) gmid/sweep.py
+
+trim-standin: tools
+	$(PYTHON) trim/standin.py
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: tools
+	$(SIGNOFF) run $(CONFIG)
+
+test: pytest signoff
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+"""TEXLO frequency figures from transient tank waveforms (post script of the frequency benches).
+
+After each transient a frequency bench writes the measured stretch of the tank with
+
+    set wr_singlescale
+    wrdata tank_<tag>.txt v(tankp)-v(tankn) v(tankp)+v(tankn)
+
+(its tran starts saving at the settling time, so the file holds only what is measured). This
+script finds the rising zero crossings of the differential voltage, linearly interpolated between
+time points, and takes two successive 64-period windows from the first crossing. The figure is the
+second window's frequency, and it is accepted only when the two windows agree within 20 ppm
+(architecture, Run time: window-agreement settling). A file that is missing, unparsed, short of
+129 crossings or not settled stops the script with an error (exit 1), so no figure is printed
+from a failed run.
+
+    python3 benches/freq.py MODE [DIR]      DIR defaults to $SIGNOFF_DIR
+
+MODE accuracy: tank_acc.txt            -> ferr_ppm, f_mhz, amp_v, cm_v, agree_ppm
+MODE supply:   tank_v<mV>.txt          -> fshift_ppm (largest-magnitude signed shift from 3300 mV)
+MODE trim:     tank_c<code>.txt        -> fmax_mhz, fmin_mhz, step_min_ppm, step_max_ppm, unit_lsb
+"""
+import glob
+import os
+import re
+import sys
+
+F_TARGET = 800e6
+PERIODS = 64
+AGREE_PPM = 20.0
+# trim steps judged by the specification: the ends and the five coarse carries
+STEP_PAIRS = [(0, 1), (31, 32), (63, 64), (127, 128), (255, 256), (511, 512), (1022, 1023)]
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file with a single scale: time, then one column a vector."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: missing (the transient did not write it)")
+    cols = None
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            parts = line.split()
+            if not parts:
+                continue
+            try:
+                vals = [float(x) for x in parts]
+            except ValueError:
+                if n == 1:
+                    continue  # the vector names (wr_vecnames)
+                raise MeasureError(f"{path}:{n}: unparsed line {line.strip()!r}")
+            if cols is None:
+                cols = [[] for _ in vals]
+            if len(vals) != len(cols):
+                raise MeasureError(f"{path}:{n}: {len(vals)} columns, expected {len(cols)}")
+            for c, v in zip(cols, vals):
+                c.append(v)
+    if not cols or len(cols[0]) < 3:
+        raise MeasureError(f"{path}: no data")
+    return cols
+
+
+def rising_crossings(t, v):
+    out = []
+    for i in range(1, len(t)):
+        if v[i - 1] < 0.0 <= v[i]:
+            out.append(t[i - 1] + (t[i] - t[i - 1]) * (0.0 - v[i - 1]) / (v[i] - v[i - 1]))
+    return out
+
+
+def measure(path, periods=PERIODS, agree_ppm=AGREE_PPM):
+    """Frequency (Hz), window agreement (ppm), differential peak amplitude and common mode (V)."""
+    cols = read_wrdata(path)
+    t, vd = cols[0], cols[1]
+    vs = cols[2] if len(cols) > 2 else None
+    x = rising_crossings(t, vd)
+    if len(x) < 2 * periods + 1:
+        raise MeasureError(f"{path}: {len(x)} rising crossings, {2 * periods + 1} needed: "
+                           "the tank does not oscillate or the run is short")
+    f1 = periods / (x[periods] - x[0])
+    f2 = periods / (x[2 * periods] - x[periods])
+    agree = abs(f2 - f1) / f2 * 1e6
+    if agree > agree_ppm:
+        raise MeasureError(f"{path}: windows disagree by {agree:.1f} ppm (limit {agree_ppm:g}): not settled")
+    lo, hi = x[periods], x[2 * periods]
+    idx = [i for i in range(len(t)) if lo <= t[i] <= hi]
+    amp = (max(vd[i] for i in idx) - min(vd[i] for i in idx)) / 2
+    cm = sum(vs[i] for i in idx) / len(idx) / 2 if vs else float("nan")
+    return {"f": f2, "agree": agree, "amp": amp, "cm": cm}
+
+
+def cap_rel(f):
+    """Tank capacitance up to a constant: C = 1/(w^2 L)."""
+    return 1.0 / (f * f)
+
+
+def mode_accuracy(d):
+    m = measure(os.path.join(d, "tank_acc.txt"))
+    return [("ferr_ppm", (m["f"] - F_TARGET) / F_TARGET * 1e6), ("f_mhz", m["f"] / 1e6),
+            ("amp_v", m["amp"]), ("cm_v", m["cm"]), ("agree_ppm", m["agree"])]
+
+
+def mode_supply(d):
+    f = {}
+    for p in glob.glob(os.path.join(d, "tank_v*.txt")):
+        mv = int(re.search(r"tank_v(\d+)\.txt$", p).group(1))
+        f[mv] = measure(p)["f"]
+    if 3300 not in f or len(f) < 2:
+        raise MeasureError(f"{d}: the supply points (3300 mV and others) are missing: {sorted(f)}")
+    shifts = {mv: (fv - f[3300]) / f[3300] * 1e6 for mv, fv in f.items() if mv != 3300}
+    worst = max(shifts.values(), key=abs)
+    out = [("fshift_ppm", worst)]
+    out += [(f"f_{mv}mv_mhz", fv / 1e6) for mv, fv in sorted(f.items())]
+    return out
+
+
+def mode_trim(d):
+    f = {}
+    for p in glob.glob(os.path.join(d, "tank_c*.txt")):
+        code = int(re.search(r"tank_c(\d+)\.txt$", p).group(1))
+        f[code] = measure(p)["f"]
+    need = sorted({c for pair in STEP_PAIRS for c in pair})
+    missing = [c for c in need if c not in f]
+    if missing:
+        raise MeasureError(f"{d}: codes {missing} were not measured")
+    steps = [(f[a] - f[b]) / f[a] * 1e6 for a, b in STEP_PAIRS]
+    c0, c31, c32 = cap_rel(f[0]), cap_rel(f[31]), cap_rel(f[32])
+    unit_lsb = 31 * (c32 - c0) / (c31 - c0)
+    out = [("fmax_mhz", f[0] / 1e6), ("fmin_mhz", f[1023] / 1e6),
+           ("step_min_ppm", min(steps)), ("step_max_ppm", max(steps)), ("unit_lsb", unit_lsb)]
+    out += [(f"step_{a}_ppm", s) for (a, _), s in zip(STEP_PAIRS, steps)]
+    return out
+
+
+MODES = {"accuracy": mode_accuracy, "supply": mode_supply, "trim": mode_trim}
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in MODES:
+        sys.exit(f"usage: freq.py {{{'|'.join(MODES)}}} [DIR]")
+    d = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR")
+    if not d:
+        sys.exit("freq.py: no folder given and SIGNOFF_DIR is not set")
+    try:
+        figures = MODES[argv[1]](d)
+    except MeasureError as e:
+        sys.exit(f"freq.py: ERROR {e}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""TEXLO start-up figures from the startup bench's waveforms (its post script).
+
+Reads $SIGNOFF_DIR/clk25.txt (time, v(clk25) at every time point) and ib.txt (time, the core's
+reference current on a 1 ns grid), written by benches/startup.sp, and prints
+
+  settle_us  µs from the end of the 1 µs VDD33 ramp until every later CLK25 period lies within
+             40 ns ± 1000 ppm (specification: startup row); 0 when it is settled by the ramp's end
+  bias_us    µs from the ramp's start until the core's reference current stays within 5 % of its
+             final value (the mean over the last 0.2 µs)
+  fout_mhz   CLK25 frequency over the last 20 periods
+  periods    output periods seen after the ramp, and the last period's error (ppm)
+
+Rising edges of CLK25 are taken at half the 1.8 V rail, linearly interpolated. Fewer than 20
+periods after the settling point, or a missing or unparsed file, stops with an error.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from freq import MeasureError, read_wrdata  # noqa: E402
+
+T_RAMP = 1e-6
+T_OUT = 40e-9
+TOL_PPM = 1000.0
+V_TH = 0.9
+MIN_TAIL = 20
+
+
+def rising_edges(t, v, th):
+    out = []
+    for i in range(1, len(t)):
+        if v[i - 1] < th <= v[i]:
+            out.append(t[i - 1] + (t[i] - t[i - 1]) * (th - v[i - 1]) / (v[i] - v[i - 1]))
+    return out
+
+
+def settle_time(edges, t_ramp=T_RAMP, period=T_OUT, tol_ppm=TOL_PPM, min_tail=MIN_TAIL):
+    """Seconds after t_ramp from which every period is within tolerance (0 if already so)."""
+    if len(edges) < min_tail + 1:
+        raise MeasureError(f"{len(edges)} output edges: the output does not run")
+    tol = period * tol_ppm * 1e-6
+    last_bad = None
+    for i in range(len(edges) - 1):
+        if abs(edges[i + 1] - edges[i] - period) > tol:
+            last_bad = i
+    start = edges[0] if last_bad is None else edges[last_bad + 1]
+    good_after = len(edges) - 1 - (0 if last_bad is None else last_bad + 1)
+    if good_after < min_tail:
+        raise MeasureError(f"only {good_after} good periods at the end of the run: not settled")
+    return max(0.0, start - t_ramp)
+
+
+def bias_time(t, ib, window=0.2e-6, tol=0.05):
+    t_end = t[-1]
+    tail = [x for tt, x in zip(t, ib) if tt >= t_end - window]
+    final = sum(tail) / len(tail)
+    if final == 0:
+        raise MeasureError("bias current is zero at the end of the run")
+    last_out = None
+    for tt, x in zip(t, ib):
+        if abs(x - final) > tol * abs(final):
+            last_out = tt
+    return 0.0 if last_out is None else last_out
+
+
+def main():
+    d = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not d:
+        sys.exit("startup.py: no folder given and SIGNOFF_DIR is not set")
+    try:
+        t, v = read_wrdata(os.path.join(d, "clk25.txt"))[:2]
+        edges = rising_edges(t, v, V_TH)
+        settle = settle_time(edges)
+        tb, ib = read_wrdata(os.path.join(d, "ib.txt"))[:2]
+        bias = bias_time(tb, ib)
+    except MeasureError as e:
+        sys.exit(f"startup.py: ERROR {e}")
+    last = (edges[-1] - edges[-2] - T_OUT) / T_OUT * 1e6
+    print(f"settle_us = {settle * 1e6:.6g}")
+    print(f"bias_us = {bias * 1e6:.6g}")
+    print(f"fout_mhz = {20 / (edges[-1] - edges[-21]) / 1e6:.6g}")
+    print(f"periods = {sum(1 for x in edges if x > T_RAMP) - 1}")
+    print(f"last_period_ppm = {last:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,45 @@
+TEXLO startup bench: the whole macro from the VDD33 ramp to a settled 25 MHz output
+* Specification, "How each row is judged": VDD33 ramps linearly from 0 to the corner's vdd in
+* 1 us; VREF is ideal and rises with VDD33 until 1.2 V, then holds; CLK25 drives 100 fF.
+* A seeded Gaussian current (trrandom, 1 uA rms in 1 ns steps) into tankp stands in for the
+* noise that starts a real oscillator; a symmetric circuit in a noiseless simulator never starts.
+* maxstep 5 ps: the whole macro for 3.4 us at 3 ps takes about 45 min on one core; at 5 ps the
+* transient's frequency error is about 50 ppm at 800 MHz ((w h)^2/12), against the row's 1000 ppm.
+* The frequency benches keep 3 ps (about 20 ppm).
+* ngspice prints vdd18_peak_v (review R1: <= 1.95 V) and idd_ma (mean VDD33 current over the last
+* 1 us, 25 output periods); startup.py prints settle_us and bias_us from the written waveforms.
+.include $ROOT/spice/ldo.spice
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/vctrl.spice
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/tank.spice
+.include $ROOT/spice/coil.spice
+.include $ROOT/spice/squarer.spice
+.include $ROOT/spice/div32.spice
+.include $ROOT/spice/lco.spice
+.include $ROOT/spice/texlo.spice
+.include $ROOT/trim/codes.spice
+.param fc = {fcode}
+.param sc = {scode}
+.param tramp = 1u
+Vdd33 vdd33 0 pwl(0 0 {tramp} {vdd})
+Vref vref 0 pwl(0 0 {tramp*vref/vdd} {vref})
+Xtexlo vdd33 0 vref fc9 fc8 fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0 sc4 sc3 sc2 sc1 sc0 vdd18 clk25 texlo
+Cload clk25 0 100f
+Ikick 0 xtexlo.tankp dc 0 trrandom(2 1n 0 1u)
+.include $ROOT/benches/codes.inc
+.control
+option method=trap
+set wr_singlescale
+save clk25 vdd18 i(vdd33) i(v.xtexlo.vib)
+tran 5p 3.4u 0 5p
+meas tran vdd18_peak_v max v(vdd18)
+meas tran idd avg i(vdd33) from=2.4u to=3.4u
+let idd_ma = -idd*1e3
+echo "idd_ma = $&idd_ma"
+wrdata clk25.txt v(clk25)
+let ib = i(v.xtexlo.vib)
+linearize ib
+wrdata ib.txt ib
+.endc
+.end

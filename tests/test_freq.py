@@ -1,0 +1,79 @@
+"""benches/freq.py: frequency, window agreement and the trim and supply figures."""
+import math
+
+import pytest
+
+import freq
+
+
+def write_sine(path, f, amp=0.9, cm=0.9, t0=150e-9, t1=350e-9, dt=3e-12, chirp=0.0):
+    with open(path, "w") as fh:
+        fh.write(" time v(tankp)-v(tankn) v(tankp)+v(tankn)\n")
+        n = int((t1 - t0) / dt)
+        for i in range(n + 1):
+            t = t0 + i * dt
+            ph = 2 * math.pi * (f * t + 0.5 * chirp * t * t) + 0.3
+            fh.write(f"{t:.15e} {amp * math.sin(ph):.12e} {2 * cm:.12e}\n")
+
+
+def test_measure_sine(tmp_path):
+    p = tmp_path / "tank_acc.txt"
+    write_sine(p, 801e6)
+    m = freq.measure(str(p))
+    assert abs(m["f"] - 801e6) / 801e6 < 2e-6
+    assert m["agree"] < 1
+    assert abs(m["amp"] - 0.9) < 1e-3
+    assert abs(m["cm"] - 0.9) < 1e-9
+
+
+def test_unsettled_is_an_error(tmp_path):
+    p = tmp_path / "tank_acc.txt"
+    write_sine(p, 800e6, chirp=8e6 / 100e-9)  # drifts 8 MHz over 100 ns
+    with pytest.raises(freq.MeasureError, match="disagree"):
+        freq.measure(str(p))
+
+
+def test_short_run_is_an_error(tmp_path):
+    p = tmp_path / "tank_acc.txt"
+    write_sine(p, 800e6, t1=200e-9)
+    with pytest.raises(freq.MeasureError, match="crossings"):
+        freq.measure(str(p))
+
+
+def test_missing_and_unparsed(tmp_path):
+    with pytest.raises(freq.MeasureError, match="missing"):
+        freq.measure(str(tmp_path / "none.txt"))
+    p = tmp_path / "bad.txt"
+    p.write_text("time v\n0 0\n1e-9 x\n")
+    with pytest.raises(freq.MeasureError, match="unparsed"):
+        freq.measure(str(p))
+
+
+def test_accuracy_mode(tmp_path):
+    write_sine(tmp_path / "tank_acc.txt", 800.4e6)
+    fig = dict(freq.mode_accuracy(str(tmp_path)))
+    assert abs(fig["ferr_ppm"] - 500) < 2
+
+
+def test_supply_mode_keeps_sign(tmp_path):
+    for mv, f in ((2700, 800.05e6), (3000, 800.0e6), (3300, 800.0e6), (3600, 799.9e6)):
+        write_sine(tmp_path / f"tank_v{mv}.txt", f)
+    fig = dict(freq.mode_supply(str(tmp_path)))
+    assert abs(fig["fshift_ppm"] + 125) < 2
+
+
+def test_trim_mode_linear_array(tmp_path):
+    # tank capacitance linear in the code: 1 fF a code on 3.5 pF with 10 nH
+    for code in sorted({c for p in freq.STEP_PAIRS for c in p}):
+        c = 3.5e-12 + code * 1e-15
+        write_sine(tmp_path / f"tank_c{code}.txt", 1 / (2 * math.pi * math.sqrt(10e-9 * c)))
+    fig = dict(freq.mode_trim(str(tmp_path)))
+    assert abs(fig["unit_lsb"] - 32) < 0.05
+    assert 0 < fig["step_min_ppm"] < fig["step_max_ppm"] < 150
+    assert fig["fmax_mhz"] > fig["fmin_mhz"]
+
+
+def test_trim_mode_missing_code(tmp_path):
+    write_sine(tmp_path / "tank_c0.txt", 850e6)
+    with pytest.raises(freq.MeasureError, match="not measured"):
+        freq.mode_trim(str(tmp_path))

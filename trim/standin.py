@@ -1,0 +1,248 @@
+#!/usr/bin/env python3
+"""Stand-in trim: writes trim/codes.spice from transistor runs until the model's `make trim` exists.
+
+For each die (the corner whose `die` parameter selects it: tt -> 0, ss_cold -> 1, ff_hot -> 2)
+it does what a production tester can do with frequency readings alone, in three rounds of
+readings that run in parallel (one ngspice thread each):
+
+1. At 27 C and VDD33 = 3.3 V, slope code mid-span (16): readings at frequency codes 0 and 1023.
+   The tank capacitance is linear in the code, so 1/f^2 interpolates the code c1 for 800 MHz.
+2. At code c1, slope codes 8 and 24, at both 27 C and 85 C. The slope code whose 85 C frequency
+   equals its 27 C frequency (a flat 27..85 C chord) is interpolated. v_ctrl should pivot at
+   27 C, but its pivot moves with the MOS corner and with mismatch (review R8), so the 27 C
+   readings at two slope codes also tell how far the chosen slope code moves f(27 C); the
+   frequency code is corrected for it (c2).
+3. At 27 C with the chosen slope code: codes c2 and its neighbour toward 800 MHz; the nearer of
+   the two in ppm is kept (review R9: final nearest-of-two). Where both lie on one side, the
+   nearer is kept and the readings are listed.
+
+It uses no parameter of the die beyond those readings. The model (architecture: Trim, model and
+logic) will replace this: it offsets the 27 C target to centre the one-sided residual and sets
+the slope code from a frozen parameter set, which this stand-in does not.
+
+Each reading is one ngspice run of benches/macro800.inc at the corner's process, res and cap,
+with the kit header built here; the frequency comes from benches/freq.py. Runs of one die are
+sequential; the dies run in parallel (one ngspice thread each).
+
+    python3 trim/standin.py [--dies 0,1,2] [--out trim/codes.spice] [--work build/trim]
+"""
+import argparse
+import concurrent.futures as cf
+import datetime
+import math
+import os
+import subprocess
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from freq import MeasureError, measure  # noqa: E402
+
+F_TARGET = 800e6
+SCODE_MID = 16
+SCODE_PROBES = (8, 24)
+T_SEARCH = 27.0
+T_SLOPE = 85.0
+# A reading's two 64-period windows must agree within this (ppm). The benches' figures keep the
+# architecture's 20 ppm; a trim reading chooses a code whose step is 100-250 ppm, and the whole
+# macro's frequency still drifts 60-70 ppm between windows 40-250 ns after start (vg and vctrl
+# settle against the tank's rectified currents, docs/failures.md), so readings accept 200 ppm.
+READ_AGREE_PPM = 200.0
+V_TESTER = 3.3
+
+
+def corners():
+    with open(os.path.join(ROOT, "signoff/texlo.limits.toml"), "rb") as f:
+        lim = tomllib.load(f)
+    return {int(c["params"]["die"]): c for c in lim["corner"]}
+
+
+def kit_header(corner, pdk_root):
+    base = os.path.join(pdk_root, "sky130A/libs.tech/combined")
+    proc = corner["process"]
+    res = {"high": "high", "low": "low"}.get(corner.get("res", ""), "nom")
+    cap = {"high": "high", "low": "low"}.get(corner.get("cap", ""), "nom")
+    rc = {"nom": "typical"}.get(res, res), {"nom": "typical"}.get(cap, cap)
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    for f in (f"continuous/parameters_fet_{proc}.spice", f"continuous/parameters_res_{res}.spice",
+              f"continuous/parameters_cap_{cap}.spice", "continuous/models_global.spice",
+              "continuous/models_fet.spice", "continuous/models_bjt.spice",
+              "continuous/models_diodes.spice", "continuous/models_resistors.spice",
+              "continuous/models_capacitors.spice", f"corners/{proc}.spice",
+              f"corners/{proc}/specialized_cells.spice", f"rescap/res_{rc[0]}__cap_{rc[1]}.spice",
+              f"rescap/res_{rc[0]}__cap_{rc[1]}__lin.spice"):
+        path = os.path.join(base, f)
+        if not os.path.exists(path):
+            raise SystemExit(f"standin: kit file {path} is missing")
+        lines.append(f".include {path}")
+    return "\n".join(lines)
+
+
+def deck(corner, header, temp, vdd, fcode, scode):
+    with open(os.path.join(ROOT, "benches/macro800.inc")) as f:
+        fixture = f.read().replace("$ROOT", ROOT)
+    p = corner["params"]
+    return "\n".join([
+        f"* stand-in trim reading: die {p['die']} ({corner['name']}), {temp} C, {vdd} V, "
+        f"fcode {fcode}, scode {scode}",
+        header, f".temp {temp}",
+        f".param vdd={vdd} vref={p['vref']} vdd18={p['vdd18']} die={p['die']}",
+        f".param fcode={fcode} scode={scode}",
+        fixture,
+        ".control", "optran 0 0 0 5n 1.5u 0.3u", "option method=trap", "set wr_singlescale", "save tankp tankn",
+        "tran 3p 250n 40n 3p",
+        "wrdata tank_acc.txt v(tankp)-v(tankn) v(tankp)+v(tankn)",
+        ".endc", ".end", ""])
+
+
+class Die:
+    def __init__(self, corner, header, work):
+        self.c, self.header = corner, header
+        self.work = os.path.join(work, f"die{corner['params']['die']}")
+        os.makedirs(self.work, exist_ok=True)
+        self.log = []
+        self.n = 0
+
+    def read(self, temp, fcode, scode):
+        self.n += 1
+        run = os.path.join(self.work, f"t{temp:g}_c{fcode}_s{scode}")
+        done = os.path.join(run, "tank_acc.txt")
+        if os.path.exists(done) and os.path.exists(os.path.join(run, "done")):
+            return self.measured(run, temp, fcode, scode)  # a reading of an earlier call
+        log = os.path.join(run, "run.log")
+        if os.path.exists(done) and os.path.exists(log) and "rror" not in open(log).read():
+            open(os.path.join(run, "done"), "w").close()  # finished before the marker existed
+            return self.measured(run, temp, fcode, scode)
+        os.makedirs(run, exist_ok=True)
+        with open(os.path.join(run, "run.sp"), "w") as f:
+            f.write(deck(self.c, self.header, temp, V_TESTER, fcode, scode))
+        with open(os.path.join(run, ".spiceinit"), "w") as f:
+            f.write("set num_threads=1\n")  # one thread a run; the dies run side by side
+        r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
+        with open(os.path.join(run, "run.log"), "w") as f:
+            f.write(r.stdout + r.stderr)
+        if r.returncode != 0 or "rror" in r.stdout + r.stderr:
+            raise SystemExit(f"standin: ngspice failed in {run} (see run.log)")
+        open(os.path.join(run, "done"), "w").close()
+        return self.measured(run, temp, fcode, scode)
+
+    def measured(self, run, temp, fcode, scode):
+        try:
+            fr = measure(os.path.join(run, "tank_acc.txt"), agree_ppm=READ_AGREE_PPM)["f"]
+        except MeasureError as e:
+            raise SystemExit(f"standin: {e}")
+        self.log.append((temp, fcode, scode, fr))
+        return fr
+
+
+def interp_code(f0, f1023, target=F_TARGET):
+    """Code for the target from readings at 0 and 1023, tank C (1/f^2) linear in the code."""
+    if not f1023 <= target <= f0:
+        raise SystemExit(f"standin: 800 MHz lies outside the array: f(0) {f0/1e6:.3f}, "
+                         f"f(1023) {f1023/1e6:.3f} MHz")
+    c0, c1, ct = 1 / f0 ** 2, 1 / f1023 ** 2, 1 / target ** 2
+    return 1023 * (ct - c0) / (c1 - c0)
+
+
+def code_step_ppm(f0, f1023, code):
+    """Frequency change of one code at `code`, in ppm (negative: f falls with the code)."""
+    c0, c1 = 1 / f0 ** 2, 1 / f1023 ** 2
+    cap = c0 + (c1 - c0) * code / 1023
+    return -0.5 * (c1 - c0) / 1023 / cap * 1e6
+
+
+def line(points):
+    """Slope and intercept of the line through two (x, y) points."""
+    (x1, y1), (x2, y2) = points
+    k = (y2 - y1) / (x2 - x1)
+    return k, y1 - k * x1
+
+
+def pick_scode(probes27, probes85):
+    """Slope code whose 85 C frequency equals its 27 C one, from readings [(scode, f), (scode, f)]
+    at each temperature, at one frequency code; clamped to 0..31."""
+    k27, b27 = line(probes27)
+    k85, b85 = line(probes85)
+    if k85 == k27:
+        raise SystemExit("standin: the slope code does not move the 85 C frequency against 27 C")
+    s = (b27 - b85) / (k85 - k27)
+    return min(31, max(0, int(round(s))))
+
+
+def rounds(dies, pool, last=3):
+    """The rounds of readings over all dies, up to `last`; returns {die: (fcode, scode)}.
+    With last=1 the codes are round 1's: the interpolated frequency code at slope code 16."""
+    def batch(jobs):
+        futs = {key: pool.submit(dies[key[0]].read, *args) for key, args in jobs.items()}
+        return {key: f.result() for key, f in futs.items()}
+
+    r1 = batch({(k, c): (T_SEARCH, c, SCODE_MID) for k in dies for c in (0, 1023)})
+    c1 = {k: min(1023, max(0, int(round(interp_code(r1[k, 0], r1[k, 1023]))))) for k in dies}
+    if last == 1:
+        return {k: (c1[k], SCODE_MID) for k in dies}
+    r2 = batch({(k, t, sc): (t, c1[k], sc) for k in dies for t in (T_SEARCH, T_SLOPE)
+                for sc in SCODE_PROBES})
+    scode, c2 = {}, {}
+    for k in dies:
+        p27 = [(sc, r2[k, T_SEARCH, sc]) for sc in SCODE_PROBES]
+        p85 = [(sc, r2[k, T_SLOPE, sc]) for sc in SCODE_PROBES]
+        scode[k] = pick_scode(p27, p85)
+        k27, b27 = line(p27)
+        f_at = k27 * scode[k] + b27  # f(27 C) at code c1 with the chosen slope code
+        err_ppm = (f_at - F_TARGET) / F_TARGET * 1e6
+        step = code_step_ppm(r1[k, 0], r1[k, 1023], c1[k])
+        c2[k] = min(1023, max(0, c1[k] + int(round(-err_ppm / step))))
+    r3 = batch({(k, c): (T_SEARCH, c, scode[k]) for k in dies
+                for c in (c2[k], c2[k] + 1 if c2[k] < 1023 else c2[k] - 1)})
+    out = {}
+    for k in dies:
+        got = {c: f for (kk, c), f in r3.items() if kk == k}
+        best = min(got, key=lambda c: abs(got[c] - F_TARGET))
+        out[k] = (best, scode[k])
+    return out
+
+
+def write_codes(path, results, logs, last=3):
+    dies = sorted(results)
+    fexpr = " : ".join(f"die == {k} ? {results[k][0]}" for k in dies[:-1]) + f" : {results[dies[-1]][0]}"
+    sexpr = " : ".join(f"die == {k} ? {results[k][1]}" for k in dies[:-1]) + f" : {results[dies[-1]][1]}"
+    lines = [
+        "* generated by trim/standin.py (a stand-in from transistor runs; the model's `make trim` will replace it)",
+        f"* written {datetime.date.today().isoformat()}; readings: temperature, fcode, scode, tank MHz",
+    ]
+    if last == 1:
+        lines.append("* round 1 only: the frequency code interpolated at 27 C with slope code 16; no slope"
+                     " code was chosen (no 85 C reading)")
+    for k in dies:
+        lines.append(f"* die {k}: fcode {results[k][0]}, scode {results[k][1]}")
+        for t, c, s, f in logs[k]:
+            lines.append(f"*   {t:5.1f} C  fcode {c:4d}  scode {s:2d}  {f / 1e6:.4f} MHz")
+    lines += [f".param fcode = {{{fexpr}}}", f".param scode = {{{sexpr}}}", ""]
+    with open(path, "w") as f:
+        f.write("\n".join(lines))
+
+
+def main():
+    ap = argparse.ArgumentParser(description="stand-in trim codes from transistor runs")
+    ap.add_argument("--dies", default="0,1,2")
+    ap.add_argument("--out", default=os.path.join(ROOT, "trim/codes.spice"))
+    ap.add_argument("--work", default=os.path.join(ROOT, "build/trim"))
+    ap.add_argument("--jobs", type=int, default=8, help="ngspice runs at once")
+    ap.add_argument("--rounds", type=int, choices=(1, 3), default=3,
+                    help="1: only the 27 C code at slope code 16 (no slope reading)")
+    a = ap.parse_args()
+    pdk = os.environ.get("PDK_ROOT") or sys.exit("standin: PDK_ROOT is not set")
+    allc = corners()
+    want = [int(x) for x in a.dies.split(",")]
+    dies = {k: Die(allc[k], kit_header(allc[k], pdk), a.work) for k in want}
+    with cf.ThreadPoolExecutor(max_workers=a.jobs) as pool:
+        results = rounds(dies, pool, a.rounds)
+    write_codes(a.out, results, {k: d.log for k, d in dies.items()}, a.rounds)
+    for k, (fc, sc) in sorted(results.items()):
+        print(f"die {k}: fcode {fc}, scode {sc} ({dies[k].n} readings)")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,105 @@
+# TEXLO design failures
+
+Each failure met while designing, with its cause and its fix. Newest blocks last. Figures name the
+bench and corner that showed them (`signoff sim signoff/texlo.toml BENCH --corner C`, or a scratch
+deck where said).
+
+## ldo
+
+1. **Pass-gate pull-up leaked.** line_mv was −3.8 mV at ss_cold (ldo bench). Cause: the enable
+   detector's 3 µA copy into 1 MΩ left the pull-up's gate 1.2 V below VDD33 = 3.6 V, so the pull-up
+   leaked 0.7 µA into the pass gate. Fix: an 8× detector copy; the gate now sits within 0.1 V of
+   VDD33.
+2. **VDD18 overshoot to 2.03–2.10 V during the supply ramp** (scratch ramp deck, then the ldo bench's
+   ramp section). Cause: while regulating, the pass gate must rise as fast as VDD33, and the Miller
+   capacitor alone then takes cc·dV/dt ≈ 29 µA, nearly the whole OTA tail; a larger tail made it
+   worse (the gate sits lower in dropout). An RC filter on VREF did not help and was removed. Fix: a
+   supply-ramp feed-forward: a 4 pF capacitor sets a current in a diode and a 2.5× mirror returns it
+   into the pass gate; it carries nothing with VDD33 steady. The review's R1 pull-up alone does not
+   hold the gate here (removing it left the peak unchanged: 1.859 V at tt), because the OTA is biased
+   from VREF and conducts early; the planted R1 case therefore removes the feed-forward
+   (tests/faults/r1_no_ramp_feedforward.patch: ramp_peak_v 2.10 V at tt).
+
+## bias
+
+3. **Start-up device left on.** The core reference ran at 14 µA instead of 5 µA in the first
+   beta multiplier, 7 µA of it from the start-up device. Cause: its 2 µm pull-down lost to the weak
+   pull-up. Fix: a 20 µm pull-down.
+4. **Weak CTAT.** VGS/R fell only 0.1 %/K: the CTAT device was in moderate inversion. Fix: deep weak
+   inversion (−0.2 %/K). The PTAT part alone reaches only +0.25 %/K, so ib_core takes the CTAT off
+   the PTAT (5·I_P − 1.5·I_C) to reach +0.35 %/K (R4).
+
+## vctrl
+
+5. **vg pushed to the rail.** vg sat at 1.74 V. Cause: complementary copies meant to hand the slope
+   current back to vg drove their few-percent mirror error into a 200 kΩ node. Fix: two equal
+   strings, one for vctrl and one for vg, drawn interleaved.
+6. **vg moving with the slope current** (by calculation, not a run): hanging vctrl off vg through a
+   resistor moves vg by the slope current times the string's Thevenin resistance, about 95 mV. Fix:
+   the same two-string design.
+7. **Pivot not held over process and mismatch (open).** vctrl bench: pivot_mv 0.29 mV at tt, 41.6 at
+   ss_cold, 40.2 at ff_hot; 8–224 mV over 20 mismatch samples at tt. Cause: with both currents V/R on
+   res_high_po the resistor corner cancels, but the CTAT's VGS moves with the MOS corner (about
+   40 mV of pivot at 6 mV/K), and the PTAT n·Vt·ln8/R moves a few percent with the mismatch of its two
+   devices. Holding 3 mV needs the PTAT and CTAT to balance at 27 °C within about 0.3 %, which no
+   untrimmed pair holds. Not fixed in this first cut: the row vctrl_pivot stays pending. The trim
+   stand-in reads f(27 °C) at two slope codes and corrects fcode for the chosen one (the review's
+   "the model corrects fcode for the final scode").
+
+## Process
+
+8. **A mismatch run used too many cores.** `signoff sim ... vctrl` ran 20 samples on all cores while
+   other work ran. Use `--samples 0` while designing and `-j 2` for mismatch runs beside other work.
+
+## squarer and div32 (bench only; the circuits needed no fix)
+
+9. **"ambiguous output redirect" and no figures** on the clock bench: `>` and `&` in a control-block
+   `let`/`if` are read as output redirects (one wrote a stray file). Fix: `gt`, `lt`, `and`.
+10. **Run voided: "the measure t5 found nothing"**: 260 ns transients ended before the fifth clk25
+    edge (280.8 ns). Fix: 300 ns transients.
+11. **Negative rise time** (tr90 < tr10): the 10 % search started at the 50 % crossing and found the
+    next period's edge. Fix: start it 2 ns before.
+
+## core, tank, coil (lco bench: `signoff sim signoff/blocks.toml lco --corner C`)
+
+12. **Transient stall from the start at amplitude.** `.ic` at ±A/2 across the tank put V/R of the
+    coil (about 160 mA through 5 Ω) into the operating point; the time step collapsed to 1e-16 s.
+    Fix: start at CM ± A/(2Q) (the coil's peak current through its resistance).
+13. **Frequency drift at code 0 (20–215 ppm between windows).** The off-state PMOS pull rectified the
+    charging current of the poly's far-end capacitance and pulled the off node's DC down. Fix: the
+    poly on the node side, the PMOS on the vg side.
+14. **Windows disagreeing by 36 ppm at tt.** The varactor gate's DC shifts when the swing starts,
+    and a 15–47 kΩ gate resistor restored it too slowly. Fix: 5.3 kΩ (about 6 ns), windows from 40 ns.
+15. **Fine bit 0 at 0.95 fF instead of 1.5 fF.** A 30 kΩ bridge pull was only 1.7× the node's
+    reactance and loaded it. Fix: R well above the reactance, scaled per bit by m.
+16. **Fine bits off binary by 1.5 %.** cap_var_lvt's fixed 0.15 fF terminal capacitances do not
+    scale with its vm. Fix: m= per bit instead of vm.
+17. **Carry 511→512 unlike 31→32 (0.3 to 1.5 LSB) at tt.** Per-bit switches with rounded finger
+    counts made coarse units unequal. Fix: per-unit devices through m = n; MIM units stay separate
+    instances.
+18. **Coarse/fine ratio off by 10 % over the corners.** The res_high_po that gives each fine bridge
+    its DC path (R7) puts about 4 fF of poly capacitance on the bridge, which moves with the cap
+    corner like the MIM while the varactor moves the other way; at the geometric mean the carry
+    31→32 sat at +3.8 LSB at ss_cold (about 900 ppm, by AC). Fix: the fine varactor sized 2.6×
+    above the geometric mean, so the LSB follows the MIM (sensitivity 1.35 to the MIM, −0.35 to the
+    varactor): corner steps 98–256 ppm. This departs from the letter of R6 (MOS sensitivity at most
+    1/10 of the MIM's); see docs/review.md.
+19. **5.8 min a frequency point.** 62 varactor instances, each with a behavioural charge. Fix: one
+    instance a bit (m=); about 80 s a point on the lco bench.
+
+## benches and run time
+
+20. **"out of range for cosh" in the operating point of the whole macro.** The direct Newton
+    iterations of the op throw VDD18 (the ldo's output) to hundreds of volts, the code drivers and
+    fine-bit wells follow, and the kit's cap_var_lvt charge expression overflows; ngspice recovers by
+    gmin stepping, but the printed error voids the run. `.nodeset` on the rail, the ldo's nodes and
+    the varactor nodes did not remove it, nor did source stepping. With an ideal 1.8 V rail it does
+    not occur. Fix: the frequency benches find the op by a transient (ngspice `optran`, supplies
+    ramped), with no `.ic`, and a 1 ns current pulse starts the tank.
+21. **A whole-macro point at 3 ps takes minutes.** About 1 s of CPU a simulated ns for the macro
+    without div32 (accuracy bench, tt); the startup bench (3.4 µs with div32) did not finish in
+    30 minutes at 3 ps. Fix so far: the startup bench at 5 ps (see its header); the cost itself
+    (about 500 MOS and varactor instances, most in vctrl's slope DAC and the tank) is open.
+22. **Fatal model check at ss.** The bias block's start-up pull-up, pfet_01v8 0.42/20, falls in a
+    bin of the kit whose Pclm is negative at ss; ngspice stops the analysis ("Pclm is not
+    positive"), so no bench with the bias block ran at ss_cold. Fix: 0.5/20, as weak.
