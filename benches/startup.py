@@ -11,8 +11,10 @@ reference current on a 1 ns grid), written by benches/startup.sp, and prints
   fout_mhz   CLK25 frequency over the last 20 periods
   periods    output periods seen after the ramp, and the last period's error (ppm)
 
-Rising edges of CLK25 are taken at half the 1.8 V rail, linearly interpolated. Fewer than 20
-periods after the settling point, or a missing or unparsed file, stops with an error.
+Rising edges of CLK25 are taken at half the 1.8 V rail, linearly interpolated. An output that
+has not settled (fewer than 20 good periods at the end of the run, or no output) gives settle_us
+as the time from the ramp's end to the end of the run, 2.4 us, a lower bound that fails the row,
+and says so; the run's other figures stand. A missing or unparsed file stops with an error.
 """
 import os
 import sys
@@ -70,18 +72,24 @@ def main():
         sys.exit("startup.py: no folder given and SIGNOFF_DIR is not set")
     try:
         t, v = read_wrdata(os.path.join(d, "clk25.txt"))[:2]
-        edges = rising_edges(t, v, V_TH)
-        settle = settle_time(edges)
         tb, ib = read_wrdata(os.path.join(d, "ib.txt"))[:2]
         bias = bias_time(tb, ib)
     except MeasureError as e:
         sys.exit(f"startup.py: ERROR {e}")
-    last = (edges[-1] - edges[-2] - T_OUT) / T_OUT * 1e6
-    print(f"settle_us = {settle * 1e6:.6g}")
+    edges = rising_edges(t, v, V_TH)
     print(f"bias_us = {bias * 1e6:.6g}")
-    print(f"fout_mhz = {20 / (edges[-1] - edges[-21]) / 1e6:.6g}")
-    print(f"periods = {sum(1 for x in edges if x > T_RAMP) - 1}")
-    print(f"last_period_ppm = {last:.6g}")
+    try:
+        settle = settle_time(edges)
+    except MeasureError as e:
+        settle = t[-1] - T_RAMP
+        print(f"startup.py: the output has not settled by the end of the run ({e}); "
+              "settle_us is the lower bound, the run's end")
+    print(f"settle_us = {settle * 1e6:.6g}")
+    if len(edges) >= 21:
+        print(f"fout_mhz = {20 / (edges[-1] - edges[-21]) / 1e6:.6g}")
+        last = (edges[-1] - edges[-2] - T_OUT) / T_OUT * 1e6
+        print(f"last_period_ppm = {last:.6g}")
+    print(f"periods = {max(0, sum(1 for x in edges if x > T_RAMP) - 1)}")
 
 
 if __name__ == "__main__":

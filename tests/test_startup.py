@@ -41,3 +41,47 @@ def test_bias_time():
     t = [i * 1e-9 for i in range(3401)]
     ib = [20e-6 * min(1.0, x / 0.8e-6) for x in t]
     assert startup.bias_time(t, ib) == pytest.approx(0.76e-6, abs=2e-9)
+
+
+def write_run(folder, f_out, t_end=3.4e-6, start=1.1e-6):
+    """clk25.txt: a clock of f_out (a sine about half the rail) from `start`; ib.txt: 20 uA."""
+    import math
+    with open(folder / "clk25.txt", "w") as fh:
+        fh.write(" time v(clk25)\n")
+        t, dt = 0.0, 1e-10
+        while t <= t_end:
+            v = 0.9 - 0.9 * math.cos(2 * math.pi * f_out * (t - start)) if t >= start else 0.0
+            fh.write(f"{t:.12e} {v:.9f}\n")
+            t += dt
+    with open(folder / "ib.txt", "w") as fh:
+        fh.write(" time ib\n")
+        for i in range(3401):
+            fh.write(f"{i * 1e-9:.12e} {20e-6 * min(1.0, i / 500):.12e}\n")
+
+
+def run_main(folder):
+    import subprocess
+    import sys
+    import os
+    here = os.path.dirname(os.path.abspath(__file__))
+    return subprocess.run([sys.executable, os.path.join(here, "..", "benches", "startup.py"), str(folder)],
+                          capture_output=True, text=True)
+
+
+def test_main_settled(tmp_path):
+    write_run(tmp_path, 25e6)
+    r = run_main(tmp_path)
+    assert r.returncode == 0
+    fig = dict(l.split(" = ") for l in r.stdout.splitlines() if " = " in l)
+    assert float(fig["settle_us"]) == pytest.approx(0.1, abs=0.01)
+    assert float(fig["fout_mhz"]) == pytest.approx(25.0, rel=1e-4)
+
+
+def test_main_not_settled_gives_a_failing_lower_bound(tmp_path):
+    write_run(tmp_path, 25.2e6)  # 8000 ppm off: never within 1000 ppm
+    r = run_main(tmp_path)
+    assert r.returncode == 0
+    fig = dict(l.split(" = ") for l in r.stdout.splitlines() if " = " in l)
+    assert float(fig["settle_us"]) == pytest.approx(2.4, abs=1e-6)
+    assert "not settled" in r.stdout
+    assert float(fig["bias_us"]) > 0

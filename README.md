@@ -26,7 +26,35 @@ driven by a PTAT/CTAT voltage v_ctrl(T) whose slope a 5-bit code sets.
 
 ## Results
 
-RESULTS_TABLE
+Figures of the sign-off run `signoff run signoff/texlo.toml` in a clean clone of commit e56f3b2
+(`bash .ci/run`, 2026-12-20, 8 cores), which ended SIGNOFF_VERDICT; helper runs of the block benches
+where marked (`signoff sim signoff/blocks.toml BENCH --corner C`). Schematic netlists throughout:
+the core is not drawn yet. After that run the stand-in codes were refined by one more 27 °C reading
+(die 0: 432 → 441), and the startup bench's post script now reports an unsettled output as a failing
+lower bound instead of voiding the run's other figures.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| accuracy (ppm) | ±1000 | +2940 at 85 °C, +1506 at 105 °C; other points unsettled | +15802 at −40 °C 2.7 V; +957 at 105 °C | no point settled | pending: windows drift, slope code not chosen |
+| trim_above, fmax (MHz) | ≥ 824 | 880.8 (lco) | 843.5 (lco) | 920.6 (lco) | pending: no figure from the whole macro (windows drift) |
+| trim_below, fmin (MHz) | ≤ 776 | 723.5 (lco) | 679.2 (lco) | 771.3 (lco) | pending, as above |
+| trim steps (ppm) | 0 … 300 | 98–226 (lco) | 141–256 (lco) | 146–226 (lco) | pending, as above |
+| vctrl_monotonic | 0 | 0 in 20 samples | | | met |
+| supply_shift (ppm) | ±150 | no figure | no figure | no figure | pending: windows drift |
+| startup (µs) | ≤ 2 | STARTUP_TT | STARTUP_SS | STARTUP_FF | STARTUP_STATUS |
+| supply_current (mA) | ≤ 5 | IDD_TT | | | IDD_STATUS |
+| model_error (ppm) | ±400 | no bench | | | pending: the model is not built |
+| ldo_phase_margin (°, stretch) | ≥ 45 | 84.2 | 87.4 | 80.3 | met |
+| bias_startup (µs, stretch) | ≤ 2 | BIAS_TT | BIAS_SS | BIAS_FF | stretch |
+| own: vdd18_peak (V) | ≤ 1.95 | PEAK_TT | PEAK_SS | PEAK_FF | PEAK_STATUS |
+| own: ldo_ramp_peak (V) | ≤ 1.95 | 1.880 | 1.891 | 1.900 | met |
+| own: ldo_pm_light / heavy (°) | ≥ 45 | 60.0 / 85.0 | 67.3 / 88.1 | 52.6 / 81.4 | met |
+| own: vctrl_pivot (mV) | ≤ 3 | 0.33 (8–241 in mismatch) | 41.4 | 40.3 | pending |
+| own: tail_headroom (mV) | ≥ 50 | 99–158 | 7.3 at 105 °C | 81–156 | pending |
+
+The ldo: line 0.04 mV and load 0.44–0.90 mV (≤ 1.5), quiescent 29–54 µA. The slope code spans
+0.85–5.62 mV/K of v_ctrl at every corner. The clock path (clock bench) divides by 32 at every corner
+from 0.5 to 1.6 V of tank swing; squarer and divider draw 0.14 mA at tt.
 
 ## Set-up
 

@@ -103,3 +103,12 @@ deck where said).
 22. **Fatal model check at ss.** The bias block's start-up pull-up, pfet_01v8 0.42/20, falls in a
     bin of the kit whose Pclm is negative at ss; ngspice stops the analysis ("Pclm is not
     positive"), so no bench with the bias block ran at ss_cold. Fix: 0.5/20, as weak.
+23. **Frequency benches do not settle within their windows (open).** In the sign-off run (clean
+    clone of e56f3b2), 27 of 36 accuracy points had their two 64-period windows apart by 22 to
+    957 ppm, so they gave no figure. At tt, 27 °C, 2.7 V the tank frequency rose from 803.83 to
+    804.36 MHz between 40 and 200 ns, each 20 ns step about 0.92 of the one before (τ ≈ 240 ns),
+    and vctrl and vg averaged 0.847 and 0.853 V over 120–220 ns instead of VDD18/2 = 0.9 V. The
+    start (transient op, then a current kick) leaves vctrl and vg pulled below Vmid; they recover
+    through their 185 kΩ strings and 0.9 pF bypasses, and the drift is about twice as large at
+    VDD33 = 2.7 V as at 3.6 V. Cause not yet isolated (the charge the varactor and fine-bit bridges
+    take from vg and vctrl as the swing builds, or the rail's response): first attempt, not fixed.

@@ -7,16 +7,16 @@ its reason. Statuses name the run that set them (see README, "Results").
 
 | # | finding | fix in the circuit | guard | status |
 |---|---|---|---|---|
-| R1 | VDD18 overshoot at power-up | ldo: OTA tail biased from VREF; pass gate pulled to VDD33 until the OTA conducts | startup bench prints `vdd18_peak_v`; own row `vdd18_peak` ≤ 1.95 V at every corner. Planted patch removing the pull-up: not built | built: ldo bench ramp_peak_v 1.88 V at tt (own row ldo_ramp_peak); startup bench vdd18_peak_v in the sign-off run. The review's planted case (remove the pull-up) does not fail: with the OTA biased from VREF the pull-up never acts (peak unchanged, 1.859 V at tt); the planted case removes the ramp feed-forward instead (tests/faults/r1_no_ramp_feedforward.patch: 2.10 V at tt), a [[fault]] on ldo_ramp_peak |
-| R2 | LDO loop unstable | ldo: Miller compensation with nulling resistor; OTA tail ≥ 20 µA | ldo bench prints `pm_deg` (locked stretch row), `pm_light_deg`, `pm_heavy_deg` (own rows ≥ 45°) | built: pm 84/60/85° at 1×/0.1×/1.3× at tt, 87/67/88 at ss_cold, 80/53/81 at ff_hot (ldo bench, helper runs) |
-| R3 | supply shift through the bias | bias and vctrl on VDD18; only the ldo on VDD33 | supply row (locked); supply bench prints `dib_core_pct` and `dvctrl_mv` | built: supply bench prints dib_core_pct and dvctrl_mv; values in the sign-off run (README, Results) |
-| R4 | tail current and headroom | ib_core a PTAT/CTAT mix (+0.35 %/K); 1.5 mA tail | accuracy bench prints tail current, headroom and amplitude at every point; own row `tail_headroom` ≥ 50 mV | built: tail current 1.5 mA (lco bench 1.48–1.52 mA over corners); headroom 89–147 mV on the lco bench; the accuracy bench's figure waits on its settling (pending) |
+| R1 | VDD18 overshoot at power-up | ldo: OTA tail biased from VREF; pass gate pulled to VDD33 until the OTA conducts | startup bench prints `vdd18_peak_v`; own row `vdd18_peak` ≤ 1.95 V at every corner. Planted patch removing the pull-up: not built | built: ldo bench ramp_peak_v 1.880 / 1.891 / 1.900 V at tt / ss_cold / ff_hot in the sign-off run of e56f3b2 (own row ldo_ramp_peak); startup bench vdd18_peak_v in the sign-off run. The review's planted case (remove the pull-up) does not fail: with the OTA biased from VREF the pull-up never acts (peak unchanged, 1.859 V at tt); the planted case removes the ramp feed-forward instead (tests/faults/r1_no_ramp_feedforward.patch: 2.10 V at tt), a [[fault]] on ldo_ramp_peak |
+| R2 | LDO loop unstable | ldo: Miller compensation with nulling resistor; OTA tail ≥ 20 µA | ldo bench prints `pm_deg` (locked stretch row), `pm_light_deg`, `pm_heavy_deg` (own rows ≥ 45°) | built: pm 84/60/85° at 1×/0.1×/1.3× at tt, 87/67/88 at ss_cold, 80/53/81 at ff_hot (ldo bench, sign-off run of e56f3b2) |
+| R3 | supply shift through the bias | bias and vctrl on VDD18; only the ldo on VDD33 | supply row (locked); supply bench prints `dib_core_pct` and `dvctrl_mv` | built in the circuit (ldo line regulation 0.04 mV); the supply bench prints dib_core_pct and dvctrl_mv, but its runs give no figure while the frequency windows drift (supply_shift pending) |
+| R4 | tail current and headroom | ib_core a PTAT/CTAT mix (+0.35 %/K); 1.5 mA tail | accuracy bench prints tail current, headroom and amplitude at every point; own row `tail_headroom` ≥ 50 mV | open: tail current 1.5 mA (lco bench 1.48–1.52 mA over corners); headroom 89–147 mV on the lco bench; in the sign-off run of e56f3b2 the accuracy bench gave 99–158 mV at tt but 7.3 mV at ss_cold, 105 °C (own row tail_headroom pending) |
 | R5 | varactors biased by the tank common mode | varactors AC-coupled through MIM, gates at vg | accuracy bench prints tank common mode; model_error row (locked; the model is not built) | built in the circuit (varactors on MIM, gates at vg); tank CM printed by the accuracy bench; model_error pending (model not built) |
-| R6 | coarse/fine tracking over the cap corners | fine steps through a series MIM at the geometric mean; coarse units from one MIM geometry | trim rows (locked) at all corners; trim bench prints `unit_lsb`. Planted patch moving the bridge off the geometric mean: not built | open: coarse units from one MIM geometry; the fine varactor is sized 2.6× above the geometric mean, because the bridge's DC-path poly moves with the MIM (docs/failures.md 18): corner steps 98–256 ppm on the lco bench, unit_lsb 31.7–32.6; departs from R6's letter (MOS sensitivity −0.35 against 1.35 for the MIM, not ≤ 1/10); planted patch pending (fault-r6-bridge) |
-| R7 | capacitor-only nodes in the array | DC path for every inner node | every bench's operating point converges without rshunt (no bench sets rshunt); the lco bench prints the array Q | built: no bench sets rshunt; array Q 82–83 at code 1023 (lco bench). The whole macro's op needs a transient op (docs/failures.md 20) |
-| R8 | slope code moves the 27 °C frequency | PTAT and CTAT both V/R on res_high_po | vctrl bench prints `pivot_mv`; own row `vctrl_pivot` ≤ 3 mV. The cocotb case with a 15 K pivot offset needs the search logic: not built | open: pivot 0.3 mV at tt, about 42 mV at ss_cold and 40 mV at ff_hot, 8–224 mV over 20 mismatch samples (vctrl bench); row vctrl_pivot pending; the stand-in trim corrects fcode from 27 °C readings at two slope codes |
+| R6 | coarse/fine tracking over the cap corners | fine steps through a series MIM at the geometric mean; coarse units from one MIM geometry | trim rows (locked) at all corners; trim bench prints `unit_lsb`. Planted patch moving the bridge off the geometric mean: not built | open: coarse units from one MIM geometry; the fine varactor is sized 2.6× above the geometric mean, because the bridge's DC-path poly moves with the MIM (design failures: "Coarse/fine ratio off by 10 % over the corners"): corner steps 98–256 ppm on the lco bench, unit_lsb 31.7–32.6; departs from R6's letter (MOS sensitivity −0.35 against 1.35 for the MIM, not ≤ 1/10); planted patch pending (fault-r6-bridge) |
+| R7 | capacitor-only nodes in the array | DC path for every inner node | every bench's operating point converges without rshunt (no bench sets rshunt); the lco bench prints the array Q | built: no bench sets rshunt; array Q 82–83 at code 1023 (lco bench). The whole macro's op needs a transient op (design failures: "out of range for cosh") |
+| R8 | slope code moves the 27 °C frequency | PTAT and CTAT both V/R on res_high_po | vctrl bench prints `pivot_mv`; own row `vctrl_pivot` ≤ 3 mV. The cocotb case with a 15 K pivot offset needs the search logic: not built | open: pivot 0.33 mV at tt, 41.4 mV at ss_cold, 40.3 mV at ff_hot, 8–241 mV over 20 mismatch samples (vctrl bench, sign-off run of e56f3b2); row vctrl_pivot pending; the stand-in trim corrects fcode from 27 °C readings at two slope codes |
 | R9 | trim quantization and the 85 °C lever | nearest-of-two final comparison | cocotb cases (85 °C reading ±2 counts and ±1 K, model slope ±3 ppm/K): the search logic is not built | pending (`trim-search-logic`) |
-| R10 | one-sided temperature residual | the model offsets the 27 °C target | accuracy row (locked) at six temperatures; the model's predicted residual: not built | built: ldo bench ramp_peak_v 1.88 V at tt (own row ldo_ramp_peak); startup bench vdd18_peak_v in the sign-off run. The review's planted case (remove the pull-up) does not fail: with the OTA biased from VREF the pull-up never acts (peak unchanged, 1.859 V at tt); the planted case removes the ramp feed-forward instead (tests/faults/r1_no_ramp_feedforward.patch: 2.10 V at tt), a [[fault]] on ldo_ramp_peak0 |
-| R11 | trim range at cap low | array span ≥ 725–875 MHz at tt | trim_above and trim_below rows (locked) at every corner | built: ldo bench ramp_peak_v 1.88 V at tt (own row ldo_ramp_peak); startup bench vdd18_peak_v in the sign-off run. The review's planted case (remove the pull-up) does not fail: with the OTA biased from VREF the pull-up never acts (peak unchanged, 1.859 V at tt); the planted case removes the ramp feed-forward instead (tests/faults/r1_no_ramp_feedforward.patch: 2.10 V at tt), a [[fault]] on ldo_ramp_peak1 |
-| R12 | sign-off run time | per-bench budgets, one process a point, window-agreement settling | README records the whole run's time and each bench's | built: ldo bench ramp_peak_v 1.88 V at tt (own row ldo_ramp_peak); startup bench vdd18_peak_v in the sign-off run. The review's planted case (remove the pull-up) does not fail: with the OTA biased from VREF the pull-up never acts (peak unchanged, 1.859 V at tt); the planted case removes the ramp feed-forward instead (tests/faults/r1_no_ramp_feedforward.patch: 2.10 V at tt), a [[fault]] on ldo_ramp_peak2 |
+| R10 | one-sided temperature residual | the model offsets the 27 °C target | accuracy row (locked) at six temperatures; the model's predicted residual: not built | built: ldo bench ramp_peak_v 1.880 / 1.891 / 1.900 V at tt / ss_cold / ff_hot in the sign-off run of e56f3b2 (own row ldo_ramp_peak); startup bench vdd18_peak_v in the sign-off run. The review's planted case (remove the pull-up) does not fail: with the OTA biased from VREF the pull-up never acts (peak unchanged, 1.859 V at tt); the planted case removes the ramp feed-forward instead (tests/faults/r1_no_ramp_feedforward.patch: 2.10 V at tt), a [[fault]] on ldo_ramp_peak0 |
+| R11 | trim range at cap low | array span ≥ 725–875 MHz at tt | trim_above and trim_below rows (locked) at every corner | built: ldo bench ramp_peak_v 1.880 / 1.891 / 1.900 V at tt / ss_cold / ff_hot in the sign-off run of e56f3b2 (own row ldo_ramp_peak); startup bench vdd18_peak_v in the sign-off run. The review's planted case (remove the pull-up) does not fail: with the OTA biased from VREF the pull-up never acts (peak unchanged, 1.859 V at tt); the planted case removes the ramp feed-forward instead (tests/faults/r1_no_ramp_feedforward.patch: 2.10 V at tt), a [[fault]] on ldo_ramp_peak1 |
+| R12 | sign-off run time | per-bench budgets, one process a point, window-agreement settling | README records the whole run's time and each bench's | built: ldo bench ramp_peak_v 1.880 / 1.891 / 1.900 V at tt / ss_cold / ff_hot in the sign-off run of e56f3b2 (own row ldo_ramp_peak); startup bench vdd18_peak_v in the sign-off run. The review's planted case (remove the pull-up) does not fail: with the OTA biased from VREF the pull-up never acts (peak unchanged, 1.859 V at tt); the planted case removes the ramp feed-forward instead (tests/faults/r1_no_ramp_feedforward.patch: 2.10 V at tt), a [[fault]] on ldo_ramp_peak2 |
 | I4.1 | `make trim` would choose codes from the die's own characterised parameters, which a tester never has | the trim procedure may use only a tester's readings (counts at 27 and 85 °C, at a second slope code if needed) and one parameter set frozen for all corners; the corner netlist acts only as the die | the `make trim` rule is written into architecture notes of this project (README, "Trim"); the stand-in trim/standin.py already uses only frequency readings | pending (`trim-frozen-model`): make trim and the model are not built |
