@@ -6,7 +6,6 @@ TEXLO supply bench: tank frequency over VDD33 = 2.7, 3.0, 3.3, 3.6 V at the die'
 .include $ROOT/trim/codes.spice
 .include $ROOT/benches/macro800.inc
 .control
-optran 0 0 0 5n 1.5u 0.3u
 option method=trap
 set wr_singlescale
 compose vlist values 2.7 3.0 3.3 3.6
@@ -17,6 +16,8 @@ while i < 4
   let vs = const.vlist[const.i]
   alterparam vsup = $&vs
   reset
+* reset drops the transient-op setting: set it again for every point
+  optran 0 0 0 5n 1.5u 0.3u
   save tankp tankn vctrl i(vmib)
   tran 3p 220n 40n 3p
   let mv = floor(vs*1000 + 0.5)

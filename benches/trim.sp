@@ -5,7 +5,6 @@ TEXLO trim bench: tank frequency at 14 frequency codes, the die's slope code
 .include $ROOT/trim/codes.spice
 .include $ROOT/benches/macro800.inc
 .control
-optran 0 0 0 5n 1.5u 0.3u
 option method=trap
 set wr_singlescale
 compose clist values 0 1 31 32 63 64 127 128 255 256 511 512 1022 1023
@@ -14,6 +13,8 @@ while i < 14
   let code = const.clist[const.i]
   alterparam fc = $&code
   reset
+* reset drops the transient-op setting: set it again for every point
+  optran 0 0 0 5n 1.5u 0.3u
   save tankp tankn
   tran 3p 220n 40n 3p
   set cs = $&code

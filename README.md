@@ -99,4 +99,18 @@ rounds at 85 °C were not run in this session (run time).
 
 ## Run times
 
-RUN_TIMES
+Wall time of each bench run in the sign-off run of e56f3b2 (clean clone, 8 cores, eight runs at
+once, one ngspice thread each), against the architecture's budgets:
+
+| bench | runs | minutes a run | budget |
+|---|---|---|---|
+| accuracy | 36 (3 corners × 12 points) | 6.1 median, 8.7 max | ≤ 2 a point |
+| supply | 6 (3 corners × 2 temperatures, 4 points each) | 13.2 median, 14.3 max | ≤ 2 a point |
+| trim | 3 (14 codes each) | about 53 | ≤ 20 a corner |
+| startup | 3 | STARTUP_MIN | ≤ 20 |
+| vctrl | 23 (20 mismatch samples at tt, 3 corners) | 0.4 | |
+| ldo | 3 | under 0.1 | |
+| whole `make test` | | TOTAL_MIN | ≤ 60 (CI allows 120) |
+
+A frequency point of the whole macro costs about 1 CPU-second a simulated nanosecond at 3 ps;
+the run is over its budget (review R12, open).

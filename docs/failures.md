@@ -112,3 +112,8 @@ deck where said).
     through their 185 kΩ strings and 0.9 pF bypasses, and the drift is about twice as large at
     VDD33 = 2.7 V as at 3.6 V. Cause not yet isolated (the charge the varactor and fine-bit bridges
     take from vg and vctrl as the swing builds, or the rail's response): first attempt, not fixed.
+24. **"out of range for cosh" again in the looping benches.** The supply and trim benches alter a
+    parameter and `reset` for every point; `reset` drops the `optran` setting, so every point after
+    the first found its op by Newton iterations again, and the errors voided those runs (sign-off
+    run of e56f3b2). Fix: `optran` is set again after each `reset` (checked on a two-point loop of
+    the supply deck at tt, −40 °C: no error).
