@@ -117,3 +117,9 @@ deck where said).
     the first found its op by Newton iterations again, and the errors voided those runs (sign-off
     run of e56f3b2). Fix: `optran` is set again after each `reset` (checked on a two-point loop of
     the supply deck at tt, −40 °C: no error).
+25. **Startup runs voided, output far from 25 MHz (open).** In the sign-off run of e56f3b2 the
+    startup bench printed "out of range for cosh" during the supply ramp (Newton iterations again
+    throw a varactor node far), which voids the run; its waveforms show the output not settled:
+    25.17 MHz at tt with the stand-in's die-0 code, though that code read 801.4 MHz 40–250 ns after
+    start. The tank keeps drifting up for microseconds after start, far more than the short
+    windows show (same cause as failure 23). First attempt; not fixed.
