@@ -29,9 +29,11 @@ driven by a PTAT/CTAT voltage v_ctrl(T) whose slope a 5-bit code sets.
 Figures of the sign-off run `signoff run signoff/texlo.toml` in a clean clone of commit e56f3b2
 (`bash .ci/run`, 2026-12-20, 8 cores), which had not ended when the session closed (its startup runs were still going; every other bench had finished); helper runs of the block benches
 where marked (`signoff sim signoff/blocks.toml BENCH --corner C`). Schematic netlists throughout:
-the core is not drawn yet. After that run the stand-in codes were refined by one more 27 °C reading
-(die 0: 432 → 441), and the startup bench's post script now reports an unsettled output as a failing
-lower bound instead of voiding the run's other figures.
+the core is not drawn yet. After that run the startup bench's post script reports an unsettled output as a failing lower
+bound instead of voiding the run's other figures, and the supply and trim benches set the transient
+op again at every point. The stand-in codes stay those of that run (round 1): a second 27 °C reading
+(`--rounds 2`: die 0 432 → 441) was taken but not committed, since the output's drift after start
+(startup: 25.17 MHz at tt) outweighs it.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -95,7 +97,7 @@ case 1). `make trim` and the model are not built yet; until then trim/standin.py
 trim/codes.spice from transistor runs that use only such readings (see its header). The codes now
 committed are its first round only (`python3 trim/standin.py --rounds 1`): the frequency code
 interpolated from readings at codes 0 and 1023 at 27 °C and 3.3 V, slope code 16; the slope-code
-rounds at 85 °C were not run in this session (run time).
+round at 85 °C was not run in this session (run time).
 
 ## Run times
 
