@@ -27,7 +27,7 @@ driven by a PTAT/CTAT voltage v_ctrl(T) whose slope a 5-bit code sets.
 ## Results
 
 Figures of the sign-off run `signoff run signoff/texlo.toml` in a clean clone of commit e56f3b2
-(`bash .ci/run`, 2026-12-20, 8 cores), which had not ended when the session closed (its startup runs were still going; every other bench had finished); helper runs of the block benches
+(`bash .ci/run`, 2026-12-20, 8 cores), which ended SIGNOFF FAIL after 88 minutes: 4 of 16 rows met, the rest failed or gave no value, and its pending list then lacked the rows now listed in signoff/pending; helper runs of the block benches
 where marked (`signoff sim signoff/blocks.toml BENCH --corner C`). Schematic netlists throughout:
 the core is not drawn yet. After that run the startup bench's post script reports an unsettled output as a failing lower
 bound instead of voiding the run's other figures, and the supply and trim benches set the transient
@@ -43,12 +43,12 @@ op again at every point. The stand-in codes stay those of that run (round 1): a 
 | trim steps (ppm) | 0 … 300 | 98–226 (lco) | 141–256 (lco) | 146–226 (lco) | pending, as above |
 | vctrl_monotonic | 0 | 0 in 20 samples | | | met |
 | supply_shift (ppm) | ±150 | no figure | no figure | no figure | pending: windows drift |
-| startup (µs) | ≤ 2 | not settled: 25.17 MHz | not settled: 25.45 MHz | running at the session's end | pending: runs voided by an ngspice error in the ramp |
+| startup (µs) | ≤ 2 | not settled: 25.17 MHz | not settled: 25.45 MHz | not settled | pending: runs voided by an ngspice error in the ramp (tt, ss_cold) |
 | supply_current (mA) | ≤ 5 | 1.71 (voided run) | | | pending: run voided |
 | model_error (ppm) | ±400 | no bench | | | pending: the model is not built |
 | ldo_phase_margin (°, stretch) | ≥ 45 | 84.2 | 87.4 | 80.3 | met |
 | bias_startup (µs, stretch) | ≤ 2 | not within 5 % by the end (3.4) | 3.4 | — | stretch |
-| own: vdd18_peak (V) | ≤ 1.95 | 1.832 (voided run) | 1.897 (voided run) | — | pending: run voided |
+| own: vdd18_peak (V) | ≤ 1.95 | 1.832 (voided run) | 1.897 (voided run) | 1.801 | pending: tt and ss_cold runs voided |
 | own: ldo_ramp_peak (V) | ≤ 1.95 | 1.880 | 1.891 | 1.900 | met |
 | own: ldo_pm_light / heavy (°) | ≥ 45 | 60.0 / 85.0 | 67.3 / 88.1 | 52.6 / 81.4 | met |
 | own: vctrl_pivot (mV) | ≤ 3 | 0.33 (8–241 in mismatch) | 41.4 | 40.3 | pending |
@@ -109,10 +109,10 @@ once, one ngspice thread each), against the architecture's budgets:
 | accuracy | 36 (3 corners × 12 points) | 6.1 median, 8.7 max | ≤ 2 a point |
 | supply | 6 (3 corners × 2 temperatures, 4 points each) | 13.2 median, 14.3 max | ≤ 2 a point |
 | trim | 3 (14 codes each) | about 53 | ≤ 20 a corner |
-| startup | 3 | over 43 (tt, ss_cold); ff_hot still running after 45 | ≤ 20 |
+| startup | 3 | 43–47 | ≤ 20 |
 | vctrl | 23 (20 mismatch samples at tt, 3 corners) | 0.4 | |
 | ldo | 3 | under 0.1 | |
-| whole `make test` | | over 90 | ≤ 60 (CI allows 120) |
+| whole `make test` | | 88 | ≤ 60 (CI allows 120) |
 
 A frequency point of the whole macro costs about 1 CPU-second a simulated nanosecond at 3 ps;
 the run is over its budget (review R12, open).
