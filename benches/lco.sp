@@ -34,6 +34,7 @@ Vib vib 0 {vdd18}
 Iref vib ib_core 20u
 Vvc vctrl 0 {vct}
 Vvg vg 0 0.9
+Vva va 0 0.9
 Efc9 fc9 0 vdd18 0 {floor(fcode/512)-2*floor(fcode/1024)}
 Efc8 fc8 0 vdd18 0 {floor(fcode/256)-2*floor(fcode/512)}
 Efc7 fc7 0 vdd18 0 {floor(fcode/128)-2*floor(fcode/256)}
@@ -44,7 +45,7 @@ Efc3 fc3 0 vdd18 0 {floor(fcode/8)-2*floor(fcode/16)}
 Efc2 fc2 0 vdd18 0 {floor(fcode/4)-2*floor(fcode/8)}
 Efc1 fc1 0 vdd18 0 {floor(fcode/2)-2*floor(fcode/4)}
 Efc0 fc0 0 vdd18 0 {floor(fcode/1)-2*floor(fcode/2)}
-Xlco vdd18 0 ib_core vctrl vg fc9 fc8 fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0 tankp tankn lco
+Xlco vdd18 0 ib_core vctrl vg va fc9 fc8 fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0 tankp tankn lco
 * start at amplitude: A ~ 1.0 V differential peak, Q 10 -> 0.1 V across the coil's resistance
 .ic v(tankp)=1.2 v(tankn)=1.1
 .control

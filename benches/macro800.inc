@@ -19,9 +19,9 @@ Vref vref 0 {vref}
 Xldo vdd33 0 vref vdd18 ldo
 Xbias vdd18 0 ib_core_b ib_vctrl bias
 Vmib ib_core_b ib_core 0
-Xvctrl vdd18 0 ib_vctrl sc4 sc3 sc2 sc1 sc0 vctrl vg vctrl
+Xvctrl vdd18 0 ib_vctrl sc4 sc3 sc2 sc1 sc0 vctrl vg va vctrl
 Vmlco vdd18 vdd18_lco 0
-Xlco vdd18_lco 0 ib_core vctrl vg fc9 fc8 fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0 tankp tankn lco
+Xlco vdd18_lco 0 ib_core vctrl vg va fc9 fc8 fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0 tankp tankn lco
 Xsq vdd18 0 tankp tankn ck800 squarer
 * div32 as a load on ck800: its 5 fF wire and about 5.5 fF of first-stage gates (measured as
 * 10.3-11.1 fF of charge per edge on the clock bench)

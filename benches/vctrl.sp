@@ -13,7 +13,7 @@ vref vref 0 {vref}
 xldo vdd33 0 vref vdd18 ldo
 xb vdd18 0 ibc ibv bias
 xdc ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xv vdd18 0 ibv sc4 sc3 sc2 sc1 sc0 vctrl vg vctrl
+xv vdd18 0 ibv sc4 sc3 sc2 sc1 sc0 vctrl vg va vctrl
 e4 sc4 0 vdd18 0 {floor(scode/16) - 2*floor(scode/32)}
 e3 sc3 0 vdd18 0 {floor(scode/8) - 2*floor(scode/16)}
 e2 sc2 0 vdd18 0 {floor(scode/4) - 2*floor(scode/8)}

@@ -36,7 +36,7 @@
 * Per-bit devices that are not capacitance-defining (switches, pulls, fine varactors) are one
 * instance with m = number of units, so every bit scales exactly; the MIM units are separate
 * instances (independent mismatch draws).
-* Ports: vdd18 vss tankp tankn vctrl vg fc9 fc8 fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0
+* Ports: vdd18 vss tankp tankn vctrl vg va fc9 fc8 fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0
 *
 * --- coarse unit cell: 10 MIM units a side, tankp -> a, tankn -> b (c0, the bottom plate, on
 * --- the tank node, so its extracted substrate capacitance loads the tank, not the switch node)
@@ -63,7 +63,7 @@ XCn8 tankn b sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XCn9 tankn b sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 .ends tank_cu
 *
-.subckt tank vdd18 vss tankp tankn vctrl vg fc9 fc8 fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0
+.subckt tank vdd18 vss tankp tankn vctrl vg va fc9 fc8 fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0
 * --- fine bits. Cell: MIM unit tank -> f (bridge), cap_var_lvt gate f, n-well w (bit's inverter
 * --- output: 1.8 V when the bit is 0 = depletion, least C), substrate vss. The p and n halves share
 * --- the well, a differential virtual ground, so the minimum inverter does not load the tank.
@@ -75,21 +75,21 @@ XIn0 w0 fc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 XIp0 w0 fc0 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XF0p0 tankp f0p sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XV0p f0p w0 vss sky130_fd_pr__cap_var_lvt w=6.83 l=1.0 m=1
-XRf0p f0p vg vss sky130_fd_pr__res_high_po w=0.35 l=352 m=1
+XRf0p f0p va vss sky130_fd_pr__res_high_po w=0.35 l=352 m=1
 XF0n0 tankn f0n sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XV0n f0n w0 vss sky130_fd_pr__cap_var_lvt w=6.83 l=1.0 m=1
-XRf0n f0n vg vss sky130_fd_pr__res_high_po w=0.35 l=352 m=1
+XRf0n f0n va vss sky130_fd_pr__res_high_po w=0.35 l=352 m=1
 * fine bit 1: 2 cell(s) a side
 XIn1 w1 fc1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIp1 w1 fc1 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XF1p0 tankp f1p sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XF1p1 tankp f1p sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XV1p f1p w1 vss sky130_fd_pr__cap_var_lvt w=6.83 l=1.0 m=2
-XRf1p f1p vg vss sky130_fd_pr__res_high_po w=0.35 l=352 m=2
+XRf1p f1p va vss sky130_fd_pr__res_high_po w=0.35 l=352 m=2
 XF1n0 tankn f1n sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XF1n1 tankn f1n sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XV1n f1n w1 vss sky130_fd_pr__cap_var_lvt w=6.83 l=1.0 m=2
-XRf1n f1n vg vss sky130_fd_pr__res_high_po w=0.35 l=352 m=2
+XRf1n f1n va vss sky130_fd_pr__res_high_po w=0.35 l=352 m=2
 * fine bit 2: 4 cell(s) a side
 XIn2 w2 fc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIp2 w2 fc2 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -98,13 +98,13 @@ XF2p1 tankp f2p sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XF2p2 tankp f2p sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XF2p3 tankp f2p sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XV2p f2p w2 vss sky130_fd_pr__cap_var_lvt w=6.83 l=1.0 m=4
-XRf2p f2p vg vss sky130_fd_pr__res_high_po w=0.35 l=352 m=4
+XRf2p f2p va vss sky130_fd_pr__res_high_po w=0.35 l=352 m=4
 XF2n0 tankn f2n sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XF2n1 tankn f2n sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XF2n2 tankn f2n sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XF2n3 tankn f2n sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XV2n f2n w2 vss sky130_fd_pr__cap_var_lvt w=6.83 l=1.0 m=4
-XRf2n f2n vg vss sky130_fd_pr__res_high_po w=0.35 l=352 m=4
+XRf2n f2n va vss sky130_fd_pr__res_high_po w=0.35 l=352 m=4
 * fine bit 3: 8 cell(s) a side
 XIn3 w3 fc3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIp3 w3 fc3 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -117,7 +117,7 @@ XF3p5 tankp f3p sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XF3p6 tankp f3p sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XF3p7 tankp f3p sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XV3p f3p w3 vss sky130_fd_pr__cap_var_lvt w=6.83 l=1.0 m=8
-XRf3p f3p vg vss sky130_fd_pr__res_high_po w=0.35 l=352 m=8
+XRf3p f3p va vss sky130_fd_pr__res_high_po w=0.35 l=352 m=8
 XF3n0 tankn f3n sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XF3n1 tankn f3n sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XF3n2 tankn f3n sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
@@ -127,7 +127,7 @@ XF3n5 tankn f3n sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XF3n6 tankn f3n sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XF3n7 tankn f3n sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XV3n f3n w3 vss sky130_fd_pr__cap_var_lvt w=6.83 l=1.0 m=8
-XRf3n f3n vg vss sky130_fd_pr__res_high_po w=0.35 l=352 m=8
+XRf3n f3n va vss sky130_fd_pr__res_high_po w=0.35 l=352 m=8
 * fine bit 4: 16 cell(s) a side
 XIn4 w4 fc4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIp4 w4 fc4 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -148,7 +148,7 @@ XF4p13 tankp f4p sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XF4p14 tankp f4p sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XF4p15 tankp f4p sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XV4p f4p w4 vss sky130_fd_pr__cap_var_lvt w=6.83 l=1.0 m=16
-XRf4p f4p vg vss sky130_fd_pr__res_high_po w=0.35 l=352 m=16
+XRf4p f4p va vss sky130_fd_pr__res_high_po w=0.35 l=352 m=16
 XF4n0 tankn f4n sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XF4n1 tankn f4n sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XF4n2 tankn f4n sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
@@ -166,7 +166,7 @@ XF4n13 tankn f4n sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XF4n14 tankn f4n sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XF4n15 tankn f4n sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XV4n f4n w4 vss sky130_fd_pr__cap_var_lvt w=6.83 l=1.0 m=16
-XRf4n f4n vg vss sky130_fd_pr__res_high_po w=0.35 l=352 m=16
+XRf4n f4n va vss sky130_fd_pr__res_high_po w=0.35 l=352 m=16
 * --- coarse bits: n unit cells on the bit's nodes a/b, and per unit (m = n):
 * --- switch nfet_01v8 w 8 l 0.15 between a and b (gate = bit; VGS 1.8 V: about 50 ohm, unit Q ~ 60;
 * ---   its drain junctions, about 4 fF a side, are most of the off-state residue);
@@ -178,20 +178,20 @@ XU5_0 tankp tankn a5 b5 tank_cu
 XMs5 a5 fc5 b5 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
 XMd5a a5 fc5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
 XRu5a a5 u5a vss sky130_fd_pr__res_high_po w=0.35 l=215 m=1
-XMu5a u5a fc5 vg vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMu5a u5a fc5 va vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 XMd5b b5 fc5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
 XRu5b b5 u5b vss sky130_fd_pr__res_high_po w=0.35 l=215 m=1
-XMu5b u5b fc5 vg vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMu5b u5b fc5 va vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 * coarse bit 6: 2 unit cell(s)
 XU6_0 tankp tankn a6 b6 tank_cu
 XU6_1 tankp tankn a6 b6 tank_cu
 XMs6 a6 fc6 b6 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
 XMd6a a6 fc6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
 XRu6a a6 u6a vss sky130_fd_pr__res_high_po w=0.35 l=215 m=2
-XMu6a u6a fc6 vg vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+XMu6a u6a fc6 va vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 XMd6b b6 fc6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
 XRu6b b6 u6b vss sky130_fd_pr__res_high_po w=0.35 l=215 m=2
-XMu6b u6b fc6 vg vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+XMu6b u6b fc6 va vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 * coarse bit 7: 4 unit cell(s)
 XU7_0 tankp tankn a7 b7 tank_cu
 XU7_1 tankp tankn a7 b7 tank_cu
@@ -200,10 +200,10 @@ XU7_3 tankp tankn a7 b7 tank_cu
 XMs7 a7 fc7 b7 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
 XMd7a a7 fc7 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
 XRu7a a7 u7a vss sky130_fd_pr__res_high_po w=0.35 l=215 m=4
-XMu7a u7a fc7 vg vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+XMu7a u7a fc7 va vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 XMd7b b7 fc7 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
 XRu7b b7 u7b vss sky130_fd_pr__res_high_po w=0.35 l=215 m=4
-XMu7b u7b fc7 vg vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+XMu7b u7b fc7 va vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 * coarse bit 8: 8 unit cell(s)
 XU8_0 tankp tankn a8 b8 tank_cu
 XU8_1 tankp tankn a8 b8 tank_cu
@@ -216,10 +216,10 @@ XU8_7 tankp tankn a8 b8 tank_cu
 XMs8 a8 fc8 b8 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
 XMd8a a8 fc8 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
 XRu8a a8 u8a vss sky130_fd_pr__res_high_po w=0.35 l=215 m=8
-XMu8a u8a fc8 vg vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+XMu8a u8a fc8 va vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 XMd8b b8 fc8 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
 XRu8b b8 u8b vss sky130_fd_pr__res_high_po w=0.35 l=215 m=8
-XMu8b u8b fc8 vg vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+XMu8b u8b fc8 va vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 * coarse bit 9: 16 unit cell(s)
 XU9_0 tankp tankn a9 b9 tank_cu
 XU9_1 tankp tankn a9 b9 tank_cu
@@ -240,10 +240,10 @@ XU9_15 tankp tankn a9 b9 tank_cu
 XMs9 a9 fc9 b9 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16
 XMd9a a9 fc9 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16
 XRu9a a9 u9a vss sky130_fd_pr__res_high_po w=0.35 l=215 m=16
-XMu9a u9a fc9 vg vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+XMu9a u9a fc9 va vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
 XMd9b b9 fc9 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16
 XRu9b b9 u9b vss sky130_fd_pr__res_high_po w=0.35 l=215 m=16
-XMu9b u9b fc9 vg vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+XMu9b u9b fc9 va vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
 * --- varactor branch (R5), a side: MIM 21.2 x 21.2 (2 x 21.35^2 = 912 fF) to the gate node v;
 * --- cap_var_lvt w 5.0 l 0.5 x 47 (vm; 117.5 um2, ~230 fF at Vgw = 0, so the MIM is 4 x C_var at
 * --- Vmid), n-well on vctrl; gate to vg through res_high_po 1 x 15 um (~5.3 kOhm: 25 x the gate

@@ -7,8 +7,8 @@ Xldo vdd33 vss vref vdd18 ldo
 Xbias vdd18 vss ib_core_b ib_vctrl bias
 * zero-volt meter on the core's reference current: the startup bench reads bias settling here
 Vib ib_core_b ib_core 0
-Xvctrl vdd18 vss ib_vctrl sc4 sc3 sc2 sc1 sc0 vctrl vg vctrl
-Xlco vdd18 vss ib_core vctrl vg fc9 fc8 fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0 tankp tankn lco
+Xvctrl vdd18 vss ib_vctrl sc4 sc3 sc2 sc1 sc0 vctrl vg va vctrl
+Xlco vdd18 vss ib_core vctrl vg va fc9 fc8 fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0 tankp tankn lco
 Xsq vdd18 vss tankp tankn ck800 squarer
 Xdiv vdd18 vss ck800 clk25 div32
 .ends texlo

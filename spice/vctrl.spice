@@ -15,7 +15,9 @@
 * resistor: S and the crossing do not move with the resistor corner.
 * Slope S = N*0.2 uA*0.45 %/K*185 kOhm: N = 5 gives about 0.8 mV/K, N = 36 about 6 mV/K.
 * Sizes from build/gmid/nfet_01v8.csv and pfet_01v8.csv (tt, 27 C). Diffusion 0.29 um each side.
-.subckt vctrl vdd18 vss ib_vctrl sc4 sc3 sc2 sc1 sc0 vctrl vg
+.subckt vctrl vdd18 vss ib_vctrl sc4 sc3 sc2 sc1 sc0 vctrl vg va
+* va: the array's pull rail (architecture: VDD18/2); until the rebuild it is vg itself
+Vva va vg 0
 
 * --- references ---------------------------------------------------------------------------------
 * PTAT: ib_vctrl into 50 units (W 2, L 4: 0.1 uA/um near gm/ID 19 at L 4 -- long for matching).
