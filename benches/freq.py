@@ -8,10 +8,10 @@ After each transient a frequency bench writes the measured stretch of the tank w
 
 (its tran starts saving at the settling time, so the file holds only what is measured). This
 script finds the rising zero crossings of the differential voltage, linearly interpolated between
-time points, and takes two successive 64-period windows from the first crossing. The figure is the
+time points, and takes two successive 32-period windows from the first crossing. The figure is the
 second window's frequency, and it is accepted only when the two windows agree within 20 ppm
 (architecture, Run time: window-agreement settling). A file that is missing, unparsed, short of
-129 crossings or not settled stops the script with an error (exit 1), so no figure is printed
+65 crossings or not settled stops the script with an error (exit 1), so no figure is printed
 from a failed run.
 
     python3 benches/freq.py MODE [DIR]      DIR defaults to $SIGNOFF_DIR
@@ -26,7 +26,7 @@ import re
 import sys
 
 F_TARGET = 800e6
-PERIODS = 64
+PERIODS = 32
 AGREE_PPM = 20.0
 # trim steps judged by the specification: the ends and the five coarse carries
 STEP_PAIRS = [(0, 1), (31, 32), (63, 64), (127, 128), (255, 256), (511, 512), (1022, 1023)]

@@ -1,20 +1,24 @@
 #!/usr/bin/env python3
 """TEXLO start-up figures from the startup bench's waveforms (its post script).
 
-Reads $SIGNOFF_DIR/clk25.txt (time, v(clk25) at every time point) and ib.txt (time, the core's
-reference current on a 1 ns grid), written by benches/startup.sp, and prints
+Reads $SIGNOFF_DIR/clk25.txt (time, v(clk25) at every time point) and qib.txt (time, the integral
+of the core's reference current on a 1.25 ns grid), written by benches/startup.sp, and prints
 
   settle_us  µs from the end of the 1 µs VDD33 ramp until every later CLK25 period lies within
              40 ns ± 1000 ppm (specification: startup row); 0 when it is settled by the ramp's end
-  bias_us    µs from the ramp's start until the core's reference current stays within 5 % of its
-             final value (the mean over the last 0.2 µs)
+  bias_us    µs from the ramp's start until the core's reference current, averaged over each
+             1.25 ns (one tank period, so the 2f0 charging current of the tail cascode's gate drops
+             out: review C7), stays within 5 % of its final value (the mean over the last 0.2 µs)
   fout_mhz   CLK25 frequency over the last 20 periods
   periods    output periods seen after the ramp, and the last period's error (ppm)
 
-Rising edges of CLK25 are taken at half the 1.8 V rail, linearly interpolated. An output that
-has not settled (fewer than 20 good periods at the end of the run, or no output) gives settle_us
-as the time from the ramp's end to the end of the run, 2.4 us, a lower bound that fails the row,
-and says so; the run's other figures stand. A missing or unparsed file stops with an error.
+Rising edges of CLK25 are taken at half the 1.8 V rail, linearly interpolated. The run must be
+long enough for the row (review C9): it must reach the row's limit, 2 µs after the ramp's end, and
+five output periods more, so that any settle time within the limit is followed by at least five
+good periods; a shorter run stops with an error. An output that has not settled (fewer than five
+good periods at the end of the run, or no output) gives settle_us as the time from the ramp's end
+to the end of the run, a lower bound past the limit that fails the row, and says so; the run's
+other figures stand. A missing or unparsed file stops with an error.
 """
 import os
 import sys
@@ -26,7 +30,8 @@ T_RAMP = 1e-6
 T_OUT = 40e-9
 TOL_PPM = 1000.0
 V_TH = 0.9
-MIN_TAIL = 20
+MIN_TAIL = 5
+LIMIT = 2e-6
 
 
 def rising_edges(t, v, th):
@@ -66,14 +71,34 @@ def bias_time(t, ib, window=0.2e-6, tol=0.05):
     return 0.0 if last_out is None else last_out
 
 
+def period_means(t, q):
+    """Mean current over each grid interval, from its integral q on the grid t."""
+    tm, im = [], []
+    for i in range(1, len(t)):
+        dt = t[i] - t[i - 1]
+        if dt <= 0:
+            raise MeasureError("qib.txt: time does not rise")
+        tm.append(t[i])
+        im.append((q[i] - q[i - 1]) / dt)
+    return tm, im
+
+
+def check_length(t_end, t_ramp=T_RAMP, limit=LIMIT, period=T_OUT, tail=MIN_TAIL):
+    need = t_ramp + limit + tail * period
+    if t_end < need * (1 - 1e-9):
+        raise MeasureError(f"the run ends at {t_end * 1e6:.3f} us, before {need * 1e6:.3f} us "
+                           "(the ramp, the row's limit and five periods): too short for the row")
+
+
 def main():
     d = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR")
     if not d:
         sys.exit("startup.py: no folder given and SIGNOFF_DIR is not set")
     try:
         t, v = read_wrdata(os.path.join(d, "clk25.txt"))[:2]
-        tb, ib = read_wrdata(os.path.join(d, "ib.txt"))[:2]
-        bias = bias_time(tb, ib)
+        tq, q = read_wrdata(os.path.join(d, "qib.txt"))[:2]
+        bias = bias_time(*period_means(tq, q))
+        check_length(t[-1])
     except MeasureError as e:
         sys.exit(f"startup.py: ERROR {e}")
     edges = rising_edges(t, v, V_TH)

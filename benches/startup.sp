@@ -3,11 +3,20 @@ TEXLO startup bench: the whole macro from the VDD33 ramp to a settled 25 MHz out
 * 1 us; VREF is ideal and rises with VDD33 until 1.2 V, then holds; CLK25 drives 100 fF.
 * A seeded Gaussian current (trrandom, 1 uA rms in 1 ns steps) into tankp stands in for the
 * noise that starts a real oscillator; a symmetric circuit in a noiseless simulator never starts.
-* maxstep 5 ps: the whole macro for 3.4 us at 3 ps takes about 45 min on one core; at 5 ps the
-* transient's frequency error is about 50 ppm at 800 MHz ((w h)^2/12), against the row's 1000 ppm.
-* The frequency benches keep 3 ps (about 20 ppm).
+* maxstep 5 ps: at 5 ps the transient's frequency error is (w h)^2/12 = 53 ppm at
+* 800 MHz, against the row's 1000 ppm; the frequency benches keep 3 ps (about 20 ppm).
+* Start (uic): every node at 0 V, as at power-up with VDD33 and VREF at 0 V; the transient then
+* follows the ramp. No operating point is solved at t = 0: at zero supply the macro's nodes are
+* held only by off transistors, and the direct Newton iterate there ran away far enough that the
+* kit's varactor charge overflowed ("out of range for cosh"), which voided the run (review C6).
+* Run length 3.2 us: the ramp's 1 us, the row's 2 us, and five output periods past the row's
+* limit, so a settle time within the row is followed by periods that show it (startup.py checks
+* that the run is that long).
 * ngspice prints vdd18_peak_v (review R1: <= 1.95 V) and idd_ma (mean VDD33 current over the last
-* 1 us, 25 output periods); startup.py prints settle_us and bias_us from the written waveforms.
+* 0.6 us, 15 output periods); startup.py prints settle_us from the written output and bias_us from
+* the core's reference current averaged over each 1.25 ns (one tank period: the meter also
+* carries the 2f0 charging current of the tail cascode's gate, review C7), from its integral
+* written on a 1.25 ns grid.
 .include $ROOT/spice/ldo.spice
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/vctrl.spice
@@ -32,14 +41,14 @@ Ikick 0 xtexlo.tankp dc 0 trrandom(2 1n 0 1u)
 option method=trap
 set wr_singlescale
 save clk25 vdd18 i(vdd33) i(v.xtexlo.vib)
-tran 5p 3.4u 0 5p
+tran 1.25n 3.2u 0 5p uic
 meas tran vdd18_peak_v max v(vdd18)
-meas tran idd avg i(vdd33) from=2.4u to=3.4u
+meas tran idd avg i(vdd33) from=2.6u to=3.2u
 let idd_ma = -idd*1e3
 echo "idd_ma = $&idd_ma"
 wrdata clk25.txt v(clk25)
-let ib = i(v.xtexlo.vib)
-linearize ib
-wrdata ib.txt ib
+let qib = integ(i(v.xtexlo.vib))
+linearize qib
+wrdata qib.txt qib
 .endc
 .end

@@ -1,9 +1,13 @@
 TEXLO trim bench: tank frequency at 14 frequency codes, the die's slope code
-* The macro without div32 (benches/macro800.inc) at the corner. Codes 0, 1023 and both sides of
-* the ends and of the five coarse carries; freq.py prints fmax_mhz, fmin_mhz, step_min_ppm,
-* step_max_ppm and unit_lsb (coarse unit over fine LSB, review R6).
+* The oscillator with its real bias and v_ctrl (benches/osc800.inc) on an ideal rail at the
+* corner's vdd18 (architecture, Benches: trim), at the corner's process and temperature. Codes 0,
+* 1023 and both sides of the ends and of the five coarse carries, each its own operating point
+* and transient as the accuracy bench runs one (direct op, kick, 130 ns at maxstep 3 ps, saved
+* from 36 ns); freq.py prints fmax_mhz, fmin_mhz, step_min_ppm, step_max_ppm and unit_lsb
+* (coarse unit over fine LSB, review R6).
 .include $ROOT/trim/codes.spice
-.include $ROOT/benches/macro800.inc
+Vdd18 vdd18 0 {vdd18}
+.include $ROOT/benches/osc800.inc
 .control
 option method=trap
 set wr_singlescale
@@ -13,10 +17,8 @@ while i < 14
   let code = const.clist[const.i]
   alterparam fc = $&code
   reset
-* reset drops the transient-op setting: set it again for every point
-  optran 0 0 0 5n 1.5u 0.3u
   save tankp tankn
-  tran 3p 220n 40n 3p
+  tran 3p 130n 36n 3p
   set cs = $&code
   wrdata tank_c{$cs}.txt v(tankp)-v(tankn) v(tankp)+v(tankn)
   destroy

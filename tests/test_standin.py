@@ -109,3 +109,16 @@ def test_kit_header_missing_kit_stops(tmp_path):
     corner = {"name": "tt", "process": "tt"}
     with pytest.raises(SystemExit, match="missing"):
         standin.kit_header(corner, str(tmp_path / "nokit"))
+
+
+def test_inline_flattens_nested_root_includes(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "a.spice").write_text(".subckt a x\nR1 x 0 1k\n.ends a\n")
+    (tmp_path / "benches" / "inner.inc").write_text(".include $ROOT/spice/a.spice\nXa n1 a\n")
+    (tmp_path / "benches" / "outer.inc").write_text("V1 n1 0 1\n.include $ROOT/benches/inner.inc\n")
+    monkeypatch.setattr(standin, "ROOT", str(tmp_path))
+    text = standin.inline(str(tmp_path / "benches" / "outer.inc"))
+    assert "$ROOT" not in text
+    assert ".include" not in text
+    assert text.splitlines() == ["V1 n1 0 1", ".subckt a x", "R1 x 0 1k", ".ends a", "Xa n1 a"]

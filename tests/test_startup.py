@@ -34,7 +34,7 @@ def test_no_output_is_an_error():
 
 def test_unsettled_tail_is_an_error():
     with pytest.raises(MeasureError):
-        startup.settle_time(edges(n=30, bad=(20,)))
+        startup.settle_time(edges(n=30, bad=(26,)))  # three good periods after the last bad one
 
 
 def test_bias_time():
@@ -43,8 +43,9 @@ def test_bias_time():
     assert startup.bias_time(t, ib) == pytest.approx(0.76e-6, abs=2e-9)
 
 
-def write_run(folder, f_out, t_end=3.4e-6, start=1.1e-6):
-    """clk25.txt: a clock of f_out (a sine about half the rail) from `start`; ib.txt: 20 uA."""
+def write_run(folder, f_out, t_end=3.2e-6, start=1.1e-6):
+    """clk25.txt: a clock of f_out (a sine about half the rail) from `start`; qib.txt: the
+    integral of a reference current that rises to 20 uA by 0.5 us, on a 1.25 ns grid."""
     import math
     with open(folder / "clk25.txt", "w") as fh:
         fh.write(" time v(clk25)\n")
@@ -53,10 +54,12 @@ def write_run(folder, f_out, t_end=3.4e-6, start=1.1e-6):
             v = 0.9 - 0.9 * math.cos(2 * math.pi * f_out * (t - start)) if t >= start else 0.0
             fh.write(f"{t:.12e} {v:.9f}\n")
             t += dt
-    with open(folder / "ib.txt", "w") as fh:
-        fh.write(" time ib\n")
-        for i in range(3401):
-            fh.write(f"{i * 1e-9:.12e} {20e-6 * min(1.0, i / 500):.12e}\n")
+    with open(folder / "qib.txt", "w") as fh:
+        fh.write(" time qib\n")
+        q, dt = 0.0, 1.25e-9
+        for i in range(int(round(t_end / dt)) + 1):
+            fh.write(f"{i * dt:.12e} {q:.12e}\n")
+            q += 20e-6 * min(1.0, (i + 0.5) * dt / 0.5e-6) * dt
 
 
 def run_main(folder):
@@ -82,6 +85,23 @@ def test_main_not_settled_gives_a_failing_lower_bound(tmp_path):
     r = run_main(tmp_path)
     assert r.returncode == 0
     fig = dict(l.split(" = ") for l in r.stdout.splitlines() if " = " in l)
-    assert float(fig["settle_us"]) == pytest.approx(2.4, abs=1e-6)
+    assert float(fig["settle_us"]) == pytest.approx(2.2, abs=1e-6)
     assert "not settled" in r.stdout
     assert float(fig["bias_us"]) > 0
+
+
+def test_main_short_run_is_an_error(tmp_path):
+    write_run(tmp_path, 25e6, t_end=2.9e-6)  # ends before the row's limit and five periods
+    r = run_main(tmp_path)
+    assert r.returncode != 0
+    assert "too short" in r.stdout + r.stderr
+
+
+def test_period_means_drop_a_periodic_ripple():
+    import math
+    dt, f2 = 1.25e-9, 1.6e9  # grid of one tank period; ripple at twice the tank frequency
+    t = [i * dt for i in range(101)]
+    q = [20e-6 * x + 5e-6 / (2 * math.pi * f2) * math.sin(2 * math.pi * f2 * x) for x in t]
+    _, im = startup.period_means(t, q)
+    assert max(abs(x - 20e-6) for x in im) < 1e-9
+

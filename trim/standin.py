@@ -44,12 +44,9 @@ SCODE_MID = 16
 SCODE_PROBES = (8, 24)
 T_SEARCH = 27.0
 T_SLOPE = 85.0
-# A reading's two 64-period windows must agree within this (ppm). The benches' figures keep the
-# architecture's 20 ppm; a trim reading chooses a code whose step is 100-250 ppm, and the whole
-# macro's frequency still drifts by up to a few hundred ppm between windows 40-250 ns after start
-# (vctrl and vg settle slowly: design failures, "Frequency benches do not settle within their
-# windows"), so readings accept 500 ppm: about two codes, which the stand-in's codes carry.
-READ_AGREE_PPM = 500.0
+# A reading's two 32-period windows must agree within the architecture's 20 ppm, as a bench's
+# figure must (review C9: the first stand-in accepted 500 ppm while the macro still drifted).
+READ_AGREE_PPM = 20.0
 V_TESTER = 3.3
 
 
@@ -81,9 +78,22 @@ def kit_header(corner, pdk_root):
     return "\n".join(lines)
 
 
+def inline(path):
+    """A fixture's text with its `.include $ROOT/...` lines replaced by the files they name, as
+    signoff flattens a deck (ngspice itself does not read $ROOT)."""
+    out = []
+    with open(path) as f:
+        for ln in f:
+            parts = ln.split()
+            if len(parts) == 2 and parts[0].lower() == ".include" and parts[1].startswith("$ROOT/"):
+                out.append(inline(os.path.join(ROOT, parts[1][len("$ROOT/"):])))
+            else:
+                out.append(ln.replace("$ROOT", ROOT).rstrip("\n"))
+    return "\n".join(out)
+
+
 def deck(corner, header, temp, vdd, fcode, scode):
-    with open(os.path.join(ROOT, "benches/macro800.inc")) as f:
-        fixture = f.read().replace("$ROOT", ROOT)
+    fixture = inline(os.path.join(ROOT, "benches/macro800.inc"))
     p = corner["params"]
     return "\n".join([
         f"* stand-in trim reading: die {p['die']} ({corner['name']}), {temp} C, {vdd} V, "
@@ -92,8 +102,8 @@ def deck(corner, header, temp, vdd, fcode, scode):
         f".param vdd={vdd} vref={p['vref']} vdd18={p['vdd18']} die={p['die']}",
         f".param fcode={fcode} scode={scode}",
         fixture,
-        ".control", "optran 0 0 0 5n 1.5u 0.3u", "option method=trap", "set wr_singlescale", "save tankp tankn",
-        "tran 3p 250n 40n 3p",
+        ".control", "option method=trap", "set wr_singlescale", "save tankp tankn",
+        "tran 3p 130n 36n 3p",
         "wrdata tank_acc.txt v(tankp)-v(tankn) v(tankp)+v(tankn)",
         ".endc", ".end", ""])
 

@@ -1,7 +1,7 @@
 # TEXLO review table
 
 Each finding of the design review of the plan (the shared design review, R1–R12) and of the second
-review (issue 4), the guard that stands for it in this project, and its status now. "Built" means the
+review (issue 4) and of the review of the first circuit (C1–C9), the guard that stands for it in this project, and its status now. "Built" means the
 guard runs in `signoff run signoff/texlo.toml`; "pending" means it is listed in signoff/pending with
 its reason. Statuses name the run that set them (see README, "Results").
 
@@ -16,7 +16,16 @@ its reason. Statuses name the run that set them (see README, "Results").
 | R7 | capacitor-only nodes in the array | DC path for every inner node | every bench's operating point converges without rshunt (no bench sets rshunt); the lco bench prints the array Q | built: no bench sets rshunt; array Q 82–83 at code 1023 (lco bench). The whole macro's op needs a transient op (design failures: "out of range for cosh") |
 | R8 | slope code moves the 27 °C frequency | PTAT and CTAT both V/R on res_high_po | vctrl bench prints `pivot_mv`; own row `vctrl_pivot` ≤ 3 mV. The cocotb case with a 15 K pivot offset needs the search logic: not built | open: pivot 0.33 mV at tt, 41.4 mV at ss_cold, 40.3 mV at ff_hot, 8–241 mV over 20 mismatch samples (vctrl bench, sign-off run of e56f3b2); row vctrl_pivot pending; the stand-in trim corrects fcode from 27 °C readings at two slope codes |
 | R9 | trim quantization and the 85 °C lever | nearest-of-two final comparison | cocotb cases (85 °C reading ±2 counts and ±1 K, model slope ±3 ppm/K): the search logic is not built | pending (`trim-search-logic`) |
-| R10 | one-sided temperature residual | the model offsets the 27 °C target | accuracy row (locked) at six temperatures; the model's predicted residual: not built | built: ldo bench ramp_peak_v 1.880 / 1.891 / 1.900 V at tt / ss_cold / ff_hot in the sign-off run of e56f3b2 (own row ldo_ramp_peak); startup bench vdd18_peak_v in the sign-off run. The review's planted case (remove the pull-up) does not fail: with the OTA biased from VREF the pull-up never acts (peak unchanged, 1.859 V at tt); the planted case removes the ramp feed-forward instead (tests/faults/r1_no_ramp_feedforward.patch: 2.10 V at tt), a [[fault]] on ldo_ramp_peak0 |
-| R11 | trim range at cap low | array span ≥ 725–875 MHz at tt | trim_above and trim_below rows (locked) at every corner | built: ldo bench ramp_peak_v 1.880 / 1.891 / 1.900 V at tt / ss_cold / ff_hot in the sign-off run of e56f3b2 (own row ldo_ramp_peak); startup bench vdd18_peak_v in the sign-off run. The review's planted case (remove the pull-up) does not fail: with the OTA biased from VREF the pull-up never acts (peak unchanged, 1.859 V at tt); the planted case removes the ramp feed-forward instead (tests/faults/r1_no_ramp_feedforward.patch: 2.10 V at tt), a [[fault]] on ldo_ramp_peak1 |
-| R12 | sign-off run time | per-bench budgets, one process a point, window-agreement settling | README records the whole run's time and each bench's | built: ldo bench ramp_peak_v 1.880 / 1.891 / 1.900 V at tt / ss_cold / ff_hot in the sign-off run of e56f3b2 (own row ldo_ramp_peak); startup bench vdd18_peak_v in the sign-off run. The review's planted case (remove the pull-up) does not fail: with the OTA biased from VREF the pull-up never acts (peak unchanged, 1.859 V at tt); the planted case removes the ramp feed-forward instead (tests/faults/r1_no_ramp_feedforward.patch: 2.10 V at tt), a [[fault]] on ldo_ramp_peak2 |
+| R10 | one-sided temperature residual | the model offsets the 27 °C target to centre the residual; slope span +20…+120 ppm/K | accuracy row (locked) at six temperatures; the model bench prints its predicted residual | open: the model is not built (pending `model`), so no target offset; the slope span is measured on the vctrl and varactor benches (see C2) |
+| R11 | trim range at cap low | array span ≥ 725–875 MHz at tt; fixed MIM set so code 1023 reaches 776 MHz at ff_hot with the compensation's lift at 105 °C (C5) | trim_above and trim_below rows (locked) at every corner, on the oscillator with its real bias and v_ctrl | see README, Results (trim rows) |
+| R12 | sign-off run time | per-bench budgets; direct operating point and 130 ns frequency transients; window-agreement settling (C8) | README records CPU-minutes per bench and the whole run's wall time; CI within its limit | see README, Run times |
 | I4.1 | `make trim` would choose codes from the die's own characterised parameters, which a tester never has | the trim procedure may use only a tester's readings (counts at 27 and 85 °C, at a second slope code if needed) and one parameter set frozen for all corners; the corner netlist acts only as the die | the `make trim` rule is written into architecture notes of this project (README, "Trim"); the stand-in trim/standin.py already uses only frequency readings | pending (`trim-frozen-model`): make trim and the model are not built |
+| C1 | v_ctrl and vg too weak for their load | vctrl, vg and va from unity-gain followers into RF bypasses; the array's pulls and bridges return to va, vg carries only the varactor gates | every frequency bench's window agreement (20 ppm over two 32-period windows from 36 ns); the vctrl bench prints settle_vctrl_ns, settle_vg_ns, settle_va_ns (own rows ≤ 10 ns) and each follower's phase margin (own rows ≥ 45°) | see README, Results |
+| C2 | varactor biased on the knee of its C–V | vg − vctrl(27 °C) at the C–V transition's centre; small swing, larger varactor share | benches/varactor.sp prints C, dC/dV and the bias point against the centre; the accuracy bench prints vgw_mv at every point | see README, Results |
+| C3 | pivot from two large, separately mirrored currents | PTAT − CTAT formed once; the 5-bit code scales that one difference | vctrl bench prints pivot_mv (own row vctrl_pivot ≤ 3 mV) and pivot_lin_mv (departure from a line in the code); vctrl_monotonic (locked) in 20 samples | see README, Results |
+| C4 | tail headroom and open-loop amplitude | headroom designed in at every accuracy point; swing held over temperature | own row tail_headroom ≥ 50 mV, now the least Vds − Vdsat over the measured cycles (accuracy bench); amplitude (amp_v) printed at every accuracy point | see README, Results |
+| C5 | trim_below at ff_hot judged on the wrong bench | fixed MIM re-sized with the compensation's lift at 105 °C counted | trim rows (locked) on the trim bench, now the oscillator with its real bias and v_ctrl on an ideal rail | see README, Results |
+| C6 | runs voided by Newton excursions | frequency benches: the operating point is solved directly (no transient op) once the bias's start-up is well posed; startup bench: starts from the power-up state (uic, every node at 0 V with the supplies at 0 V), so no operating point is solved at zero supply | signoff voids a run on any ngspice error: startup row (locked) at every corner, every frequency row | see README, Results |
+| C7 | bias start-up slow, and its figure wrong | bias start-up (bias block) | startup.py's bias_us now reads the core's reference current averaged over each 1.25 ns tank period (the 2f0 charging current drops out); bias_startup (locked stretch) | see README, Results |
+| C8 | sign-off run time | direct op; 130 ns transients at 3 ps for every frequency point; the trim bench on an ideal rail; a 3.2 µs startup run at 5 ps; fewer instances in vctrl | README's run-time table (CPU-minutes per bench); CI within its limit | see README, Run times |
+| C9 | figures that can pass while the circuit fails | settle by construction; stand-in readings held to the benches' 20 ppm; supply bench reports vg − vctrl (dvgw_mv); startup.py refuses a run shorter than the ramp, the row's limit and five periods; R10–R12 above corrected | the benches' figures; this table | built |
