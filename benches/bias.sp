@@ -1,7 +1,10 @@
 * TEXLO bias bench: ib_core and ib_vctrl into the receiving diodes, over temperature, over the
 * 1.8 V rail, and from a 1 us rail ramp
 * The diodes stand for the core's and the vctrl block's input devices (one VGS to vss); a 0 V
-* source in series with each reads its current. vdd18 is the corner's {vdd18}.
+* source in series with each reads its current. vdd18 is the corner's {vdd18}. Ccl stands for the
+* core's cascode-gate decoupling (1 pF MIM) and MCT's gate (~0.5 pF), which the bias charges.
+* start_us is counted from the rail's end (1 us): the last time ib_core lies outside 5 % of its
+* final value, less 1 us (review C7: within 0.4 us of VDD18 regulating).
 .include ../spice/bias.spice
 
 vdd vdd18 0 dc {vdd18} pwl(0 0 1u {vdd18} 10u {vdd18})
@@ -9,6 +12,7 @@ xb vdd18 0 ibc ibv bias
 vmc ibc ibcd 0
 vmv ibv ibvd 0
 xdc ibcd ibcd 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Ccl ibcd 0 1.5p
 xdv ibvd ibvd 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .control
@@ -34,7 +38,10 @@ if tlast < 0
   echo "bias: ERROR ib_core never outside 5 % (no start-up seen)"
   quit 1
 end
-let st = tlast*1e6
+let st = tlast*1e6 - 1
+if st < 0
+  let st = 0
+end
 echo "start_us = $&st"
 * --- 27 C values, DC at the rail's {vdd18} ---------------------------------------------------
 dc temp 27 27 1

@@ -1,11 +1,14 @@
-TEXLO lco bench: the oscillator (core + tank + coil) on an ideal 1.8 V rail
-* Design bench of the level lco (spice/lco.spice). Ideal rail {vdd18}, an ideal 20 uA sourced
-* into ib_core, vctrl = vg = 0.9 V (ideal), frequency code fcode as bit*V(vdd18) E-sources.
+TEXLO lco bench: the oscillator (core + tank + coil) with its real bias on an ideal 1.8 V rail
+* Design bench of the level lco (spice/lco.spice). Ideal rail {vdd18}; the bias block
+* (spice/bias.spice) sources ib_core into the core's reference (review C4: the swing is judged
+* with the real bias, whose ib_core rises +0.45 %/K), ib_vctrl into a diode standing for vctrl's
+* input; vctrl = vg = va = 0.9 V (ideal); frequency code fcode as bit*V(vdd18) E-sources.
 * Runs the codes 0 1 31 32 63 64 127 128 255 256 511 512 1022 1023 (alterparam + reset),
-* then code 512 at vctrl = 0.85 and 0.95 V. Each point: tran with maxstep 3 ps (trap), the
-* tank started at amplitude, only the measured nodes saved; the frequency is the second of two
-* successive 64-period windows of v(tankp)-v(tankn) after td, accepted when the two agree
-* within 20 ppm (architecture, Run time); a failed measure stops the run (no stale figure).
+* code 512 at vctrl = 0.85 and 0.95 V, then code 512 at -40, 27 and 105 C (option temp).
+* Each point: tran with maxstep 3 ps (trap), the tank started at amplitude, only the measured
+* nodes saved; the frequency is the second of two successive 32-period windows of
+* v(tankp)-v(tankn) after td, accepted when the two agree within 20 ppm (architecture, Run
+* time); a failed measure stops the run (no stale figure).
 * Start at amplitude without uic: the op is solved with the tank nodes held at CM +- A/(2Q),
 * which puts the inductor's peak current A/(w*L) through the coil resistance (a zero crossing of
 * a sine of amplitude A). Holding the nodes at +-A/2 instead would force A/R = 0.2 A
@@ -13,25 +16,33 @@ TEXLO lco bench: the oscillator (core + tank + coil) on an ideal 1.8 V rail
 * Prints fmax_mhz (code 0), fmin_mhz (1023), step_min_ppm, step_max_ppm (step k =
 * (f(k) - f(k+1))/f(k), the seven pairs), unit_lsb (coarse unit over fine LSB from 1/f^2 at
 * codes 0, 31, 32), f_mid_mhz (512), amp_v (differential peak at 512), cm_v, itail_ma (mean
-* rail current at 512: the tail, the reference is fed apart), headroom_mv (least of the time-
-* averaged Vds - Vdsat of the tail MT and its cascode MCT at 512), kvco_ppm_mv (512, vctrl
-* 0.9 -+ 0.05 V) and q_array: the array's Q at full swing, from the code-1023 oscillation
-* itself: the tank's differential current i (lco's meters) against v = v(tankp)-v(tankn) and
-* its quadrature vq = (dv/dt)/w over the second window: Q = mean(i*vq)/mean(i*v) (reactive over
-* active power of the tank subcircuit: pair, tail and coil excluded).
+* rail current of the lco at 512: the tail; the bias is fed through its own meter),
+* headroom_mv (the LEAST over the second window of Vds - Vdsat of the tail MT and of its
+* cascode MCT, at code 512 and at each of the three temperatures: review C4, the time average
+* hid the part of each cycle in triode), kvco_ppm_mv (512, vctrl 0.9 -+ 0.05 V), q_array (the
+* array's Q at full swing, from the code-1023 oscillation itself: the tank's differential
+* current i (lco's meters) against v = v(tankp)-v(tankn) and its quadrature vq = (dv/dt)/w over
+* the second window: Q = mean(i*vq)/mean(i*v)), and the swing over temperature at code 512:
+* amp_m40_v, amp_27_v, amp_105_v, amp_spread_pct (half the range over the mean, in %), with
+* headroom_m40_mv, headroom_27_mv, headroom_105_mv and itail_m40_ma, itail_105_ma.
 * The headroom reads the tail devices' vdsat by their schematic names (signoff --schematic once
 * the core is drawn). Also prints step_<k>_ppm for each of the seven pairs.
-* Run time: 16 transients of 240 ns at 3 ps, 77..89 s a point (signoff sim, one thread):
-* about 21 min at tt, 22 at ss_cold, 24 at ff_hot.
+* Run time: 19 transients of 205 ns at 3 ps (was 16 of 240 ns), about 65 s a point at tt: the
+* windows need td = 100 ns (the cascode gate settles through the bias line's 10 kohm and the
+* 1 pF decoupling; at td = 70 ns the windows differed by 55 ppm at tt, -40 C) and 64 periods
+* at the lowest frequency (code 1023, ss: ~673 MHz, 95 ns).
 .include ../spice/core.spice
 .include ../spice/tank.spice
 .include ../spice/coil.spice
 .include ../spice/lco.spice
+.include ../spice/bias.spice
 .param fcode = 512
 .param vct = 0.9
 Vdd vdd18 0 {vdd18}
-Vib vib 0 {vdd18}
-Iref vib ib_core 20u
+* the bias block on its own meter, so i(vdd) is the lco's current alone
+Vdb vdd18 vddb 0
+Xbias vddb 0 ib_core ibv bias
+xdv ibv ibv 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Vvc vctrl 0 {vct}
 Vvg vg 0 0.9
 Vva va 0 0.9
@@ -50,42 +61,52 @@ Xlco vdd18 0 ib_core vctrl vg va fc9 fc8 fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0 tankp t
 .ic v(tankp)=1.2 v(tankn)=1.1
 .control
 option method=trap
-let fm_td = 40n
-compose clist values 0 1 31 32 63 64 127 128 255 256 511 512 1022 1023 512 512
-compose vlist values 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.85 0.95
-let fl = vector(16)
+let fm_td = 100n
+* points 0-15 at the corner's temperature; 16-18: code 512 at -40, 27, 105 C
+compose clist values 0 1 31 32 63 64 127 128 255 256 511 512 1022 1023 512 512 512 512 512
+compose vlist values 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.85 0.95 0.9 0.9 0.9
+compose tlist values -40 27 105
+let fl = vector(19)
 * code-512 and code-1023 figures: amp, cm, itail, tail and cascode headroom, q_array
 let res = vector(6)
+* per temperature (points 16-18): amplitude, least headroom, tail current
+let tamp = vector(3)
+let thr = vector(3)
+let titl = vector(3)
 let i = 0
-while i < 16
+while i < 19
   let code = clist[i]
   let vc = vlist[i]
   alterparam fcode = $&code
   alterparam vct = $&vc
   reset
-  save tankp tankn xlco.xcore.ntx xlco.xcore.ns i(vdd) i(v.xlco.vmtp) i(v.xlco.vmtn) @m.xlco.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xlco.xcore.xmct.msky130_fd_pr__nfet_01v8[vdsat]
-  tran 3p 240n 30n 3p
+  if i > 15
+    let tk = tlist[i - 16]
+    option temp = $&tk
+  end
+  save tankp tankn ib_core xlco.xcore.ntx xlco.xcore.ns i(vdd) i(v.xlco.vmtp) i(v.xlco.vmtn) @m.xlco.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xlco.xcore.xmct.msky130_fd_pr__nfet_01v8[vdsat]
+  tran 3p 205n 95n 3p
   let fm_vd = v(tankp)-v(tankn)
   let fm_a = -1
   let fm_b = -1
   let fm_c = -1
   meas tran fm_a when fm_vd=0 rise=1 td=$&fm_td
-  meas tran fm_b when fm_vd=0 rise=65 td=$&fm_td
-  meas tran fm_c when fm_vd=0 rise=129 td=$&fm_td
+  meas tran fm_b when fm_vd=0 rise=33 td=$&fm_td
+  meas tran fm_c when fm_vd=0 rise=65 td=$&fm_td
   if fm_a < 0 or fm_b <= fm_a or fm_c <= fm_b
-    echo "lco: ERROR code $&code vctrl $&vc: fewer than 128 periods after td: no oscillation or run short"
+    echo "lco: ERROR code $&code vctrl $&vc: fewer than 64 periods after td: no oscillation or run short"
     quit 1
   end
-  let fm_f1 = 64/(fm_b - fm_a)
-  let fm_f = 64/(fm_c - fm_b)
+  let fm_f1 = 32/(fm_b - fm_a)
+  let fm_f = 32/(fm_c - fm_b)
   let fm_agree = abs(fm_f - fm_f1)/fm_f*1e6
   if fm_agree > 20
     echo "lco: ERROR code $&code vctrl $&vc: windows disagree by $&fm_agree ppm (limit 20): not settled"
     quit 1
   end
   let fl[i] = fm_f
-  echo "lco: code $&code vctrl $&vc f_hz $&fm_f agree_ppm $&fm_agree"
-  if i = 11
+  echo "lco: point $&i code $&code vctrl $&vc f_hz $&fm_f agree_ppm $&fm_agree"
+  if i = 11 or i > 15
 * code 512: amplitude, common mode, tail current and headroom over the second window
     let fm_vs = (v(tankp)+v(tankn))/2
     let pk = -1
@@ -101,17 +122,31 @@ while i < 16
     meas tran itl avg idd from=$&fm_b to=$&fm_c
     let dmt = v(xlco.xcore.ntx) - @m.xlco.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
     let dmc = v(xlco.xcore.ns) - v(xlco.xcore.ntx) - @m.xlco.xcore.xmct.msky130_fd_pr__nfet_01v8[vdsat]
-    meas tran hmt avg dmt from=$&fm_b to=$&fm_c
-    meas tran hmc avg dmc from=$&fm_b to=$&fm_c
+* least over the window, not the mean: the part of each cycle in triode counts
+    meas tran hmt min dmt from=$&fm_b to=$&fm_c
+    meas tran hmc min dmc from=$&fm_b to=$&fm_c
     if itl <= 0 or cmv <= 0 or pk <= 0
       echo "lco: ERROR code 512: a measure of amplitude, common mode or current failed"
       quit 1
     end
-    let res[0] = (pk - vl)/2
-    let res[1] = cmv
-    let res[2] = itl*1e3
-    let res[3] = hmt*1e3
-    let res[4] = hmc*1e3
+    if i = 11
+      let res[0] = (pk - vl)/2
+      let res[1] = cmv
+      let res[2] = itl*1e3
+      let res[3] = hmt*1e3
+      let res[4] = hmc*1e3
+    else
+      let j = i - 16
+      let tamp[j] = (pk - vl)/2
+      let titl[j] = itl*1e3
+      let thr[j] = hmt*1e3
+      if hmc < hmt
+        let thr[j] = hmc*1e3
+      end
+      let ta_v = tamp[j]
+      let ti_ma = titl[j]
+      echo "lco: temp $&tk C amp $&ta_v V headroom MT $&hmt MCT $&hmc V itail $&ti_ma mA"
+    end
   end
   if i = 13
 * code 1023: the array's Q at full swing (reactive over active power into the tank)
@@ -162,7 +197,19 @@ end
 let hmt_mv = res[3]
 let hmc_mv = res[4]
 let q_array = res[5]
-echo "lco: headroom of the tail MT $&hmt_mv mV, of its cascode MCT $&hmc_mv mV (Vds - Vdsat, mean)"
+echo "lco: headroom of the tail MT $&hmt_mv mV, of its cascode MCT $&hmc_mv mV (Vds - Vdsat, least over a cycle)"
+let amp_m40_v = tamp[0]
+let amp_27_v = tamp[1]
+let amp_105_v = tamp[2]
+let amp_spread_pct = (vecmax(tamp) - vecmin(tamp))/2/mean(tamp)*100
+let headroom_m40_mv = thr[0]
+let headroom_27_mv = thr[1]
+let headroom_105_mv = thr[2]
+let itail_m40_ma = titl[0]
+let itail_105_ma = titl[2]
+if vecmin(thr) < headroom_mv
+  let headroom_mv = vecmin(thr)
+end
 echo "fmax_mhz = $&fmax_mhz"
 echo "fmin_mhz = $&fmin_mhz"
 echo "step_min_ppm = $&step_min_ppm"
@@ -175,6 +222,15 @@ echo "itail_ma = $&itail_ma"
 echo "headroom_mv = $&headroom_mv"
 echo "kvco_ppm_mv = $&kvco_ppm_mv"
 echo "q_array = $&q_array"
+echo "amp_m40_v = $&amp_m40_v"
+echo "amp_27_v = $&amp_27_v"
+echo "amp_105_v = $&amp_105_v"
+echo "amp_spread_pct = $&amp_spread_pct"
+echo "headroom_m40_mv = $&headroom_m40_mv"
+echo "headroom_27_mv = $&headroom_27_mv"
+echo "headroom_105_mv = $&headroom_105_mv"
+echo "itail_m40_ma = $&itail_m40_ma"
+echo "itail_105_ma = $&itail_105_ma"
 let s0 = st[0]
 let s1 = st[1]
 let s2 = st[2]

@@ -1,12 +1,19 @@
 * bias -- TEXLO bias: weak-inversion beta multiplier with start-up on the regulated 1.8 V rail
 * (R3), and a VGS/R current on the same res_high_po (R8). Ports: vdd18 vss ib_core ib_vctrl.
-*   I_P  = n*Vt*ln(8)/rs                         (V/R, PTAT)          5 uA at tt, 27 C
-*   I_C  = VGS(xmc1)/rc                          (V/R, CTAT)          3 uA
-*   ib_vctrl = 2*I_P                             10 uA, PTAT reference for vctrl
-*   ib_core  = 5*I_P - 1.5*I_C                   20 uA, TC +0.35 %/K (R4): I_P alone rises
-*              0.25 %/K (the poly's +0.05 %/K takes some of 1/T) and I_C falls 0.2 %/K, so
-*              4.4 uA of I_C taken off 24.6 uA of I_P gives (24.6*0.25 + 4.4*0.2)/20 = 0.35 %/K.
-* Both outputs are PMOS mirror outputs sourced into the receiving block's diode NMOS.
+*   I_P  = n*Vt*ln(8)/rs                         (V/R, PTAT)          4.9 uA at tt, 27 C
+*   I_C  = VGS(xmc1)/rc                          (V/R, CTAT)          9.2 uA
+*   ib_vctrl = 2*I_P                             10 uA, PTAT reference for vctrl (unchanged)
+*   ib_core  = 6*I_P - I_C                       20 uA at tt, 27 C; +0.45 %/K (C4): the tank's
+*              loss conductance (coil R at +0.35 %/K, the pairs' output conductance, softer
+*              switching as mobility falls) needs the tail to rise about 1.9x from -40 to
+*              105 C for a constant swing. I_P alone rises 0.25 %/K and I_C falls 0.2 %/K, so
+*              29.2 uA of I_P less 9.2 uA of I_C gives (29.2*0.25 + 9.2*0.2)/20 = 0.46 %/K.
+*              Measured (scratch dc deck, core load): 13.5 / 20.1 / 26.2 uA at -40 / 27 / 105 C.
+* ib_core leaves through a 10 kohm series resistor (rser): with the core's 1 pF cascode-gate
+* capacitor it is a low-pass (16 MHz) that keeps the core's 2f0 kick-back (MCT's gate-drain
+* charge) out of the mirror, and it bounds the mirror's Newton iterate: without it the op of
+* bias + core threw ib_core to 17-42 V (the output PMOS, at its start-guess gate, pushes mA
+* into a node whose only path is the core's resistor-biased cascode) and failed direct Newton.
 * Sizes from build/gmid/nfet_01v8.csv and pfet_01v8.csv (tt, 27 C). Diffusion 0.29 um each
 * side of a finger: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 .subckt bias vdd18 vss ib_core ib_vctrl
@@ -32,27 +39,27 @@ xms2 sx n1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 p
 * ngspice rejects as fatal; 0.5/20 is as weak (0.57 uA at ss, 27 C, VSD 1.8 V).
 xms3 sx vss vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* --- CTAT: I_C = VGS(xmc1)/rc ----------------------------------------------------------------
-* xmp3 feeds xmc1 with I_P; xmc2 closes the loop and forces VGS(xmc1) onto rc.
+* --- CTAT: I_C = VGS(xmc1)/rc, taken straight off ib_core -----------------------------------
+* xmp3 feeds xmc1 with I_P; xmc2 closes the loop, forces VGS(xmc1) onto rc and sinks I_C from
+* the ib_core port itself. (The first cut returned I_C through a PMOS diode xmp4, a PMOS copy
+* and an NMOS mirror: four devices more, and the diode at xmc2's drain made the direct Newton
+* iteration of the bias alone fail; with xmc2's drain on ib_core it converges directly.)
 * xmc1 gm/ID 23 at L 1 (0.05 uA/um): 5 uA -> W 104, deep weak inversion for the steepest
 * VGS(T); at W 13 (moderate inversion) VGS/R fell only 0.1 %/K.
 xmp3 cb n2 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=12 l=2 m=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmc1 cb ca vss vss sky130_fd_pr__nfet_01v8 w=13 l=1 m=8 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xmc2 cc cb ca vss sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
-* rc 170 kOhm: VGS 0.5 V / 3 uA.
-xrc ca vss vss sky130_fd_pr__res_high_po w=1.41 l=737
-* gm/ID 15 at L 2: 3 uA -> W 24.
-xmp4 cc cc vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=12 l=2 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* I_C turned into a sink: xmp5 copies it into the diode xmn5; xmn6 (1.5x) takes 4.4 uA off
-* ib_core. gm/ID 10 at L 2 (nfet table, 0.26 uA/um... 2.6 uA/um at W 1): 3 uA -> W 8 near
-* gm/ID 13; xmn6 W 12.
-xmp5 cd cc vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=12 l=2 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmn5 cd cd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn6 ib_core cd vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* xmc2 carries I_C = 9.2 uA (W 13, L 1: 0.7 uA/um, gm/ID ~20); its drain sits on ib_core
+* (1.0-1.2 V), 0.5 V above ca: saturated.
+xmc2 ib_core cb ca vss sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+* rc 55 kOhm: VGS(xmc1) 0.505 V / 9.2 uA; l = (55000 - 221)/230.5 - 0.25 = 237.
+xrc ca vss vss sky130_fd_pr__res_high_po w=1.41 l=237
 
 * --- outputs ------------------------------------------------------------------------------------
 * ib_vctrl = 2*I_P (6 fingers against xmp2's 3).
 xmov ib_vctrl n2 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=12 l=2 m=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* ib_core PTAT part 5*I_P = 24.6 uA (15 fingers), less 1.5*I_C by xmn6.
-xmoc ib_core n2 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=12 l=2 m=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* ib_core PTAT part 6*I_P = 29.2 uA (18 fingers against xmp2's 3), less I_C by xmc2.
+xmoc ibo n2 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=12 l=2 m=18 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* rser 10 kOhm (res_high_po w 1.41: l = (10000 - 221)/230.5 - 0.25 = 42.2): 0.29 V at 29 uA,
+* leaving xmoc >= 0.3 V of VSD at ib_core 1.22 V (ff_hot).
+xrser ibo ib_core vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 .ends bias

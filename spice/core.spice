@@ -8,10 +8,17 @@
 * cascode, resistor-biased: one input current, and M1 and MT see the same Vds, so the 1:75
 * ratio holds without CLM error). ib_core sits at VGS + I*Rb: 1.09 V tt, 1.18 V ss_cold,
 * 1.01 V ff_hot (op), not one VGS: the bias block's PMOS output keeps >= 0.6 V of Vsd.
-* Measured (benches/lco.sp, code 512): tail 1.50 mA tt / 1.52 ss_cold; mean Vds - Vdsat of MT
-* and MCT 147/244 mV tt, 199/102 mV ss_cold; differential peak 0.87 V tt, 0.90 V ss_cold.
-* Small-signal at the op (AC, 800 MHz): 0.20 pF differential (wire load included), -6.5 mS tt
-* (-5.4 mS ff_hot) against ~2.3 mS of tank loss at code 1023: start-up margin > 2.
+* Second cut (review C4): wider pairs (NMOS 60, PMOS 160) lift the tank common mode by 60 mV
+* and give the tail stack about 0.57-0.61 V at the lowest point of ns over a cycle; a 1 pF MIM
+* on the cascode gate (ib_core) holds it against MCT's 2f0 gate-drain kick (with the bias
+* block's 10 kohm series resistor a 16 MHz low-pass). ib_core now rises +0.45 %/K (bias), so
+* the tail is 1.0-2.0 mA over -40..105 C at tt.
+* Measured (scratch transients, real bias, ideal 1.8 V rail, code 512): least Vds - Vdsat over
+* a cycle of MT / MCT at -40, 27, 105 C: tt 80/355, 146/223, 224/70 mV; ss 73/207, 139/116,
+* 212/-8 mV; ff 89/412, 152/222, 223/41 mV. Short of the 80 mV target at 105 C (MCT) and at
+* ss, -40 C (MT): I*Rb follows ib_core's +0.45 %/K, so Vds(MT) grows 0.22 V over the range
+* while ns stays flat (0.58-0.59 V at its lowest). Open: Rb from a current without that TC,
+* or the cascode gate from a replica of the tail node.
 * Device junctions (ad as pd ps) as drawn: finger width Wf = W/nf, 0.29 um diffusions,
 * drains on the inner strips (ad = int((nf+1)/2)*Wf*0.29, as = int((nf+2)/2)*Wf*0.29, pd/ps
 * the matching perimeters).
@@ -35,15 +42,21 @@ XMT ntx nd vss vss sky130_fd_pr__nfet_01v8 w=480 l=0.5 nf=75 ad=70.53 as=70.53 p
 XMCT ns ib_core ntx vss sky130_fd_pr__nfet_01v8 w=225 l=0.25 nf=75 ad=33.06 as=33.06 pd=250 ps=250
 * --- NMOS cross-coupled pair, halves as separate instances (they draw apart)
 * gm/ID 12 at L 0.15 (nfet_01v8_lvt table): 25.2 uA/um -> 0.75 mA (DC, each) in W 30;
-* W 40 (gm/ID ~13, 10 mS) for VGS headroom at ss_cold; 8 fingers of 5 um.
-XMN1 tankp tankn ns vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XMN2 tankn tankp ns vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* W 60 (12.5 uA/um, gm/ID ~15) for a lower VGS, so ns sits higher and the tail stack keeps
+* its headroom at ss and 105 C (C4); 12 fingers of 5 um.
+XMN1 tankp tankn ns vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.5 ps=74.1
+XMN2 tankn tankp ns vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.5 ps=74.1
 * --- PMOS cross-coupled pair (lvt: standard pfet_01v8 needs VSG ~1.1 V at L >= 0.25)
-* gm/ID 6.5 at L 0.35 (pfet_01v8_lvt table): ~7 uA/um -> 0.75 mA in W ~100 (VSG ~0.6 V),
-* gm ~4.9 mS. Start-up: (gmn + gmp)/2 ~ 7.5 mS against ~2.5 mS of tank loss (Rp ~400 ohm
-* with the array): margin 3.
-XMP1 tankp tankn vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
-XMP2 tankn tankp vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+* gm/ID 6.5 at L 0.35 (pfet_01v8_lvt table): ~7 uA/um -> 0.75 mA in W ~100 (VSG ~0.6 V);
+* W 160 (4.7 uA/um, gm/ID ~7.5, VSG ~0.53 V) lifts the tank common mode, and so ns, by
+* ~60 mV (op: 1.24 V against 1.18 V), gm ~5.6 mS. Start-up: (gmn + gmp)/2 against ~2.5 mS of
+* tank loss (Rp ~400 ohm with the array): margin about 3. 32 fingers of 5 um.
+XMP1 tankp tankn vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
+XMP2 tankn tankp vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
+* --- cascode-gate decoupling: 1 pF (22 x 22 um MIM, 2 fF/um2) against MCT's Cgd (~70 fF):
+* the 2f0 ripple of ns reaches ib_core attenuated ~15x, so it no longer rectifies into a
+* shift of the cascode bias.
+XCcg ib_core vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * --- schematic wire load: tank routes from the pairs to the coil and the array, about
 * 150 um of wide top metal each at ~0.13 fF/um -> 20 fF a node (goes once drawn).
 Cwp tankp vss 20f

@@ -7,16 +7,17 @@
 *   fc4..fc0  fine, binary: 16/8/4/2/1 fine cells a side. A fine cell is ONE MIM unit (the same
 *             geometry) in series with a cap_var_lvt whose n-well is switched between 1.8 V
 *             (depletion, least C) and 0 V (accumulation) by the bit's inverter.
-*   varactor branch: a MIM in series with a cap_var_lvt a side, gate biased at vg, n-well on
-*             vctrl (R5): C falls as vctrl rises (about 22 ppm of frequency per mV near Vmid).
+*   varactor branch: tank_var a side, a MIM in series with a cap_var_lvt, gate biased at vg,
+*             n-well on vctrl (R5), biased at its C-V centre (vg - vctrl = +0.25 V, C2): C falls
+*             as vctrl rises, 156 / 119 / 135 ppm of frequency per mV at tt / ss_cold / ff_hot.
 *   fixed MIM: the rest of the 3.92 pF.
 * Sizes at tt (AC at 800 MHz, tank alone, tank nodes at 1.15 V): LSB 1.57 fF, coarse unit
 * 31.7 LSB (carry 31->32 = 0.6 LSB), span code 0..1023 1.59 pF, tank-alone Q 81 at code 1023
-* (116 at code 0). In the oscillator (benches/lco.sp, tt): 880.8 MHz at code 0, 723.5 MHz at
+* (116 at code 0). In the oscillator (benches/lco.sp, tt, first circuit): 880.8 MHz at code 0, 723.5 MHz at
 * 1023, steps 98..226 ppm.
 * Coarse/fine tracking (R6). The coarse unit follows the MIM (Ca +-11.5 %, dw +-0.095 um
 * on a 2.33 um plate) and the switch junctions: about +25 %/-20 % at ss_cold/ff_hot.
-* The fine cell's bridge node needs a DC path to vg (R7): a res_high_po with R >> the
+* The fine cell's bridge node needs a DC path to va (R7): a res_high_po with R >> the
 * bridge's reactance, whose poly-to-substrate capacitance (about 4 fF) sits on the bridge and
 * moves with the cap corner like the MIM, while the varactor moves the other way (tox +6 %).
 * At the geometric mean of the varactor's two states that capacitance cuts the on/off ratio
@@ -28,10 +29,10 @@
 * 98 / 183 / 207 ppm). The varactor's C is flat in both states (accumulation at Vgw +0.9 V,
 * depletion at -0.9 V), so swing and temperature barely move it. This departs from the letter
 * of R6 (MOS sensitivity 1/10 of the MIM's): see the report.
-* DC paths (R7): fine bridges and varactor gates through res_high_po to vg; coarse off-switch
-* nodes through res_high_po + a PMOS switch to vg when off (the poly on the node side, so the
+* DC paths (R7): fine bridges through res_high_po to va, varactor gates to vg; coarse off-switch
+* nodes through res_high_po + a PMOS switch to va when off (the poly on the node side, so the
 * PMOS only carries the poly's current and cannot rectify the swing), and through the NMOS
-* pull-downs to 0 V when on. Every off node sits at vg (0.9 V) and swings +-0.45 V: no junction
+* pull-downs to 0 V when on. Every off node sits at va (0.9 V) and swings +-0.45 V: no junction
 * forward-biases.
 * Per-bit devices that are not capacitance-defining (switches, pulls, fine varactors) are one
 * instance with m = number of units, so every bit scales exactly; the MIM units are separate
@@ -244,20 +245,31 @@ XMu9a u9a fc9 va vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.
 XMd9b b9 fc9 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16
 XRu9b b9 u9b vss sky130_fd_pr__res_high_po w=0.35 l=215 m=16
 XMu9b u9b fc9 va vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
-* --- varactor branch (R5), a side: MIM 21.2 x 21.2 (2 x 21.35^2 = 912 fF) to the gate node v;
-* --- cap_var_lvt w 5.0 l 0.5 x 47 (vm; 117.5 um2, ~230 fF at Vgw = 0, so the MIM is 4 x C_var at
-* --- Vmid), n-well on vctrl; gate to vg through res_high_po 1 x 15 um (~5.3 kOhm: 25 x the gate
-* --- node's reactance; 6 ns with its ~1.1 pF, so the gate's rectified shift settles within the
-* --- benches' 40 ns). Sized for 22 ppm/mV at tt (measured 21.9). Near Vgw = 0 the varactor sits
-* --- at the low knee of its C-V (kit model: transition at Vgw ~ +0.25..0.33 V): see the report.
-XCcp tankp vp sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
-XVp vp vctrl vss sky130_fd_pr__cap_var_lvt w=5.0 l=0.5 vm=47
-XRvp vp vg vss sky130_fd_pr__res_high_po w=1 l=15
-XCcn tankn vn sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
-XVn vn vctrl vss sky130_fd_pr__cap_var_lvt w=5.0 l=0.5 vm=47
-XRvn vn vg vss sky130_fd_pr__res_high_po w=1 l=15
+* --- varactor branch (C2): one tank_var (below) a side; wells on vctrl, gates on vg.
+Xvbp tankp vctrl vg vss tank_var
+Xvbn tankn vctrl vg vss tank_var
 * --- fixed MIM: two plates in antiparallel (each bottom plate on one tank node, for symmetry),
-* --- 2 x 2 fF/um2 x 25.98^2 = 2 x 1.350 pF; sets code 0 near 880 MHz at tt with the core's ~0.2 pF.
-XCf0 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=25.83 l=25.83
-XCf1 tankn tankp sky130_fd_pr__cap_mim_m3_1 w=25.83 l=25.83
+* --- 2 x 2 fF/um2 x 23.22^2 = 2 x 1.078 pF: the first circuit's 2 x 1.350 pF less the varactor
+* --- branch's growth at its new bias (+0.60 pF differential at Vgw = +0.25 V, tt), plus 55 fF
+* --- (1.4 % of the tank) for the trim range at ff_hot, 105 C (review C5).
+XCf0 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=23.07 l=23.07
+XCf1 tankn tankp sky130_fd_pr__cap_mim_m3_1 w=23.07 l=23.07
 .ends tank
+*
+* --- varactor branch, one side (C2): tank node t -> MIM -> gate node v; cap_var_lvt gate v, n-well
+* --- on vctrl; v biased at vg through res_high_po. Biased at the centre of its C-V transition at
+* --- 27 C (vg - vctrl = +0.25 V at tt, set in vctrl), where dC/dV peaks, so the compensation's gain
+* --- moves least with corner; the slope range comes from the branch's share of the tank, not from
+* --- a large swing (code 31 moves vg - vctrl by about +-0.06 V over -40..105 C).
+* --- cap_var_lvt w 5 l 0.5 x 188 (470 um2, 4 x the first circuit's): AC at 800 MHz, tt, Vgw
+* --- +0.25 V: branch 1.38 pF, dC/dV 3.8 pF/V a side (benches/varactor.sp).
+* --- MIM 42.56 x 42.56 um (2 fF/um2 x 42.71^2 = 3.65 pF): 4 x C_var at Vgw = 0 (R5), 1.6 x at the
+* --- bias point; the tank's swing reaches the varactor at about 0.6 of its amplitude.
+* --- gate resistor res_high_po 4 x 15 um (~1.3 kOhm): ~30 x the gate node's reactance at 800 MHz
+* --- (~5.9 pF), so its loss stays a few % of the tank's; tau = R*C ~ 7.8 ns (the gate node's own
+* --- settling after a charge step, whatever drives vg).
+.subckt tank_var t vctrl vg vss
+XCc t v sky130_fd_pr__cap_mim_m3_1 w=42.56 l=42.56
+XV v vctrl vss sky130_fd_pr__cap_var_lvt w=5.0 l=0.5 vm=188
+XR v vg vss sky130_fd_pr__res_high_po w=4 l=15
+.ends tank_var

@@ -1,158 +1,111 @@
-* vctrl -- TEXLO temperature-compensation voltage: vctrl = Vmid + S(scode)*(T - 27 C), vg = Vmid
-* Ports: vdd18 vss ib_vctrl sc4 sc3 sc2 sc1 sc0 vctrl vg. 01v8 devices on the 1.8 V rail.
-*   I_P: the bias block's 10 uA PTAT reference (n*Vt*ln 8 over res_high_po), into xnd.
-*   I_C: VGS(xmc1) over rc, res_high_po as well (R8): a CTAT V/R.
-* A unit takes I_P/50 (PTAT) or I_C/10 (CTAT), both 0.2 uA at 27 C: rc is set so they are equal
-* there. 36 units of each kind (5 fixed + binary 1, 2, 4, 8, 16 on sc0..sc4), each a separate
-* instance so mismatch draws apart. In each unit the PTAT source pushes I_Pu into vctrl and the
-* CTAT sink draws I_Cu from it; the net N*(I_Pu - I_Cu), zero at 27 C, is summed into the
-* vctrl string, two equal resistors from vdd18 and vss (Thevenin vdd18/2, 185 kOhm).
-* vg comes from an equal string that carries no slope current, drawn interleaved with the first
-* so that they match: vg = Vmid = vdd18/2 at every code and temperature, and vctrl crosses it
-* at 27 C. (A single string with vctrl hung off vg through a resistor moves vg by the slope
-* current times the string's Thevenin resistance; handing that current back with complementary
-* copies pushed vg to the rail on the copies' few-% mirror error.) V/R currents into a poly
-* resistor: S and the crossing do not move with the resistor corner.
-* Slope S = N*0.2 uA*0.45 %/K*185 kOhm: N = 5 gives about 0.8 mV/K, N = 36 about 6 mV/K.
-* Sizes from build/gmid/nfet_01v8.csv and pfet_01v8.csv (tt, 27 C). Diffusion 0.29 um each side.
+* vctrl -- TEXLO temperature-compensation voltages (review C1, C3):
+*   vctrl = Vmid + S(scode)*(T - 27 C),  vg = vctrl(27 C) + 0.25 V,  va = Vmid,  Vmid = VDD18/2.
+* Ports: vdd18 vss ib_vctrl sc4 sc3 sc2 sc1 sc0 vctrl vg va. 01v8 devices on the 1.8 V rail.
+*
+* One difference, formed once. ib_vctrl (the bias block's 10 uA PTAT, n*Vt*ln 8 over res_high_po)
+* lands in the diode xnd; xnp sinks I_P = ib_vctrl/5 = 2 uA from the summing node x. The CTAT
+* current I_C = VGS(xm1)/rc, res_high_po as well (R8), is sourced into x by xpcs. At 27 C the two
+* are equal (rc sets it); their difference I_P - I_C moves +6.4 nA/K (0.32 %/K of 2 uA, tt).
+* x is the virtual ground of the vctrl amplifier (xoc, + input at Vmid), so the mirrors' drains
+* sit at one voltage whatever the code and temperature, and
+*   vctrl = Vmid + Vos_c + (I_P - I_C)*R(scode)
+* with R(scode) the feedback string from vctrl to x: R0 = 5.53 Ru plus binary segments 1, 2, 4, 8,
+* 16 Ru, each shorted by a PMOS switch when its bit is 0. Both currents are V/R on res_high_po and
+* R is res_high_po too, so S does not move with the resistor corner or its TC. S is linear in the
+* code, monotonic by construction (every segment is Ru*2^k and its switch's on-resistance is the
+* same fraction of it: switch widths scale as 1/2^k), and the pivot is one offset x code + a
+* constant: (I_P - I_C)(27 C)*R(scode) + Vos_c, which two 27 C readings at two codes trim.
+* Followers: xog (vg from the divider tap ng = Vmid + 0.25 V) and xoa (va from nm = Vmid), 5T
+* OTAs in unity feedback; each output carries an RF bypass MIM. Their offsets are constants.
+* Loop probes (0 V / 0 A, as in the ldo): vlb*/ilb* sit in each amplifier's feedback wire at its
+* - input; benches alter their ac values and the step source for phase margin and settling.
+* Sizes from build/gmid/nfet_01v8.csv, pfet_01v8.csv, pfet_01v8_lvt.csv (tt, 27 C).
+* Diffusion 0.29 um each side of a finger: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
+* Current from vdd18 at tt, 27 C: 2 (feed) + 2 (I_C) + 2 (I_C copy) + 3 (divider) + 35 + 25 + 15
+* (amplifiers) = 84 uA, plus ib_vctrl's 10 uA from the bias block.
 .subckt vctrl vdd18 vss ib_vctrl sc4 sc3 sc2 sc1 sc0 vctrl vg va
-* va: the array's pull rail (architecture: VDD18/2); until the rebuild it is vg itself
-Vva va vg 0
 
-* --- references ---------------------------------------------------------------------------------
-* PTAT: ib_vctrl into 50 units (W 2, L 4: 0.1 uA/um near gm/ID 19 at L 4 -- long for matching).
-xnd ib_vctrl ib_vctrl vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=50 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* PMOS PTAT gate ppt: 5 units (1 uA) through the diode xppd of 5 PMOS units.
-xnpp ppt ib_vctrl vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xppd ppt ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* CTAT: xpcb feeds xmc1 with 2 uA PTAT; xmc2 holds VGS(xmc1) across rc, I_C = 2 uA at 27 C.
-* xmc1 gm/ID 23 at L 1 (0.05 uA/um): W 40, weak inversion for the steepest VGS(T).
-xpcb cb ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc1 cb ca vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmc2 pct cb ca vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* rc: res_high_po 0.69 wide, R = 409 + 471*(l + 0.247); set so I_C/10 = I_P/50 at 27 C.
-xrc ca vss vss sky130_fd_pr__res_high_po w=0.69 l=559.8
-* PMOS CTAT gate pct: the diode of 10 PMOS units carries I_C.
-xpcd pct pct vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* NMOS CTAT gate nct: 10 units of I_C into the diode of 10 NMOS units.
-xpcn nct pct vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xncd nct nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* --- PTAT ---------------------------------------------------------------------------------------
+* xnd: ib_vctrl's diode, 5 units w 2 l 4 (1 uA/um: gm/ID ~11, strong inversion, long for
+* matching). xnp (1 unit) sinks I_P = 2 uA from x; xnf (1 unit) feeds the CTAT core through
+* xpd/xpf. Tail devices of the three amplifiers are copies of xnd too (xoc, xog, xoa).
+xnd ib_vctrl ib_vctrl vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnp x ib_vctrl vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnf pf ib_vctrl vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* xpd/xpf: 2 uA at w 4 l 4 (0.5 uA/um, gm/ID ~8).
+xpd pf pf vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpf cb pf vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* --- output strings and RF bypass ---------------------------------------------------------------
-* vctrl string: 2 x 370 kOhm (2.4 uA), Thevenin 185 kOhm: 36 units * 0.2 uA * 0.45 %/K * 185 kOhm
-* = 6 mV/K at code 31. vg string: the same, no slope current.
-xrc1 vdd18 vctrl vss sky130_fd_pr__res_high_po w=0.69 l=784.8
-xrc2 vctrl vss vss sky130_fd_pr__res_high_po w=0.69 l=784.8
-xrg1 vdd18 vg vss sky130_fd_pr__res_high_po w=0.69 l=784.8
-xrg2 vg vss vss sky130_fd_pr__res_high_po w=0.69 l=784.8
-* bypass 0.9 pF MIM on each: tau 0.17 us on 185 kOhm at tt, 0.22 us at res and cap high
-* (<= 0.25 us). MIM, so the bypass does not move with the voltage.
-xcvc vctrl vss sky130_fd_pr__cap_mim_m3_1 w=21.06 l=21.06
-xcvg vg vss sky130_fd_pr__cap_mim_m3_1 w=21.06 l=21.06
+* --- CTAT: I_C = VGS(xm1)/rc -------------------------------------------------------------------
+* xm1 at 2 uA, w 40 l 1 (0.05 uA/um, gm/ID ~23): weak inversion for the steepest VGS(T); xm2
+* holds VGS(xm1) across rc and carries I_C into the diode xpc. ccb makes cb the loop's dominant
+* pole (the xm1/xm2 loop: its margin is shown by benches/vctrl.sp's op at every corner only as
+* a clean op; see the report).
+xm1 cb ca vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2 pct cb ca vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* rc: res_high_po 0.69 wide, R = 409 + 471*(l + 0.247) ohm: 258 kOhm, I_C = I_P at 27 C (tt).
+xrc ca vss vss sky130_fd_pr__res_high_po w=0.69 l=546.9
+xccb cb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* xpc: I_C's diode; xpcs sources the copy into x (w 4 l 4, 2 uA, gm/ID ~8).
+xpc pct pct vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpcs x pct vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* --- slope DAC -------------------------------------------------------------------------------------
-* Units W 2 L 4 (PMOS PTAT sources, NMOS CTAT sinks), 0.2 uA each; one switch per group and
-* kind, W 1 L 0.15, gates at the rails' levels (the fixed group's are tied on, so every group
-* sees the same switch); xi* invert the bits for the PMOS switches.
-* fixed, always on: 5 units of each kind
-xppf_0 ppf ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xncf_0 ncf nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xppf_1 ppf ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xncf_1 ncf nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xppf_2 ppf ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xncf_2 ncf nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xppf_3 ppf ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xncf_3 ncf nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xppf_4 ppf ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xncf_4 ncf nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsppf vctrl vss ppf vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsncf vctrl vdd18 ncf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bit sc0: 1 unit of each kind
-xpp0_0 pp0 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc0_0 nc0 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi0 sc0b sc0 vdd18 vss vctrl_inv
-xspp0 vctrl sc0b pp0 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnc0 vctrl sc0 nc0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bit sc1: 2 units of each kind
-xpp1_0 pp1 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc1_0 nc1 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp1_1 pp1 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc1_1 nc1 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi1 sc1b sc1 vdd18 vss vctrl_inv
-xspp1 vctrl sc1b pp1 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnc1 vctrl sc1 nc1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bit sc2: 4 units of each kind
-xpp2_0 pp2 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc2_0 nc2 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp2_1 pp2 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc2_1 nc2 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp2_2 pp2 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc2_2 nc2 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp2_3 pp2 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc2_3 nc2 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi2 sc2b sc2 vdd18 vss vctrl_inv
-xspp2 vctrl sc2b pp2 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnc2 vctrl sc2 nc2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bit sc3: 8 units of each kind
-xpp3_0 pp3 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc3_0 nc3 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp3_1 pp3 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc3_1 nc3 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp3_2 pp3 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc3_2 nc3 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp3_3 pp3 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc3_3 nc3 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp3_4 pp3 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc3_4 nc3 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp3_5 pp3 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc3_5 nc3 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp3_6 pp3 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc3_6 nc3 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp3_7 pp3 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc3_7 nc3 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi3 sc3b sc3 vdd18 vss vctrl_inv
-xspp3 vctrl sc3b pp3 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnc3 vctrl sc3 nc3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bit sc4: 16 units of each kind
-xpp4_0 pp4 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc4_0 nc4 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp4_1 pp4 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc4_1 nc4 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp4_2 pp4 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc4_2 nc4 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp4_3 pp4 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc4_3 nc4 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp4_4 pp4 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc4_4 nc4 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp4_5 pp4 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc4_5 nc4 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp4_6 pp4 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc4_6 nc4 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp4_7 pp4 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc4_7 nc4 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp4_8 pp4 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc4_8 nc4 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp4_9 pp4 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc4_9 nc4 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp4_10 pp4 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc4_10 nc4 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp4_11 pp4 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc4_11 nc4 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp4_12 pp4 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc4_12 nc4 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp4_13 pp4 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc4_13 nc4 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp4_14 pp4 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc4_14 nc4 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp4_15 pp4 ppt vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc4_15 nc4 nct vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi4 sc4b sc4 vdd18 vss vctrl_inv
-xspp4 vctrl sc4b pp4 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnc4 vctrl sc4 nc4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- reference divider: nm = VDD18/2, ng = nm + 0.25 V (x VDD18/1.8) -----------------------------
+* res_high_po 0.69 wide, ~3 uA: rt + rm = rb (216.7 k + 83.3 k = 300 k), rb lengthened 0.5 % to
+* lift nm 2.3 mV: it cancels the vctrl amplifier's systematic offset at tt (pivot).
+xrt vdd18 ng vss sky130_fd_pr__res_high_po w=0.69 l=459.0
+xrm ng nm vss sky130_fd_pr__res_high_po w=0.69 l=175.8
+xrb nm vss vss sky130_fd_pr__res_high_po w=0.69 l=639.07
+
+* --- vctrl amplifier and its feedback string R(scode) --------------------------------------------
+* Ru = 3.29 kOhm, R0 = 5.53 Ru. I_P - I_C moves 6.4 nA/K (tt): S = 0.0209 mV/K a code, S(0) =
+* 0.122 mV/K, S(31) = 0.77 mV/K; with the oscillator's 156 ppm/mV at the bias point (tt) that is
+* +19 ... +120 ppm/K in steps of 3.26 ppm/K.
+* Segments res_high_po 0.69 wide, l = (R - 409)/471 - 0.247; Ru is two 2 Ru in parallel (the kit
+* models a short res_high_po differently: a 5.9 um Ru came out 24 % low).
+xr0 vctrl s0 vss sky130_fd_pr__res_high_po w=0.69 l=37.512
+xrs0 s0 s1 vss sky130_fd_pr__res_high_po w=0.69 l=12.855 m=2
+xrs1 s1 s2 vss sky130_fd_pr__res_high_po w=0.69 l=12.855
+xrs2 s2 s3 vss sky130_fd_pr__res_high_po w=0.69 l=26.825
+xrs3 s3 s4 vss sky130_fd_pr__res_high_po w=0.69 l=54.766
+xrs4 s4 xs vss sky130_fd_pr__res_high_po w=0.69 l=110.647
+* Switches pfet_01v8_lvt l 0.35, gate = bit (on at 0: VSG ~0.9 V, well on its own segment's
+* end): R_on ~ 17.7 kOhm*um/W, about 0.02 x the segment (W 137.2/2^k um): the carries' steps
+* stay within ~2 % of the mean step.
+xss0 s0 sc0 s1 s0 sky130_fd_pr__pfet_01v8_lvt w=137.2 l=0.35 ad=39.8 as=39.8 pd=275.0 ps=275.0
+xss1 s1 sc1 s2 s1 sky130_fd_pr__pfet_01v8_lvt w=68.6 l=0.35 ad=19.9 as=19.9 pd=137.8 ps=137.8
+xss2 s2 sc2 s3 s2 sky130_fd_pr__pfet_01v8_lvt w=34.3 l=0.35 ad=9.95 as=9.95 pd=69.2 ps=69.2
+xss3 s3 sc3 s4 s3 sky130_fd_pr__pfet_01v8_lvt w=17.2 l=0.35 ad=4.99 as=4.99 pd=35.0 ps=35.0
+xss4 s4 sc4 xs s4 sky130_fd_pr__pfet_01v8_lvt w=8.6 l=0.35 ad=2.49 as=2.49 pd=17.8 ps=17.8
+* the string's end xs is x; cf across the string (MIM 0.2 pF) keeps the feedback factor flat
+* above R*C, whatever the code.
+vxs xs x 0
+xcf vctrl x sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* loop probe at the - input
+vlbc xi x dc 0 ac 0
+ilbc vss xi dc 0 ac 0
+xoc vdd18 vss nm xi vctrl ib_vctrl vctrl_ota wi=12 wp=24 wt=35
+* vctrl bypass 0.5 pF (the wells' 2 x 1.4 pF of varactor are most of its load)
+xcbc vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+* --- vg and va followers ---------------------------------------------------------------------------
+vlbg gi vg dc 0 ac 0
+ilbg vss gi dc 0 ac 0
+xog vdd18 vss ng gi vg ib_vctrl vctrl_ota wi=8 wp=16 wt=25
+xcbg vg vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+vlba ai va dc 0 ac 0
+ilba vss ai dc 0 ac 0
+xoa vdd18 vss nm ai va ib_vctrl vctrl_ota wi=5 wp=10 wt=15
+xcba va vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 .ends vctrl
 
-* code-bit inverter of the slope DAC (no DC current)
-.subckt vctrl_inv y a vdd18 vss
-xp y a vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-.ends vctrl_inv
+* 5T OTA of the vctrl block (out follows inp: inp on the mirror's diode side): NMOS pair (l 1, gm/ID ~18 at 1.5 uA/um), pfet_01v8 mirror load
+* (l 1, gm/ID ~12: its diode sits near 0.66 V, so the pair's drains differ by ~0.24 V from a
+* 0.9 V output: ~1.5 mV systematic offset, a constant), tail a copy of xnd (w 2 l 4 per 2 uA).
+.subckt vctrl_ota vdd18 vss inp inn out nb wi=8 wp=16 wt=25
+xi1 d1 inp t vss sky130_fd_pr__nfet_01v8 w={wi} l=1 ad={0.29*wi} as={0.29*wi} pd={2*wi+0.58} ps={2*wi+0.58}
+xi2 out inn t vss sky130_fd_pr__nfet_01v8 w={wi} l=1 ad={0.29*wi} as={0.29*wi} pd={2*wi+0.58} ps={2*wi+0.58}
+xl1 d1 d1 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xl2 out d1 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xt t nb vss vss sky130_fd_pr__nfet_01v8 w={wt} l=4 ad={0.29*wt} as={0.29*wt} pd={2*wt+0.58} ps={2*wt+0.58}
+.ends vctrl_ota
