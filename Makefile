@@ -7,7 +7,7 @@ CORNERS := tt ss_cold ff_hot
 BENCHES := startup accuracy trim supply vctrl ldo
 BLOCKS  := bias lco clock
 
-.PHONY: help tools typ corners mismatch gmid trim-standin test pytest signoff clean
+.PHONY: help tools typ corners mismatch gmid opstart trim-standin test pytest signoff clean
 
 help:
 	@echo "make typ        the startup bench at tt: output frequency, VDD33 current, settle time"
@@ -15,6 +15,7 @@ help:
 	@echo "make mismatch   the vctrl bench over 20 fixed-seed mismatch samples at tt"
 	@echo "make gmid       gm/ID tables of the kit's devices into build/gmid"
 	@echo "make test       pytest of the scripts, then the whole sign-off run"
+	@echo "make opstart    rewrite the frequency benches' operating-point start values (after a cell changes)"
 	@echo "make trim-standin  rewrite trim/codes.spice from transistor runs (stand-in for make trim)"
 
 tools:
@@ -37,6 +38,9 @@ mismatch: tools
 
 gmid: tools
 	$(PYTHON) gmid/sweep.py
+
+opstart: tools
+	$(PYTHON) benches/opstart.py
 
 trim-standin: tools
 	$(PYTHON) trim/standin.py

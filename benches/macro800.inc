@@ -7,4 +7,5 @@
 Vdd33 vdd33 0 {vsup}
 Vref vref 0 {vref}
 Xldo vdd33 0 vref vdd18 ldo
+.include $ROOT/benches/opstart_ldo.inc
 .include $ROOT/benches/osc800.inc

@@ -78,15 +78,18 @@ def kit_header(corner, pdk_root):
     return "\n".join(lines)
 
 
-def inline(path):
+def inline(path, skip=()):
     """A fixture's text with its `.include $ROOT/...` lines replaced by the files they name, as
-    signoff flattens a deck (ngspice itself does not read $ROOT)."""
+    signoff flattens a deck (ngspice itself does not read $ROOT); includes whose path holds one
+    of the words in `skip` are left out."""
     out = []
     with open(path) as f:
         for ln in f:
             parts = ln.split()
             if len(parts) == 2 and parts[0].lower() == ".include" and parts[1].startswith("$ROOT/"):
-                out.append(inline(os.path.join(ROOT, parts[1][len("$ROOT/"):])))
+                if any(w in parts[1] for w in skip):
+                    continue
+                out.append(inline(os.path.join(ROOT, parts[1][len("$ROOT/"):]), skip))
             else:
                 out.append(ln.replace("$ROOT", ROOT).rstrip("\n"))
     return "\n".join(out)
