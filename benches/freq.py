@@ -19,6 +19,7 @@ from a failed run.
 MODE accuracy: tank_acc.txt            -> ferr_ppm, f_mhz, amp_v, cm_v, agree_ppm
 MODE supply:   tank_v<mV>.txt          -> fshift_ppm (largest-magnitude signed shift from 3300 mV)
 MODE trim:     tank_c<code>.txt        -> fmax_mhz, fmin_mhz, step_min_ppm, step_max_ppm, unit_lsb
+MODE drift:    tank_t<T>.txt (-40, 27, 105) -> f_m40_mhz, f_27_mhz, f_105_mhz, drift_ppm_k, bow_ppm
 """
 import glob
 import os
@@ -135,7 +136,15 @@ def mode_trim(d):
     return out
 
 
-MODES = {"accuracy": mode_accuracy, "supply": mode_supply, "trim": mode_trim}
+def mode_drift(d):
+    f = {t: measure(os.path.join(d, f"tank_t{t}.txt"))["f"] for t in (-40, 27, 105)}
+    chord = (f[105] - f[-40]) / 145.0  # Hz per K
+    at27 = f[-40] + chord * (27 + 40)
+    return [("f_m40_mhz", f[-40] / 1e6), ("f_27_mhz", f[27] / 1e6), ("f_105_mhz", f[105] / 1e6),
+            ("drift_ppm_k", chord / f[27] * 1e6), ("bow_ppm", (f[27] - at27) / f[27] * 1e6)]
+
+
+MODES = {"accuracy": mode_accuracy, "supply": mode_supply, "trim": mode_trim, "drift": mode_drift}
 
 
 def main(argv):

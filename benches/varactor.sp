@@ -3,14 +3,20 @@
 * The branch's tank node carries a 1 V AC source at 800 MHz; the well sits at 0.9 V and the gate
 * resistor's end at 0.9 V + Vgw, Vgw from -0.4 to +1.0 V in 10 mV steps (one op + one AC point each).
 * C = -Im(I)/(w*V) seen from the tank node (fF); dC/dV by central differences. The bias point is
-* the vctrl block's vg - vctrl at 27 C (scode 16), with the bias block on an ideal {vdd18} rail.
+* the vctrl block's vg - Vmid, with the bias block on the ldo's rail from the corner's {vdd}: vctrl
+* crosses Vmid at 27 C (pivot), so vg - Vmid is the bias at 27 C; Vmid is read on va, the block's
+* Vmid follower, at the corner's own temperature (vg and va do not move with the slope code).
 * Prints c_ff and dcdv_ff_per_v at the bias point, vgw_centre_v (where dC/dV peaks, parabola
 * through the three highest points), vgw_bias_v and bias_off_centre_v (bias less centre).
+.include ../spice/ldo.spice
 .include ../spice/bias.spice
 .include ../spice/vctrl.spice
 .include ../spice/tank.spice
 
-vdd vdd18 0 {vdd18}
+* the rail as in the macro: the ldo from VDD33 = the corner's {vdd} and VREF {vref}
+vdd33 vdd33 0 {vdd}
+vref vref 0 {vref}
+xldo vdd33 0 vref vdd18 ldo
 xb vdd18 0 ibc ibv bias
 xdc ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xv vdd18 0 ibv sc4 0 0 0 0 vctrl vg va vctrl
@@ -27,9 +33,8 @@ xbr bt bw bg 0 tank_var
 .control
 set noaskquit
 set num_threads=1
-option temp = 27
 op
-let vgwb = v(vg) - v(vctrl)
+let vgwb = v(vg) - v(va)
 set p1 = "$curplot"
 setplot const
 let vgwb = {$p1}.vgwb

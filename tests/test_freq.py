@@ -77,3 +77,18 @@ def test_trim_mode_missing_code(tmp_path):
     write_sine(tmp_path / "tank_c0.txt", 850e6)
     with pytest.raises(freq.MeasureError, match="not measured"):
         freq.mode_trim(str(tmp_path))
+
+
+def test_drift_chord_and_bow(tmp_path):
+    # a tank falling 50 ppm/K on its chord, 300 ppm below the chord at 27 C
+    f27 = 800e6
+    fm40 = f27 * (1 + 50e-6 * 67)
+    f105 = f27 * (1 - 50e-6 * 78)
+    chord_at_27 = fm40 + (f105 - fm40) / 145 * 67
+    f27 = chord_at_27 * (1 - 300e-6)
+    for t, f in ((-40, fm40), (27, f27), (105, f105)):
+        write_sine(tmp_path / f"tank_t{t}.txt", f)
+    out = dict(freq.mode_drift(str(tmp_path)))
+    assert out["f_27_mhz"] == pytest.approx(f27 / 1e6, rel=2e-7)
+    assert out["bow_ppm"] == pytest.approx(-300, abs=1)
+    assert out["drift_ppm_k"] == pytest.approx((f105 - fm40) / 145 / f27 * 1e6, rel=1e-4)

@@ -123,3 +123,51 @@ deck where said).
     25.17 MHz at tt with the stand-in's die-0 code, though that code read 801.4 MHz 40–250 ns after
     start. The tank keeps drifting up for microseconds after start, far more than the short
     windows show (same cause as failure 23). First attempt; not fixed.
+
+## Second circuit (issue 6): settling, clean runs, run cost
+
+26. **The transient op cost most of a frequency point, and its end was not the operating point.**
+    Measured here (scratch decks, tt): `optran` with a 0.6 µs ramp and trapezoidal integration let
+    the oscillator start inside the op (22 s for 0.6 µs); with Gear it stayed balanced but VDD18 was
+    still 7 mV short of regulation at the op's end, so the measured transient would have kept
+    settling. Fix: the frequency benches solve the operating point directly (item 27) and start the
+    tank with a 1 ns kick; a point now costs about 85 CPU-s (130 ns at 3 ps) instead of 6–9 minutes.
+27. **Direct Newton iterations ran away (review C6).** Bisected on scratch op decks at the three
+    corners, −40/27/105 °C: the ldo alone threw VDD18 to about 28 600 V in its first iterations (a
+    probe varactor on each ldo node showed the feedback divider's nodes, that is VDD18, running
+    away); the trim array alone failed direct Newton at −40 °C wherever a coarse bit was on (the
+    on-switch and its two pull-downs form a zero-current loop of on-transistors; removing one
+    pull-down cured tt but not ff_hot); the bias block alone at ff_hot, −40 °C; the core alone at
+    ff_hot, 27 °C. ngspice then falls back to gmin or source stepping, whose iterates throw the
+    varactor terminals past the kit's cosh limit (an error that voids the run). Tried and not
+    enough: `.nodeset` on VDD18 alone (cures the ldo alone at every corner, not the macro), on VDD18,
+    vctrl, vg and va; gmin and source stepping ladders (`gminsteps=100`, `srcsteps=200/1000`);
+    `itl1`, `gmin`, `abstol`, `pivtol`; a poly path on the ldo's feed-forward node. Fix: the
+    frequency benches start Newton from the macro's own tt operating point, written as .nodeset
+    values by benches/opstart.py (the ldo's upper nodes follow VDD33, the coarse trim nodes follow
+    the code, the bias block's are left free): all 72 points (3 corners × 6 temperatures × 4
+    supplies) of the macro and all 42 trim-bench points converge directly, with no error and the
+    same solution as the stepped one. A .nodeset is only the start of the iterations. Open point:
+    the file must be written again after every cell change (`make opstart`).
+28. **The startup bench's operating point at zero supply.** With VDD33 and VREF at 0 V at t = 0,
+    the macro's nodes are held only by off transistors and the direct Newton iterate ran away
+    there too ("out of range for cosh" in the varactor branch, scratch deck, tt). Fix: the startup
+    bench starts from the power-up state itself (`uic`: every node at 0 V), which is what the
+    specification's ramp describes; a 1.3 µs scratch run at tt then printed no error.
+29. **Numerical frequency offset of the transient (recorded once).** lco deck at tt, code 432,
+    trapezoidal: 3 ps against 1.5 ps moves the frequency −11.8 ppm (under the notes' 20 ppm), 5 ps
+    against 1.5 ps −46 ppm; Gear at 3 ps against trapezoidal at 1.5 ps −68 ppm. The error goes as
+    h², so 3 ps sits about −16 ppm from the step-free value. Every frequency bench and the stand-in
+    trim use trapezoidal integration at 3 ps; the startup bench 5 ps (about −44 ppm, against its
+    1000 ppm row).
+30. **Windows 756 ppm apart at tt, 27 °C** (accuracy bench, first run of the rebuilt vctrl): the
+    tank dipped from 796.15 to 794.45 MHz between 36 and 77 ns and recovered to 794.97 MHz by
+    117 ns. vctrl averaged 0.8963 V over 40–130 ns against 0.9007 V at the op (the varactor wells
+    take charge from it as the swing builds; 156 ppm/mV), va 0.9099 V against 0.9003 V. Cause: the
+    followers' bandwidth (2–8 MHz) against their loads. Fix: see the vctrl entries of this round.
+31. **Supply points stepped inside one transient disturbed the ldo.** Scratch run of the supply
+    bench at tt, 105 °C with VDD33 stepped 3.3 → 2.7 → 3.0 → 3.6 V by 10 ns ramps: VDD18 moved by
+    341 mV between the 2.7 and 3.6 V levels and no level's windows agreed (1590–7585 ppm). Cause: a
+    60 mV/ns step drives the ldo's ramp feed-forward (sized for the 3.6 V/µs power-up ramp) hard into
+    the pass gate. Ramps as slow as a supply really moves would cost more than separate points.
+    Fix: each supply level keeps its own operating point and transient.
