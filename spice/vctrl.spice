@@ -21,8 +21,15 @@
 * - input; benches alter their ac values and the step source for phase margin and settling.
 * Sizes from build/gmid/nfet_01v8.csv, pfet_01v8.csv, pfet_01v8_lvt.csv (tt, 27 C).
 * Diffusion 0.29 um each side of a finger: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
-* Current from vdd18 at tt, 27 C: 2 (feed) + 2 (I_C) + 2 (I_C copy) + 3 (divider) + 35 + 25 + 15
-* (amplifiers) = 84 uA, plus ib_vctrl's 10 uA from the bias block.
+* Settling (review C1, third round): as the tank starts, its common mode rises ~40 mV and the
+* varactors' charge shifts with the swing: ~250 fC into vctrl (peak ~30 uA), ~70 fC into vg, and
+* ~200 fC into va from the array's off nodes, decaying with their own ~28 ns (scratch proxy, ideal
+* sources). The amplifiers are sized for that load: vctrl's (200 uA tail) with a 3 pF cf across
+* the string, so the feedback factor stays near 1 above 1/(R*cf) whatever the code and the
+* string's distributed capacitance at x (0.2 pF left a slow pole-zero pair: 150 ns tail);
+* vg's and va's 100 uA each into 3 pF bypasses.
+* Current from vdd18 at tt, 27 C: 2 (feed) + 2 (I_C) + 2 (I_C copy) + 3 (divider) + 200 + 100 +
+* 100 (amplifiers) = 409 uA, plus ib_vctrl's 10 uA from the bias block (budget 0.5 mA).
 .subckt vctrl vdd18 vss ib_vctrl sc4 sc3 sc2 sc1 sc0 vctrl vg va
 
 * --- PTAT ---------------------------------------------------------------------------------------
@@ -77,29 +84,36 @@ xss1 s1 sc1 s2 s1 sky130_fd_pr__pfet_01v8_lvt w=68.6 l=0.35 ad=19.9 as=19.9 pd=1
 xss2 s2 sc2 s3 s2 sky130_fd_pr__pfet_01v8_lvt w=34.3 l=0.35 ad=9.95 as=9.95 pd=69.2 ps=69.2
 xss3 s3 sc3 s4 s3 sky130_fd_pr__pfet_01v8_lvt w=17.2 l=0.35 ad=4.99 as=4.99 pd=35.0 ps=35.0
 xss4 s4 sc4 xs s4 sky130_fd_pr__pfet_01v8_lvt w=8.6 l=0.35 ad=2.49 as=2.49 pd=17.8 ps=17.8
-* the string's end xs is x; cf across the string (MIM 0.2 pF) keeps the feedback factor flat
-* above R*C, whatever the code.
+* the string's end xs is x; cf across the string (MIM 3 pF, ~10x the capacitance at x: the
+* amplifier's gate, the mirrors' drains, the string's switches) keeps the feedback factor flat
+* above R*C, whatever the code; 0.2 pF (first cut) left a 150 ns tail after the tank's kick.
 vxs xs x 0
-xcf vctrl x sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcf vctrl x sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
 * loop probe at the - input
 vlbc xi x dc 0 ac 0
 ilbc vss xi dc 0 ac 0
-xoc vdd18 vss nm xi vctrl ib_vctrl vctrl_ota wi=12 wp=24 wt=35
-* vctrl bypass 0.5 pF (the wells' 2 x 1.4 pF of varactor are most of its load)
+* xoc: 200 uA tail (gm ~1.2 mS a side at gm/ID ~12, l 1): the wells' ~250 fC kick settles to
+* 0.2 mV in ~30 ns (a 35 uA tail took ~150 ns). Inputs 32/1 (3.1 uA/um), mirror 52/1.
+xoc vdd18 vss nm xi vctrl ib_vctrl vctrl_ota wi=32 wp=52 wt=200
+* vctrl bypass 0.5 pF (the wells' 2 x 1.4 pF of varactor are most of its load; a larger bypass
+* slows the loop without lowering the kick's tail: 3 pF gave 0.56 mV at 40 ns against 0.13)
 xcbc vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * --- vg and va followers ---------------------------------------------------------------------------
+* 100 uA tails (gm ~0.6 mS a side: ~1.6 kOhm closed-loop), 3 pF MIM bypasses (tau ~5 ns).
+* va's load is the array's relaxation current (~2 uA at 40 ns, tau ~28 ns, set by the tank's pulls):
+* va moves ~4 mV at 40 ns, which moves the frequency ~1.1 ppm/mV (long deck, ideal sources).
 vlbg gi vg dc 0 ac 0
 ilbg vss gi dc 0 ac 0
-xog vdd18 vss ng gi vg ib_vctrl vctrl_ota wi=8 wp=16 wt=25
-xcbg vg vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xog vdd18 vss ng gi vg ib_vctrl vctrl_ota wi=16 wp=26 wt=100
+xcbg vg vss sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
 vlba ai va dc 0 ac 0
 ilba vss ai dc 0 ac 0
-xoa vdd18 vss nm ai va ib_vctrl vctrl_ota wi=5 wp=10 wt=15
-xcba va vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xoa vdd18 vss nm ai va ib_vctrl vctrl_ota wi=16 wp=26 wt=100
+xcba va vss sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
 .ends vctrl
 
-* 5T OTA of the vctrl block (out follows inp: inp on the mirror's diode side): NMOS pair (l 1, gm/ID ~18 at 1.5 uA/um), pfet_01v8 mirror load
+* 5T OTA of the vctrl block (out follows inp: inp on the mirror's diode side): NMOS pair (l 1, gm/ID ~12 at 3.1 uA/um), pfet_01v8 mirror load
 * (l 1, gm/ID ~12: its diode sits near 0.66 V, so the pair's drains differ by ~0.24 V from a
 * 0.9 V output: ~1.5 mV systematic offset, a constant), tail a copy of xnd (w 2 l 4 per 2 uA).
 .subckt vctrl_ota vdd18 vss inp inn out nb wi=8 wp=16 wt=25
