@@ -16,18 +16,18 @@ TEXLO accuracy bench: tank frequency at the die's trimmed codes
 option method=trap
 set wr_singlescale
 save tankp tankn vctrl vg va vdd18 i(vmlco) i(vmib) xlco.xcore.ntx xlco.xcore.ns @m.xlco.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xlco.xcore.xmct.msky130_fd_pr__nfet_01v8[vdsat]
-tran 3p 130n 36n 3p
+tran 3.5p 280n 190n 3.5p
 wrdata tank_acc.txt v(tankp)-v(tankn) v(tankp)+v(tankn)
-meas tran ilco avg i(vmlco) from=40n to=130n
-meas tran vct avg v(vctrl) from=40n to=130n
-meas tran vgg avg v(vg) from=40n to=130n
-meas tran vaa avg v(va) from=40n to=130n
-meas tran v18 avg v(vdd18) from=40n to=130n
-meas tran ibc avg i(vmib) from=40n to=130n
+meas tran ilco avg i(vmlco) from=190n to=280n
+meas tran vct avg v(vctrl) from=190n to=280n
+meas tran vgg avg v(vg) from=190n to=280n
+meas tran vaa avg v(va) from=190n to=280n
+meas tran v18 avg v(vdd18) from=190n to=280n
+meas tran ibc avg i(vmib) from=190n to=280n
 let dmt = v(xlco.xcore.ntx) - @m.xlco.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 let dmc = v(xlco.xcore.ns) - v(xlco.xcore.ntx) - @m.xlco.xcore.xmct.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran hmt min dmt from=40n to=130n
-meas tran hmc min dmc from=40n to=130n
+meas tran hmt min dmt from=190n to=280n
+meas tran hmc min dmc from=190n to=280n
 let headroom_mv = hmt*1e3
 if hmc lt hmt
   let headroom_mv = hmc*1e3

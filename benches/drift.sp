@@ -48,7 +48,7 @@ alter vva dc = $&v3
 foreach t -40 27 105
   option temp=$t
   save tankp tankn
-  tran 3p 130n 36n 3p
+  tran 3.5p 280n 190n 3.5p
   wrdata tank_t{$t}.txt v(tankp)-v(tankn) v(tankp)+v(tankn)
   destroy
 end

@@ -68,6 +68,8 @@ def main():
     with tempfile.TemporaryDirectory() as d:
         with open(os.path.join(d, "op.sp"), "w") as f:
             f.write(deck(header))
+        with open(os.path.join(d, ".spiceinit"), "w") as f:
+            f.write(standin.spiceinit(pdk))
         r = subprocess.run(["ngspice", "-b", "op.sp"], cwd=d, capture_output=True, text=True)
     log = r.stdout + r.stderr
     if r.returncode != 0 or re.search(r"error|gmin stepping|source stepping", log, re.I):

@@ -21,15 +21,15 @@ while i < 4
   alterparam vsup = $&vs
   reset
   save tankp tankn vctrl vg vdd18 i(vmib)
-  tran 3p 130n 36n 3p
+  tran 3.5p 280n 190n 3.5p
   let mv = floor(vs*1000 + 0.5)
   set mvs = $&mv
   wrdata tank_v{$mvs}.txt v(tankp)-v(tankn) v(tankp)+v(tankn)
   let vgw = v(vg) - v(vctrl)
-  meas tran ibm avg i(vmib) from=40n to=130n
-  meas tran vcm avg v(vctrl) from=40n to=130n
-  meas tran vwm avg vgw from=40n to=130n
-  meas tran v18m avg v(vdd18) from=40n to=130n
+  meas tran ibm avg i(vmib) from=190n to=280n
+  meas tran vcm avg v(vctrl) from=190n to=280n
+  meas tran vwm avg vgw from=190n to=280n
+  meas tran v18m avg v(vdd18) from=190n to=280n
   let const.ibv[const.i] = ibm
   let const.vcv[const.i] = vcm
   let const.vwv[const.i] = vwm

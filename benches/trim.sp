@@ -18,7 +18,7 @@ while i < 14
   alterparam fc = $&code
   reset
   save tankp tankn
-  tran 3p 130n 36n 3p
+  tran 3.5p 280n 190n 3.5p
   set cs = $&code
   wrdata tank_c{$cs}.txt v(tankp)-v(tankn) v(tankp)+v(tankn)
   destroy

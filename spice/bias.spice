@@ -8,12 +8,16 @@
 *              switching as mobility falls) needs the tail to rise about 1.9x from -40 to
 *              105 C for a constant swing. I_P alone rises 0.25 %/K and I_C falls 0.2 %/K, so
 *              29.2 uA of I_P less 9.2 uA of I_C gives (29.2*0.25 + 9.2*0.2)/20 = 0.46 %/K.
-*              Measured (scratch dc deck, core load): 13.5 / 20.1 / 26.2 uA at -40 / 27 / 105 C.
-* ib_core leaves through a 10 kohm series resistor (rser): with the core's 1 pF cascode-gate
-* capacitor it is a low-pass (16 MHz) that keeps the core's 2f0 kick-back (MCT's gate-drain
-* charge) out of the mirror, and it bounds the mirror's Newton iterate: without it the op of
-* bias + core threw ib_core to 17-42 V (the output PMOS, at its start-guess gate, pushes mA
-* into a node whose only path is the core's resistor-biased cascode) and failed direct Newton.
+*              Measured (benches/bias.sp, core's diode load): 19.9 uA and +0.458 %/K at tt,
+*              17.2 uA / +0.471 %/K at ss_cold, 23.6 uA / +0.445 %/K at ff_hot (27 C values).
+* ib_core leaves through a 10 kohm series resistor (rser). It bounds the mirror's Newton
+* iterate: without it the op of bias + core threw ib_core to 17-42 V (the output PMOS, at its
+* start-guess gate, pushes mA into a node whose only path is the core's reference) and failed
+* direct Newton. ib_core now lands on the gate of the core's tail mirror (its diode M1 under a
+* cascode), about 0.72 V (0.74 V at ss_cold), no longer on the cascode gate (1.0-1.2 V): the
+* core makes its cascode gate itself (review C4, third cut), so no charge of a cascode-gate
+* capacitor flows through this line after start-up. xmc2 keeps >= 0.17 V of VDS (ss_cold,
+* weak inversion: saturated above ~0.1 V); xmoc >= 0.75 V of VSD.
 * Sizes from build/gmid/nfet_01v8.csv and pfet_01v8.csv (tt, 27 C). Diffusion 0.29 um each
 * side of a finger: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 .subckt bias vdd18 vss ib_core ib_vctrl
@@ -59,7 +63,6 @@ xrc ca vss vss sky130_fd_pr__res_high_po w=1.41 l=237
 xmov ib_vctrl n2 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=12 l=2 m=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * ib_core PTAT part 6*I_P = 29.2 uA (18 fingers against xmp2's 3), less I_C by xmc2.
 xmoc ibo n2 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=12 l=2 m=18 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* rser 10 kOhm (res_high_po w 1.41: l = (10000 - 221)/230.5 - 0.25 = 42.2): 0.29 V at 29 uA,
-* leaving xmoc >= 0.3 V of VSD at ib_core 1.22 V (ff_hot).
+* rser 10 kOhm (res_high_po w 1.41: l = (10000 - 221)/230.5 - 0.25 = 42.2): 0.29 V at 29 uA.
 xrser ibo ib_core vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 .ends bias

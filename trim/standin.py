@@ -95,6 +95,17 @@ def inline(path, skip=()):
     return "\n".join(out)
 
 
+def spiceinit(pdk_root):
+    """The kit's own ngspice start-up settings (its spinit: HSPICE-compatible parsing, which
+    changes the macro's frequency by thousands of ppm against ngspice's defaults), and one thread
+    a run (the dies run side by side), as the benches run."""
+    path = os.path.join(pdk_root, "sky130A/libs.tech/ngspice/spinit")
+    if not os.path.exists(path):
+        raise SystemExit(f"standin: the kit's ngspice start-up file {path} is missing")
+    lines = [ln.strip() for ln in open(path) if ln.strip() and not ln.lstrip().startswith("*")]
+    return "\n".join(["set num_threads=1"] + lines) + "\n"
+
+
 def deck(corner, header, temp, vdd, fcode, scode):
     fixture = inline(os.path.join(ROOT, "benches/macro800.inc"))
     p = corner["params"]
@@ -106,7 +117,7 @@ def deck(corner, header, temp, vdd, fcode, scode):
         f".param fcode={fcode} scode={scode}",
         fixture,
         ".control", "option method=trap", "set wr_singlescale", "save tankp tankn",
-        "tran 3p 130n 36n 3p",
+        "tran 3.5p 280n 190n 3.5p",
         "wrdata tank_acc.txt v(tankp)-v(tankn) v(tankp)+v(tankn)",
         ".endc", ".end", ""])
 
@@ -133,7 +144,7 @@ class Die:
         with open(os.path.join(run, "run.sp"), "w") as f:
             f.write(deck(self.c, self.header, temp, V_TESTER, fcode, scode))
         with open(os.path.join(run, ".spiceinit"), "w") as f:
-            f.write("set num_threads=1\n")  # one thread a run; the dies run side by side
+            f.write(spiceinit(os.environ["PDK_ROOT"]))
         r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
         with open(os.path.join(run, "run.log"), "w") as f:
             f.write(r.stdout + r.stderr)
