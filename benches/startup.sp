@@ -4,7 +4,7 @@ TEXLO startup bench: the whole macro from the VDD33 ramp to a settled 25 MHz out
 * A seeded Gaussian current (trrandom, 1 uA rms in 1 ns steps) into tankp stands in for the
 * noise that starts a real oscillator; a symmetric circuit in a noiseless simulator never starts.
 * maxstep 5 ps: at 5 ps the transient's frequency error is (w h)^2/12 = 53 ppm at
-* 800 MHz, against the row's 1000 ppm; the frequency benches keep 3 ps (about 20 ppm).
+* 800 MHz, against the row's 1000 ppm; the frequency benches keep 3.5 ps (about 21 ppm).
 * Start (uic): every node at 0 V, as at power-up with VDD33 and VREF at 0 V; the transient then
 * follows the ramp. No operating point is solved at t = 0: at zero supply the macro's nodes are
 * held only by off transistors, and the direct Newton iterate there ran away far enough that the

@@ -2,8 +2,8 @@ TEXLO trim bench: tank frequency at 14 frequency codes, the die's slope code
 * The oscillator with its real bias and v_ctrl (benches/osc800.inc) on an ideal rail at the
 * corner's vdd18 (architecture, Benches: trim), at the corner's process and temperature. Codes 0,
 * 1023 and both sides of the ends and of the five coarse carries, each its own operating point
-* and transient as the accuracy bench runs one (direct op, kick, 130 ns at maxstep 3 ps, saved
-* from 36 ns); freq.py prints fmax_mhz, fmin_mhz, step_min_ppm, step_max_ppm and unit_lsb
+* and transient as the accuracy bench runs one (direct op, kick, 295 ns at maxstep 3.5 ps, saved
+* from 190 ns); freq.py prints fmax_mhz, fmin_mhz, step_min_ppm, step_max_ppm and unit_lsb
 * (coarse unit over fine LSB, review R6).
 .include $ROOT/trim/codes.spice
 Vdd18 vdd18 0 {vdd18}
@@ -18,7 +18,7 @@ while i < 14
   alterparam fc = $&code
   reset
   save tankp tankn
-  tran 3.5p 280n 190n 3.5p
+  tran 3.5p 295n 190n 3.5p
   set cs = $&code
   wrdata tank_c{$cs}.txt v(tankp)-v(tankn) v(tankp)+v(tankn)
   destroy

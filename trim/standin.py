@@ -117,7 +117,7 @@ def deck(corner, header, temp, vdd, fcode, scode):
         f".param fcode={fcode} scode={scode}",
         fixture,
         ".control", "option method=trap", "set wr_singlescale", "save tankp tankn",
-        "tran 3.5p 280n 190n 3.5p",
+        "tran 3.5p 295n 190n 3.5p",
         "wrdata tank_acc.txt v(tankp)-v(tankn) v(tankp)+v(tankn)",
         ".endc", ".end", ""])
 

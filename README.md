@@ -65,26 +65,43 @@ make typ     # the startup bench at tt: output frequency, VDD33 current, settle 
 make test    # pytest of the scripts, then the whole sign-off run (signoff run signoff/texlo.toml)
 ```
 
-Other targets: `make corners` (every bench at tt, ss_cold, ff_hot), `make mismatch` (the vctrl bench,
-20 fixed-seed samples), `make gmid` (gm/ID tables into build/gmid), `make trim-standin` (rewrites
-trim/codes.spice from transistor runs). Each target stops with a message naming PDK_ROOT, ngspice or
-signoff when one is missing.
+Other targets: `make corners` (every bench at tt, ss_cold, ff_hot, and the block benches),
+`make mismatch` (the vctrl bench, 20 fixed-seed samples), `make gmid` (gm/ID tables into
+build/gmid), `make opstart` (rewrites the frequency benches' operating-point start values after a
+cell changes), `make trim-standin` (rewrites trim/codes.spice from transistor runs). Each target
+stops with a message naming PDK_ROOT, ngspice or signoff when one is missing.
 
 The project needs **signoff**, its sign-off tool (on PATH; `signoff help`). `make test` ends with its
 verdict line; **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that everything that failed is
 on the pending list, signoff/pending, which CI prints; it is not a sign-off. The limits are the
 specification's, in the locked signoff/texlo.limits.toml; the project's own rows (the design review's
-guards) are in signoff/texlo.toml.
+guards) are in signoff/texlo.toml. Block benches for design work (bias, lco, clock, drift) are in
+signoff/blocks.toml, run by `signoff sim signoff/blocks.toml BENCH --corner C`; no row rests on them.
+
+## How a frequency is measured
+
+Every frequency bench (accuracy, supply, trim, the drift block bench and the stand-in trim's
+readings) runs the same way: the operating point is solved directly, starting Newton from
+benches/opstart.inc (the macro's own operating point at tt, written by benches/opstart.py; without
+it the iterations run away and the kit's varactor model overflows, an error that voids a run); a
+1 ns current kick starts the tank; the transient runs 295 ns at maxstep 3.5 ps with trapezoidal
+integration and is saved from 190 ns; freq.py takes the rising zero crossings of the differential
+tank voltage and reads two successive 32-period windows; a figure stands only when they agree
+within 20 ppm. The macro needs about 150 ns after the kick to settle within 20 ppm (the trim
+array's pulls and the ldo's loop; docs/failures.md, item 32), so the windows start at 190 ns.
+The integration step costs about −21 ppm against a step-free run (3.5 against 1.75 ps: −18.5 ppm,
+item 29), common to every frequency figure and to the stand-in's readings. The startup bench
+starts from the power-up state (every node at 0 V) and runs 3.2 µs at 5 ps.
 
 ## Layout of the project
 
 | folder | what |
 |---|---|
 | spice/ | one block a file: ldo, bias, vctrl, core, tank, coil, squarer, div32; levels lco and texlo |
-| benches/ | plain ngspice decks (startup, accuracy, trim, supply, vctrl, ldo, and the block benches bias, lco, clock), the shared fixture macro800.inc and code drivers codes.inc, and the post scripts freq.py and startup.py |
+| benches/ | plain ngspice decks (startup, accuracy, trim, supply, vctrl, varactor, ldo, and the block benches bias, lco, clock, drift), the fixtures macro800.inc (ldo + oscillator) and osc800.inc (bias, vctrl, lco, squarer), the code drivers codes.inc, the operating-point start values opstart.inc and opstart_ldo.inc with their generator opstart.py, and the post scripts freq.py and startup.py |
 | gmid/ | sweep.py: gm/ID tables of nfet_01v8, pfet_01v8, their lvt flavours and g5v0d10v5 |
 | trim/ | codes.spice (the dies' codes) and standin.py, its generator until the model's `make trim` exists |
-| signoff/ | texlo.limits.toml (locked copy), texlo.toml, pending |
+| signoff/ | texlo.limits.toml (locked copy), texlo.toml, blocks.toml, pending |
 | tests/ | pytest of the scripts; faults/ holds planted bugs |
 | docs/ | review.md (review findings and their guards), failures.md (design failures) |
 

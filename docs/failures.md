@@ -157,8 +157,10 @@ deck where said).
 29. **Numerical frequency offset of the transient (recorded once).** lco deck at tt, code 432,
     trapezoidal: 3 ps against 1.5 ps moves the frequency −11.8 ppm (under the notes' 20 ppm), 5 ps
     against 1.5 ps −46 ppm; Gear at 3 ps against trapezoidal at 1.5 ps −68 ppm. The error goes as
-    h², so 3 ps sits about −16 ppm from the step-free value. Every frequency bench and the stand-in
-    trim use trapezoidal integration at 3 ps; the startup bench 5 ps (about −44 ppm, against its
+    h², so 3 ps sits about −16 ppm from the step-free value. Once the benches' settling had to grow
+    (item 32), 3.5 ps against 1.75 ps was run too: −18.5 ppm, inside the notes' 20 ppm. Every
+    frequency bench and the stand-in trim use trapezoidal integration at 3.5 ps (about −21 ppm from
+    the step-free value, common to all of them); the startup bench 5 ps (about −44 ppm, against its
     1000 ppm row).
 30. **Windows 756 ppm apart at tt, 27 °C** (accuracy bench, first run of the rebuilt vctrl): the
     tank dipped from 796.15 to 794.45 MHz between 36 and 77 ns and recovered to 794.97 MHz by
@@ -171,3 +173,23 @@ deck where said).
     60 mV/ns step drives the ldo's ramp feed-forward (sized for the 3.6 V/µs power-up ramp) hard into
     the pass gate. Ramps as slow as a supply really moves would cost more than separate points.
     Fix: each supply level keeps its own operating point and transient.
+32. **The macro settles in about 150 ns, not 36.** Long runs of the accuracy deck at tt, 27 °C,
+    3.6 V (600 and 280 ns, every 16 periods): with the first rebuilt vctrl the frequency was within
+    20 ppm of its final value only after about 300 ns (the tank's common mode rises 20 mV as the
+    swing builds and kicked vctrl about 30 mV through the varactors; vctrl's string loop and the
+    followers recovered over 100–150 ns; va decayed with τ ≈ 130 ns; VDD18 drifted 1.9 mV over
+    300 ns). Starting the op with the tank nodes held at an oscillating common mode (`.ic`) moved
+    the whole op (VDD18 1.779 V at t = 0) and was worse. A faster vctrl loop (200 µA, 3 pF across
+    its string) and followers (100 µA, 3 pF) brought it to about 185 ns; the core's cascode gate
+    taken from its own diode (no capacitor through the bias line) to 23 ppm at 62 ns and 5 ppm at
+    83 ns (same deck). What remains: the trim array's off nodes and bridges relax through their
+    pulls (τ ≈ 28 ns) and VDD18 moves about 2 mV through the ldo's loop (about 23 ppm/mV with the
+    whole rail). Fix for now: every frequency bench reads its windows from 190 ns (295 ns of
+    transient, so that 64 periods fit at the trim range's lowest frequency: 280 ns left code 1023
+    one crossing short in the stand-in's first run), about 2.5 times the planned 120 ns; see
+    README, Run times.
+33. **Benches and scratch runs disagreed by 4600 ppm.** The stand-in trim and the scratch decks ran
+    ngspice with its defaults; signoff runs the kit's start-up settings (HSPICE-compatible parsing,
+    `ngbehavior=hsa`), and the same deck gave 786.53 MHz against 790.17 MHz. Fix: the stand-in trim
+    and benches/opstart.py write the kit's spinit settings into each run's .spiceinit; a stand-in
+    reading now matches the bench within 1 ppm (790.1699 against 790.1691 MHz at tt, 27 °C, 3.6 V).
