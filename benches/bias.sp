@@ -1,8 +1,10 @@
 * TEXLO bias bench: ib_core and ib_vctrl into the receiving diodes, over temperature, over the
 * 1.8 V rail, and from a 1 us rail ramp
 * The diodes stand for the core's and the vctrl block's input devices (one VGS to vss); a 0 V
-* source in series with each reads its current. vdd18 is the corner's {vdd18}. Ccl stands for the
-* core's cascode-gate decoupling (1 pF MIM) and MCT's gate (~0.5 pF), which the bias charges.
+* source in series with each reads its current. xdc is the core's reference diode M1 (w 6.4,
+* l 0.5: ib_core now lands on its gate, ~0.72 V, not on the cascode gate). vdd18 is the
+* corner's {vdd18}. Ccl stands for the gate of the core's tail MT (84 fingers of 6.4 x 0.5 um,
+* ~2.3 pF), which the bias charges.
 * start_us is counted from the rail's end (1 us): the last time ib_core lies outside 5 % of its
 * final value, less 1 us (review C7: within 0.4 us of VDD18 regulating).
 .include ../spice/bias.spice
@@ -11,8 +13,8 @@ vdd vdd18 0 dc {vdd18} pwl(0 0 1u {vdd18} 10u {vdd18})
 xb vdd18 0 ibc ibv bias
 vmc ibc ibcd 0
 vmv ibv ibvd 0
-xdc ibcd ibcd 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Ccl ibcd 0 1.5p
+xdc ibcd ibcd 0 0 sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+Ccl ibcd 0 2.3p
 xdv ibvd ibvd 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .control

@@ -1,36 +1,47 @@
 TEXLO lco bench: the oscillator (core + tank + coil) with its real bias on an ideal 1.8 V rail
 * Design bench of the level lco (spice/lco.spice). Ideal rail {vdd18}; the bias block
-* (spice/bias.spice) sources ib_core into the core's reference (review C4: the swing is judged
-* with the real bias, whose ib_core rises +0.45 %/K), ib_vctrl into a diode standing for vctrl's
-* input; vctrl = vg = va = 0.9 V (ideal); frequency code fcode as bit*V(vdd18) E-sources.
-* Runs the codes 0 1 31 32 63 64 127 128 255 256 511 512 1022 1023 (alterparam + reset),
-* code 512 at vctrl = 0.85 and 0.95 V, then code 512 at -40, 27 and 105 C (option temp).
-* Each point: tran with maxstep 3 ps (trap), the tank started at amplitude, only the measured
-* nodes saved; the frequency is the second of two successive 32-period windows of
-* v(tankp)-v(tankn) after td, accepted when the two agree within 20 ppm (architecture, Run
-* time); a failed measure stops the run (no stale figure).
-* Start at amplitude without uic: the op is solved with the tank nodes held at CM +- A/(2Q),
-* which puts the inductor's peak current A/(w*L) through the coil resistance (a zero crossing of
-* a sine of amplitude A). Holding the nodes at +-A/2 instead would force A/R = 0.2 A
-* through the coil and stall the transient.
+* (spice/bias.spice) sources ib_core into the core's reference (the swing is judged with the real
+* bias, whose ib_core rises +0.46 %/K), ib_vctrl into a diode standing for vctrl's input;
+* vctrl = va = 0.9 V and vg = 1.147 V (ideal: the vctrl block's outputs at 27 C, the varactor at
+* vg - vctrl = +0.25 V); frequency code fcode as bit*V(vdd18) E-sources.
+* Points: codes 0 1 31 32 63 64 127 128 255 256 511 512 1022 1023 (alterparam + reset) at the
+* corner's temperature, code 512 at vctrl = 0.85 and 0.95 V, code 512 with ib_core raised 10 %
+* (an extra 2 uA into the core's reference), then code 512 at -40, 0, 27, 55, 85 and 105 C
+* (option temp): the accuracy row's temperatures.
+* Each point as every frequency bench runs one (benches/osc800.inc): the operating point found
+* directly (balanced, not oscillating), a 1 ns, 200 uA kick into tankp at 1 ns, a transient at
+* maxstep 3.5 ps (trap) saved from 190 ns, as every frequency bench (README, How a frequency is
+* measured), 94 ns beyond it (104 ns at codes 1022 and 1023, whose 64 periods
+* at ss_cold need 96 ns); the start fm_td and step fm_h are set once at the top of the control
+* block, to follow the other frequency benches. The frequency is the second of two successive
+* 32-period windows of v(tankp)-v(tankn) from fm_td; a figure stands when the two agree
+* within 20 ppm. A point whose windows differ by more is reported ("lco: NOT SETTLED",
+* agree_max_ppm) and the run goes on, so the headroom, swing and margin figures still come
+* out; a failed measure (no oscillation, run short) stops the run (no stale figure).
+* Start-up margin (review C4): before each temperature point's transient, an AC analysis at the
+* operating point drives 1 A differentially into the lco (admittance Y = Y_core + Y_tank) and
+* into a copy of the core alone (Xcc, same reference current, tank nodes tied by Rd = 50 ohm:
+* Re(Y_core) = Re(1/v) - 1/Rd). At the frequency where Y is real (the start-up frequency),
+* margin = -Re(Y_core)/Re(Y_tank), Re(Y_tank) = Re(Y) - Re(Y_core): the small-signal negative
+* conductance of the pairs against the loss of tank and coil. (A copy of the core, not of the
+* tank: ~20 devices idle through every transient instead of the array's hundreds.)
 * Prints fmax_mhz (code 0), fmin_mhz (1023), step_min_ppm, step_max_ppm (step k =
 * (f(k) - f(k+1))/f(k), the seven pairs), unit_lsb (coarse unit over fine LSB from 1/f^2 at
-* codes 0, 31, 32), f_mid_mhz (512), amp_v (differential peak at 512), cm_v, itail_ma (mean
-* rail current of the lco at 512: the tail; the bias is fed through its own meter),
-* headroom_mv (the LEAST over the second window of Vds - Vdsat of the tail MT and of its
-* cascode MCT, at code 512 and at each of the three temperatures: review C4, the time average
-* hid the part of each cycle in triode), kvco_ppm_mv (512, vctrl 0.9 -+ 0.05 V), q_array (the
-* array's Q at full swing, from the code-1023 oscillation itself: the tank's differential
-* current i (lco's meters) against v = v(tankp)-v(tankn) and its quadrature vq = (dv/dt)/w over
-* the second window: Q = mean(i*vq)/mean(i*v)), and the swing over temperature at code 512:
-* amp_m40_v, amp_27_v, amp_105_v, amp_spread_pct (half the range over the mean, in %), with
-* headroom_m40_mv, headroom_27_mv, headroom_105_mv and itail_m40_ma, itail_105_ma.
+* codes 0, 1, 32), f_mid_mhz (512), amp_v (differential peak at 512), cm_v, itail_ma (mean
+* rail current of the lco at 512: tail and cascode-gate bias; the bias block is fed through its
+* own meter), kvco_ppm_mv (512, vctrl 0.9 -+ 0.05 V), q_array (the array's Q at full swing, from
+* the code-1023 oscillation: the tank's differential current i (lco's meters) against
+* v = v(tankp)-v(tankn) and its quadrature vq = (dv/dt)/w over the second window:
+* Q = mean(i*vq)/mean(i*v)), ilimit (d ln(amp)/d ln(itail) from the +10 % point: 1 when the
+* swing is set by the tail current, 0 when the rail limits it), and at code 512 for each
+* temperature T in m40 0 27 55 85 105: amp_<T>_v, headroom_<T>_mv (the LEAST over the second
+* window of Vds - Vdsat of the tail MT and of its cascode MCT, whichever is smaller: the part
+* of a cycle in triode counts), itail_<T>_ma, margin_<T> (start-up), agree_<T>_ppm; then
+* amp_spread_pct (half the range of the six amplitudes over their mean, in %), headroom_mv (the
+* least of all), headroom_tail_mv and headroom_cascode_mv (MT's and MCT's least over the six),
+* margin_min. Also step_<k>_ppm for each of the seven pairs.
 * The headroom reads the tail devices' vdsat by their schematic names (signoff --schematic once
-* the core is drawn). Also prints step_<k>_ppm for each of the seven pairs.
-* Run time: 19 transients of 205 ns at 3 ps (was 16 of 240 ns), about 65 s a point at tt: the
-* windows need td = 100 ns (the cascode gate settles through the bias line's 10 kohm and the
-* 1 pF decoupling; at td = 70 ns the windows differed by 55 ppm at tt, -40 C) and 64 periods
-* at the lowest frequency (code 1023, ss: ~673 MHz, 95 ns).
+* the core is drawn).
 .include ../spice/core.spice
 .include ../spice/tank.spice
 .include ../spice/coil.spice
@@ -38,13 +49,17 @@ TEXLO lco bench: the oscillator (core + tank + coil) with its real bias on an id
 .include ../spice/bias.spice
 .param fcode = 512
 .param vct = 0.9
+.param ixt = 0
 Vdd vdd18 0 {vdd18}
-* the bias block on its own meter, so i(vdd) is the lco's current alone
+* the bias block on its own meter, so -i(vdd) - i(vdb) - i(vdc2) is the lco's current alone
 Vdb vdd18 vddb 0
-Xbias vddb 0 ib_core ibv bias
+Xbias vddb 0 ib_core_b ibv bias
+Vmib ib_core_b ib_core 0
 xdv ibv ibv 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* +10 % into the core's reference for the current-limit point (0 elsewhere)
+Ixt 0 ib_core dc {ixt}
 Vvc vctrl 0 {vct}
-Vvg vg 0 0.9
+Vvg vg 0 1.147
 Vva va 0 0.9
 Efc9 fc9 0 vdd18 0 {floor(fcode/512)-2*floor(fcode/1024)}
 Efc8 fc8 0 vdd18 0 {floor(fcode/256)-2*floor(fcode/512)}
@@ -57,35 +72,79 @@ Efc2 fc2 0 vdd18 0 {floor(fcode/4)-2*floor(fcode/8)}
 Efc1 fc1 0 vdd18 0 {floor(fcode/2)-2*floor(fcode/4)}
 Efc0 fc0 0 vdd18 0 {floor(fcode/1)-2*floor(fcode/2)}
 Xlco vdd18 0 ib_core vctrl vg va fc9 fc8 fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0 tankp tankn lco
-* start at amplitude: A ~ 1.0 V differential peak, Q 10 -> 0.1 V across the coil's resistance
-.ic v(tankp)=1.2 v(tankn)=1.1
+* start kick, as benches/osc800.inc: it stands in for the noise that starts a real oscillator
+Ikick 0 tankp pulse(0 200u 1n 0.1n 0.1n 1n 1)
+* start-up margin: 1 A AC differentially into the lco, and into a copy of the core alone, fed
+* with the same reference current (F-source on the meter Vmib) from its own supply meter, its
+* tank nodes tied by Rd (DC: balanced, as the coil ties them; AC: it cannot oscillate)
+Iac tankn tankp dc 0 ac 1
+Vdc2 vdd18 vddc2 0
+Fib 0 ibc2 Vmib 1
+Xcc vddc2 0 ibc2 cp2 cn2 core
+Rd cp2 cn2 50
+Iacc cn2 cp2 dc 0 ac 1
 .control
+set num_threads=1
 option method=trap
-let fm_td = 100n
-* points 0-15 at the corner's temperature; 16-18: code 512 at -40, 27, 105 C
-compose clist values 0 1 31 32 63 64 127 128 255 256 511 512 1022 1023 512 512 512 512 512
-compose vlist values 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.85 0.95 0.9 0.9 0.9
-compose tlist values -40 27 105
-let fl = vector(19)
-* code-512 and code-1023 figures: amp, cm, itail, tail and cascode headroom, q_array
-let res = vector(6)
-* per temperature (points 16-18): amplitude, least headroom, tail current
-let tamp = vector(3)
-let thr = vector(3)
-let titl = vector(3)
+* points 0-13: the codes; 14-15: vctrl 0.85, 0.95; 16: ib_core +10 %; 17-22: code 512 at the
+* six temperatures
+compose clist values 0 1 31 32 63 64 127 128 255 256 511 512 1022 1023 512 512 512 512 512 512 512 512 512
+compose vlist values 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.85 0.95 0.9 0.9 0.9 0.9 0.9 0.9 0.9
+* window start and step in one place (every frequency bench: one method, one step, one start)
+let fm_td = 190e-9
+let fm_h = 3.5e-12
+* transient length beyond the window start: 94 ns, 104 ns at codes 1022 and 1023
+compose slist values 94 94 94 94 94 94 94 94 94 94 94 94 104 104 94 94 94 94 94 94 94 94 94
+compose tlist values (-40) 0 27 55 85 105
+let np = 23
+let fl = vector(23)*0
+let fa = vector(23)*0
+* code-512 figures at the corner's temperature: amp, cm, itail
+let res = vector(6)*0
+let ilim = vector(2)*0
+* per temperature (points 17-22): amplitude, headroom of MT and MCT, tail current, margin, agreement
+let tamp = vector(6)*0
+let thmt = vector(6)*0
+let thmc = vector(6)*0
+let titl = vector(6)*0
+let tmar = vector(6)*0
+let tagr = vector(6)*0
 let i = 0
-while i < 19
+while i < np
   let code = clist[i]
   let vc = vlist[i]
+  let tsp = fm_td + slist[i]*1e-9
   alterparam fcode = $&code
   alterparam vct = $&vc
-  reset
-  if i > 15
-    let tk = tlist[i - 16]
-    option temp = $&tk
+  if i = 16
+    alterparam ixt = 2e-6
+  else
+    alterparam ixt = 0
   end
-  save tankp tankn ib_core xlco.xcore.ntx xlco.xcore.ns i(vdd) i(v.xlco.vmtp) i(v.xlco.vmtn) @m.xlco.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xlco.xcore.xmct.msky130_fd_pr__nfet_01v8[vdsat]
-  tran 3p 205n 95n 3p
+  reset
+  if i > 16
+    let j = i - 17
+    let tk = tlist[j]
+    option temp = $&tk
+    ac lin 161 600meg 1000meg
+    let yl = 1/(v(tankp)-v(tankn))
+    let yc = 1/(v(cp2)-v(cn2))
+    let iml = imag(yl)
+    let rel = real(yl)
+    let rec = real(yc) - 1/50
+    let f0 = -1
+    meas ac f0 when iml=0
+    if f0 < 0
+      echo "lco: ERROR temp $&tk: no resonance of the lco's admittance in 600-1000 MHz"
+      quit 1
+    end
+    meas ac gl find rel at=f0
+    meas ac gc find rec at=f0
+    let tmar[j] = -gc/(gl - gc)
+    destroy all
+  end
+  save tankp tankn xlco.xcore.ntx xlco.xcore.ns i(vdd) i(vdb) i(vdc2) i(v.xlco.vmtp) i(v.xlco.vmtn) @m.xlco.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xlco.xcore.xmct.msky130_fd_pr__nfet_01v8[vdsat]
+  tran $&fm_h $&tsp $&fm_td $&fm_h
   let fm_vd = v(tankp)-v(tankn)
   let fm_a = -1
   let fm_b = -1
@@ -94,19 +153,19 @@ while i < 19
   meas tran fm_b when fm_vd=0 rise=33 td=$&fm_td
   meas tran fm_c when fm_vd=0 rise=65 td=$&fm_td
   if fm_a < 0 or fm_b <= fm_a or fm_c <= fm_b
-    echo "lco: ERROR code $&code vctrl $&vc: fewer than 64 periods after td: no oscillation or run short"
+    echo "lco: ERROR point $&i code $&code vctrl $&vc: fewer than 64 periods after the window start: no oscillation or run short"
     quit 1
   end
   let fm_f1 = 32/(fm_b - fm_a)
   let fm_f = 32/(fm_c - fm_b)
   let fm_agree = abs(fm_f - fm_f1)/fm_f*1e6
-  if fm_agree > 20
-    echo "lco: ERROR code $&code vctrl $&vc: windows disagree by $&fm_agree ppm (limit 20): not settled"
-    quit 1
-  end
   let fl[i] = fm_f
   echo "lco: point $&i code $&code vctrl $&vc f_hz $&fm_f agree_ppm $&fm_agree"
-  if i = 11 or i > 15
+  if fm_agree > 20
+    echo "lco: NOT SETTLED: point $&i code $&code vctrl $&vc: windows disagree by $&fm_agree ppm (limit 20)"
+  end
+  let fa[i] = fm_agree
+  if i = 11 or i = 16 or i > 16
 * code 512: amplitude, common mode, tail current and headroom over the second window
     let fm_vs = (v(tankp)+v(tankn))/2
     let pk = -1
@@ -118,7 +177,7 @@ while i < 19
     meas tran pk max fm_vd from=$&fm_b to=$&fm_c
     meas tran vl min fm_vd from=$&fm_b to=$&fm_c
     meas tran cmv avg fm_vs from=$&fm_b to=$&fm_c
-    let idd = -i(vdd)
+    let idd = -i(vdd) - i(vdb) - i(vdc2)
     meas tran itl avg idd from=$&fm_b to=$&fm_c
     let dmt = v(xlco.xcore.ntx) - @m.xlco.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
     let dmc = v(xlco.xcore.ns) - v(xlco.xcore.ntx) - @m.xlco.xcore.xmct.msky130_fd_pr__nfet_01v8[vdsat]
@@ -133,19 +192,21 @@ while i < 19
       let res[0] = (pk - vl)/2
       let res[1] = cmv
       let res[2] = itl*1e3
-      let res[3] = hmt*1e3
-      let res[4] = hmc*1e3
-    else
-      let j = i - 16
+    end
+    if i = 16
+      let ilim[0] = (pk - vl)/2
+      let ilim[1] = itl*1e3
+    end
+    if i > 16
       let tamp[j] = (pk - vl)/2
       let titl[j] = itl*1e3
-      let thr[j] = hmt*1e3
-      if hmc < hmt
-        let thr[j] = hmc*1e3
-      end
+      let thmt[j] = hmt*1e3
+      let thmc[j] = hmc*1e3
+      let tagr[j] = fm_agree
       let ta_v = tamp[j]
       let ti_ma = titl[j]
-      echo "lco: temp $&tk C amp $&ta_v V headroom MT $&hmt MCT $&hmc V itail $&ti_ma mA"
+      let tm = tmar[j]
+      echo "lco: temp $&tk C amp $&ta_v V headroom MT $&hmt MCT $&hmc V itail $&ti_ma mA margin $&tm agree $&fm_agree ppm"
     end
   end
   if i = 13
@@ -181,7 +242,7 @@ let st[5] = (fl[10] - fl[11])/fl[10]*1e6
 let st[6] = (fl[12] - fl[13])/fl[12]*1e6
 let step_min_ppm = vecmin(st)
 let step_max_ppm = vecmax(st)
-* unit over LSB from C ~ 1/f^2 (codes 0, 1, 31, 32): (C32 - C0)/(C1 - C0)
+* unit over LSB from C ~ 1/f^2 (codes 0, 1, 32): (C32 - C0)/(C1 - C0)
 let c0 = 1/(fl[0]*fl[0])
 let c1 = 1/(fl[1]*fl[1])
 let c32 = 1/(fl[3]*fl[3])
@@ -190,26 +251,17 @@ let kvco_ppm_mv = (fl[15] - fl[14])/fl[11]*1e6/100
 let amp_v = res[0]
 let cm_v = res[1]
 let itail_ma = res[2]
-let headroom_mv = res[3]
-if res[4] < res[3]
-  let headroom_mv = res[4]
-end
-let hmt_mv = res[3]
-let hmc_mv = res[4]
 let q_array = res[5]
-echo "lco: headroom of the tail MT $&hmt_mv mV, of its cascode MCT $&hmc_mv mV (Vds - Vdsat, least over a cycle)"
-let amp_m40_v = tamp[0]
-let amp_27_v = tamp[1]
-let amp_105_v = tamp[2]
-let amp_spread_pct = (vecmax(tamp) - vecmin(tamp))/2/mean(tamp)*100
-let headroom_m40_mv = thr[0]
-let headroom_27_mv = thr[1]
-let headroom_105_mv = thr[2]
-let itail_m40_ma = titl[0]
-let itail_105_ma = titl[2]
-if vecmin(thr) < headroom_mv
-  let headroom_mv = vecmin(thr)
+let ilimit = ln(ilim[0]/res[0])/ln(ilim[1]/res[2])
+let headroom_tail_mv = vecmin(thmt)
+let headroom_cascode_mv = vecmin(thmc)
+let headroom_mv = headroom_tail_mv
+if headroom_cascode_mv < headroom_mv
+  let headroom_mv = headroom_cascode_mv
 end
+let amp_spread_pct = (vecmax(tamp) - vecmin(tamp))/2/mean(tamp)*100
+let margin_min = vecmin(tmar)
+let agree_max_ppm = vecmax(fa)
 echo "fmax_mhz = $&fmax_mhz"
 echo "fmin_mhz = $&fmin_mhz"
 echo "step_min_ppm = $&step_min_ppm"
@@ -219,18 +271,93 @@ echo "f_mid_mhz = $&f_mid_mhz"
 echo "amp_v = $&amp_v"
 echo "cm_v = $&cm_v"
 echo "itail_ma = $&itail_ma"
-echo "headroom_mv = $&headroom_mv"
 echo "kvco_ppm_mv = $&kvco_ppm_mv"
 echo "q_array = $&q_array"
-echo "amp_m40_v = $&amp_m40_v"
-echo "amp_27_v = $&amp_27_v"
-echo "amp_105_v = $&amp_105_v"
+echo "ilimit = $&ilimit"
+let a = tamp[0]
+let h = thmt[0]
+if thmc[0] < h
+  let h = thmc[0]
+end
+let it = titl[0]
+let mg = tmar[0]
+let ag = tagr[0]
+echo "amp_m40_v = $&a"
+echo "headroom_m40_mv = $&h"
+echo "itail_m40_ma = $&it"
+echo "margin_m40 = $&mg"
+echo "agree_m40_ppm = $&ag"
+let a = tamp[1]
+let h = thmt[1]
+if thmc[1] < h
+  let h = thmc[1]
+end
+let it = titl[1]
+let mg = tmar[1]
+let ag = tagr[1]
+echo "amp_0_v = $&a"
+echo "headroom_0_mv = $&h"
+echo "itail_0_ma = $&it"
+echo "margin_0 = $&mg"
+echo "agree_0_ppm = $&ag"
+let a = tamp[2]
+let h = thmt[2]
+if thmc[2] < h
+  let h = thmc[2]
+end
+let it = titl[2]
+let mg = tmar[2]
+let ag = tagr[2]
+echo "amp_27_v = $&a"
+echo "headroom_27_mv = $&h"
+echo "itail_27_ma = $&it"
+echo "margin_27 = $&mg"
+echo "agree_27_ppm = $&ag"
+let a = tamp[3]
+let h = thmt[3]
+if thmc[3] < h
+  let h = thmc[3]
+end
+let it = titl[3]
+let mg = tmar[3]
+let ag = tagr[3]
+echo "amp_55_v = $&a"
+echo "headroom_55_mv = $&h"
+echo "itail_55_ma = $&it"
+echo "margin_55 = $&mg"
+echo "agree_55_ppm = $&ag"
+let a = tamp[4]
+let h = thmt[4]
+if thmc[4] < h
+  let h = thmc[4]
+end
+let it = titl[4]
+let mg = tmar[4]
+let ag = tagr[4]
+echo "amp_85_v = $&a"
+echo "headroom_85_mv = $&h"
+echo "itail_85_ma = $&it"
+echo "margin_85 = $&mg"
+echo "agree_85_ppm = $&ag"
+let a = tamp[5]
+let h = thmt[5]
+if thmc[5] < h
+  let h = thmc[5]
+end
+let it = titl[5]
+let mg = tmar[5]
+let ag = tagr[5]
+echo "amp_105_v = $&a"
+echo "headroom_105_mv = $&h"
+echo "itail_105_ma = $&it"
+echo "margin_105 = $&mg"
+echo "agree_105_ppm = $&ag"
 echo "amp_spread_pct = $&amp_spread_pct"
-echo "headroom_m40_mv = $&headroom_m40_mv"
-echo "headroom_27_mv = $&headroom_27_mv"
-echo "headroom_105_mv = $&headroom_105_mv"
-echo "itail_m40_ma = $&itail_m40_ma"
-echo "itail_105_ma = $&itail_105_ma"
+echo "headroom_mv = $&headroom_mv"
+echo "headroom_tail_mv = $&headroom_tail_mv"
+echo "headroom_cascode_mv = $&headroom_cascode_mv"
+echo "margin_min = $&margin_min"
+echo "agree_max_ppm = $&agree_max_ppm"
 let s0 = st[0]
 let s1 = st[1]
 let s2 = st[2]

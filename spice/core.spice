@@ -2,11 +2,11 @@
 * NMOS and PMOS cross-coupled pairs (lvt: VGSn + VSGp + tail stack must fit in 1.8 V at
 * ss_cold, R4) on a cascoded NMOS tail mirrored 1:84 from ib_core (20 uA sourced into ib_core
 * by bias, +0.46 %/K) = 1.68 mA at tt, 27 C (1.2-2.3 mA over -40..105 C). Current-limited:
-* the tank's differential peak is about (4/pi)*Itail*Rp; at ff_hot a 9 % larger tail gives a
-* 8 % larger swing (scratch transient), so the swing is set by the current, not the rail.
-* Tail reference (review C4, third cut): ib_core goes straight into the mirror's diode (nd,
-* M1 under its cascode MC1); the cascode gate vcg is a separate node, the VGS of a small
-* strongly inverted diode MB fed from the rail through R2. So:
+* the tank's differential peak is about (4/pi)*Itail*Rp; d ln(swing)/d ln(Itail) is 0.88 at
+* ff_hot, 105 C (0.87 tt, 1.05 ss_cold; 1 = set by the current, 0 = by the rail).
+* Tail reference (review C4, third cut): ib_core goes straight into the mirror's diode (the
+* gate of M1 and MT; M1 under its cascode MC1); the cascode gate vcg is a separate node, the
+* VGS of a small strongly inverted diode MB fed from the rail through R2. So:
 *  - Vds(MT) = VGS(MB) - VGS(MCT) is about 0.25-0.29 V (op) at every corner and
 *    temperature: it rises 30-40 mV from -40 to 105 C, with MT's Vdsat (0.07 -> 0.16 V),
 *    instead of the 0.22 V that I*Rb added when Rb carried ib_core (+0.51 %/K with the
@@ -16,16 +16,20 @@
 *    which kept the frequency moving for 100 ns. Now a kick on vcg (MCT's Cgd as ns jumps
 *    at start-up) reaches the tail only through MT's output conductance, and vcg settles with
 *    1/gm(MB) x C(vcg) ~ 5 ns. No decoupling capacitor.
-* Measured (scratch transients: lco at code 512, real bias, ideal 1.8 V rail, vctrl = va =
-* 0.9 V, vg = 1.147 V; least Vds - Vdsat over the second 32-period window; start-up margin
-* = -Re(Y_core)/Re(Y_tank) at the oscillation frequency, AC at the operating point): see
-* benches/lco.sp for the figures per corner and temperature.
+* Measured (benches/lco.sp: code 512, real bias, ideal 1.8 V rail, vctrl = va = 0.9 V,
+* vg = 1.147 V; least Vds - Vdsat of MT / MCT over the second 32-period window from 36 ns,
+* in mV; start-up margin -Re(Y_core)/Re(Y_tank) by AC at the operating point):
+*            -40 C      0 C       27 C      55 C      85 C      105 C   swing  margin
+*   tt      158/292   150/258   143/236   134/216   123/197   116/185   +-2.4 %  2.96..4.06
+*   ss_cold 165/149   156/145   149/138   140/129   129/118   122/111   +-3.7 %  2.16..2.95
+*   ff_hot  166/291   156/244   144/203   131/167   117/138   108/124   +-2.5 %  4.43..6.24
+* Swing 0.83-0.87 V tt, 0.56-0.60 V ss_cold, 1.14-1.20 V ff_hot (differential peak).
 * Device junctions (ad as pd ps) as drawn: finger width Wf = W/nf, 0.29 um diffusions,
 * drains on the inner strips (ad = int((nf+1)/2)*Wf*0.29, as = int((nf+2)/2)*Wf*0.29, pd/ps
 * the matching perimeters 2*(Wf + 0.29) a strip).
 * Ports: vdd18 vss ib_core tankp tankn
 .subckt core vdd18 vss ib_core tankp tankn
-* --- tail reference: ib_core into the diode nd (M1 under MC1), same densities as MT / MCT,
+* --- tail reference: ib_core into the diode (M1 under MC1), same densities as MT / MCT,
 * so Vds(M1) = Vds(MT) and the 1:84 ratio holds without CLM error.
 * M1: gm/ID 15 at L 0.5 (nfet_01v8 table): 3.13 uA/um -> 20 uA in W 6.4 (one finger, the
 * tail's finger width); Vdsat ~0.07-0.16 V over -40..105 C.
@@ -57,8 +61,8 @@ XMN2 tankn tankp ns vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 a
 * --- PMOS cross-coupled pair (lvt: standard pfet_01v8 needs VSG ~1.1 V at L >= 0.25)
 * gm/ID 6.5 at L 0.35 (pfet_01v8_lvt table): ~7 uA/um -> 0.75 mA in W ~100 (VSG ~0.6 V);
 * W 160 (4.7 uA/um, gm/ID ~7.5, VSG ~0.53 V) lifts the tank common mode, and so ns, by
-* ~60 mV (op: 1.24 V against 1.18 V), gm ~5.6 mS. Start-up: (gmn + gmp)/2 against ~2.5 mS of
-* tank loss (Rp ~400 ohm with the array): margin about 3. 32 fingers of 5 um.
+* ~60 mV (op: 1.24 V against 1.18 V), gm ~5.6 mS. Start-up: (gmn + gmp)/2 against the loss
+* of tank and coil: margin 2.16 (ss_cold, 105 C) to 6.2 (table above). 32 fingers of 5 um.
 XMP1 tankp tankn vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
 XMP2 tankn tankp vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
 * --- schematic wire load: tank routes from the pairs to the coil and the array, about

@@ -111,10 +111,15 @@ A production tester has only its own readings: counts of the output against its 
 and 85 °C, at the codes it chooses. The trim procedure may use those readings and one set of model
 parameters frozen for all dies; it never uses the die's own characterised parameters (second review,
 case 1). `make trim` and the model are not built yet; until then trim/standin.py writes
-trim/codes.spice from transistor runs that use only such readings (see its header). The codes now
-committed are its first round only (`python3 trim/standin.py --rounds 1`): the frequency code
-interpolated from readings at codes 0 and 1023 at 27 °C and 3.3 V, slope code 16; the slope-code
-round at 85 °C was not run in this session (run time).
+trim/codes.spice from transistor runs that use only such readings (see its header), each read as
+the frequency benches read theirs (same deck fixture, timing, kit settings and 20 ppm window test).
+The committed codes are its three rounds (`python3 trim/standin.py --rounds 3`, 8 readings a die):
+the frequency code interpolated at 27 °C from codes 0 and 1023; readings at slope codes 8 and 24 at
+27 and 85 °C give the die's own slope per code and its pivot shift, and the slope code whose 85 °C
+frequency equals its 27 °C one is taken, with the frequency code corrected for it; the nearer of two
+neighbouring codes at 27 °C is kept. Die 0 (tt): fcode 367, scode 30; die 1 (ss_cold): 246, 31 (the
+top of the range); die 2 (ff_hot): 502, 23. The stand-in has no model: it does not offset the 27 °C
+target to centre the coil's one-sided curvature (review R10).
 
 ## Run times
 
