@@ -193,3 +193,41 @@ deck where said).
     `ngbehavior=hsa`), and the same deck gave 786.53 MHz against 790.17 MHz. Fix: the stand-in trim
     and benches/opstart.py write the kit's spinit settings into each run's .spiceinit; a stand-in
     reading now matches the bench within 1 ppm (790.1699 against 790.1691 MHz at tt, 27 °C, 3.6 V).
+
+### vctrl, core and bias in this round (block-bench runs)
+
+34. **vctrl's slow tail came from its feedback path.** The string R(code) (up to about 120 kΩ) with
+    the summing node's capacitance and 0.2 pF across it gave a slow pole-zero pair: 150–160 ns to
+    0.1 mV after a step (vctrl bench), and a 2× faster amplifier still took 154 ns. Fix: 3 pF across
+    the string (about ten times the node's capacitance) and a 200 µA amplifier: 21–30 ns.
+35. **Buffers outside vctrl's loop broke the macro's direct operating point.** A unity follower from
+    the loop's output onto vctrl, two-stage output stages, and lvt mirrors on a follower each made
+    benches/opstart.py's tt op fail (gmin stepping, cosh overflow); `rshunt` cured the vctrl bench
+    only and is not used. Fix: one loop, made fast; pfet_01v8 mirrors.
+36. **Fixing vg alone made the macro worse** (windows 756 → 1370 ppm apart at tt, 27 °C): the varactor
+    sees vg − vctrl, and a held vg took the whole of vctrl's error. Fix: settle vctrl first.
+37. **A larger vctrl bypass slowed it** (3 pF: 0.56 mV off at 40 ns after the start, against 0.13 mV
+    with 0.5 pF): the amplifier's bandwidth fell with its load. Kept at 0.5 pF.
+38. **vg and va do not settle within 10 ns (open).** vg drives two varactor gate networks (about
+    14 pF behind 650 Ω each): a 100 µA follower gives about 23 ns of time constant (107–115 ns to
+    0.1 mV); va's load is the array's off nodes and bridges relaxing through their pulls (about
+    28 ns; 118–156 ns to 0.1 mV), which moves the frequency only about 1 ppm/mV.
+39. **The tail's cascode bias followed the reference current.** With Rb carrying ib_core, I·Rb rose
+    with ib_core's +0.46 %/K, Vds(MT) grew 0.22 V over −40…105 °C and MCT went into triode at
+    ss_cold, 105 °C (−8 mV of headroom, least over a cycle). Fix: the cascode gate from its own
+    diode MB fed from the rail; least headroom now 108 mV (MT, ff_hot, 105 °C; lco bench).
+40. **The cascode-gate capacitor kept the frequency moving.** The first cut's 1 pF on the cascode
+    gate discharged through Rb into the mirror after the start-up jump of the tail node: the tail
+    was about 1.5 % off for about 30 ns, 85 ppm between windows at tt, 27 °C. Fix: the separate
+    low-impedance cascode gate, no capacitor.
+41. **Start-up margin 1.83 at ss_cold, 105 °C** (highest coil loss, lowest tail for the
+    temperature; AC at the op, lco bench). Fix: tail 1:84 (1.68 mA at tt, 27 °C) and NMOS pair
+    W 100; now 2.16 or more at every corner and temperature.
+42. **The varactor's rectified charge relaxes through its gate resistor** (about 1.3 kΩ against
+    3.6 pF and the varactor: τ ≈ 8–10 ns), up to 176 ppm between windows read from 36 ns at
+    ss_cold (lco bench); a quarter of the resistor settled it but cost 23 % of the swing. Open in
+    the tank; the windows from 190 ns settle.
+43. **ngspice control traps met:** `compose v values 27 -40 105` reads `27 -40` as one difference
+    (put negatives in parentheses); `reset` restores the deck's `.temp` (set `option temp` after
+    it, or use `alter` and no reset); `vector(n)` holds 0…n−1, not zeros; averages over windows that
+    are not whole periods turn the 2f0 ripple into a false slow wobble.
