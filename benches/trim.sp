@@ -1,13 +1,14 @@
 TEXLO trim bench: tank frequency at 14 frequency codes, the die's slope code
-* The oscillator with its real bias and v_ctrl (benches/osc800.inc) on an ideal rail at the
-* corner's vdd18 (architecture, Benches: trim), at the corner's process and temperature. Codes 0,
+* The macro without div32 (benches/macro800.inc: the ldo from the corner's VDD33, then the
+* oscillator with its real bias and v_ctrl), at the corner's process and temperature. (An ideal
+* 1.8 V rail, which the architecture allows, leaves the deck without the corner's supply, which
+* the sign-off tool refuses for rows that the corner's vdd bears on.) Codes 0,
 * 1023 and both sides of the ends and of the five coarse carries, each its own operating point
 * and transient as the accuracy bench runs one (direct op, kick, 295 ns at maxstep 3.5 ps, saved
 * from 190 ns); freq.py prints fmax_mhz, fmin_mhz, step_min_ppm, step_max_ppm and unit_lsb
 * (coarse unit over fine LSB, review R6).
 .include $ROOT/trim/codes.spice
-Vdd18 vdd18 0 {vdd18}
-.include $ROOT/benches/osc800.inc
+.include $ROOT/benches/macro800.inc
 .control
 option method=trap
 set wr_singlescale

@@ -231,3 +231,15 @@ deck where said).
     (put negatives in parentheses); `reset` restores the deck's `.temp` (set `option temp` after
     it, or use `alter` and no reset); `vector(n)` holds 0…n−1, not zeros; averages over windows that
     are not whole periods turn the 2f0 ripple into a false slow wobble.
+44. **Accuracy rises steeply below 27 °C (open, first attempt).** Sign-off run of 5ca3d6f, accuracy
+    bench at the stand-in's codes: +1281…+1672 ppm at 0 °C and +5856…+6402 ppm at −40 °C at all three
+    corners alike, while 27…105 °C stays within −1747…+382 ppm (within ±404 at tt and ff_hot). The
+    swing falls only 4–8 % at −40 °C and vg − vctrl rises 29–34 mV there (the slope code at work).
+    Not yet isolated: the drift block bench (native drift with v_ctrl held) was written but not run
+    in this session; candidates are the tail's temperature shaping below 27 °C, the varactor gain's
+    change with vg − vctrl, and the stand-in's slope code chosen from 27 and 85 °C only.
+45. **The trim rows were refused in the clean-clone run of 5ca3d6f.** The trim bench ran the
+    oscillator on an ideal 1.8 V rail, as the architecture allows, so its deck never used the
+    corner's VDD33; the sign-off tool refuses a row whose bench ignores a supply that its corners
+    set. Fix: the trim bench runs the macro without div32 (the ldo from the corner's VDD33), as the
+    accuracy bench does.
