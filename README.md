@@ -26,37 +26,45 @@ driven by a PTAT/CTAT voltage v_ctrl(T) whose slope a 5-bit code sets.
 
 ## Results
 
-Figures of the sign-off run `signoff run signoff/texlo.toml` in a clean clone of commit e56f3b2
-(`bash .ci/run`, 2026-12-20, 8 cores), which ended SIGNOFF FAIL after 88 minutes: 4 of 16 rows met, the rest failed or gave no value, and its pending list then lacked the rows now listed in signoff/pending; helper runs of the block benches
-where marked (`signoff sim signoff/blocks.toml BENCH --corner C`). Schematic netlists throughout:
-the core is not drawn yet. After that run the startup bench's post script reports an unsettled output as a failing lower
-bound instead of voiding the run's other figures, and the supply and trim benches set the transient
-op again at every point. The stand-in codes stay those of that run (round 1): a second 27 °C reading
-(`--rounds 2`: die 0 432 → 441) was taken but not committed, since the output's drift after start
-(startup: 25.17 MHz at tt) outweighs it.
+Figures of the sign-off run `signoff run signoff/texlo.toml` in a clean clone of commit 5ca3d6f
+(`bash .ci/run`, 2026-12-21, 8 cores; README, Run times), schematic netlists throughout (the core
+is not drawn yet), and of block-bench runs where marked (`signoff sim signoff/blocks.toml BENCH
+--corner C`). Die codes: the stand-in trim's three rounds (README, Trim).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| accuracy (ppm) | ±1000 | +2940 at 85 °C, +1506 at 105 °C; other points unsettled | +15802 at −40 °C 2.7 V; +957 at 105 °C | no point settled | pending: windows drift, slope code not chosen |
-| trim_above, fmax (MHz) | ≥ 824 | 880.8 (lco) | 843.5 (lco) | 920.6 (lco) | pending: no figure from the whole macro (windows drift) |
-| trim_below, fmin (MHz) | ≤ 776 | 723.5 (lco) | 679.2 (lco) | 771.3 (lco) | pending, as above |
-| trim steps (ppm) | 0 … 300 | 98–226 (lco) | 141–256 (lco) | 146–226 (lco) | pending, as above |
+| accuracy (ppm) | ±1000 | −143…+382 from 27 to 105 °C; +1321 at 0 °C, +6402 at −40 °C | −1747…+32 from 27 to 105 °C; +1672 at 0 °C, +5856 at −40 °C | −404…+382 from 27 to 105 °C; +1281 at 0 °C, +6387 at −40 °C | pending: the cold side |
+| trim_above, fmax (MHz) | ≥ 824 | 861.9 | 857.0 | 869.4 | met (trim bench on the ldo, `signoff sim` run after the clean-clone run) |
+| trim_below, fmin (MHz) | ≤ 776 | 713.8 | 684.2 | 742.2 | |
+| trim steps (ppm) | 0 … 300 | 88–217 | 143–274 | 88–170 | |
 | vctrl_monotonic | 0 | 0 in 20 samples | | | met |
-| supply_shift (ppm) | ±150 | no figure | no figure | no figure | pending: windows drift |
-| startup (µs) | ≤ 2 | not settled: 25.17 MHz | not settled: 25.45 MHz | not settled | pending: runs voided by an ngspice error in the ramp (tt, ss_cold) |
-| supply_current (mA) | ≤ 5 | 1.71 (voided run) | | | pending: run voided |
+| supply_shift (ppm) | ±150 | +1.6 (−40 °C), +1.3 (105 °C) | +1.9, +1.1 | +1.4, +4.0 | met |
+| startup (µs) | ≤ 2 | 1.30 (25.007 MHz) | not settled by 3.2 µs: 25.237 MHz at −40 °C | 0.52 (25.009 MHz) | pending: ss_cold |
+| supply_current (mA) | ≤ 5 | 2.34 | | | met |
 | model_error (ppm) | ±400 | no bench | | | pending: the model is not built |
 | ldo_phase_margin (°, stretch) | ≥ 45 | 84.2 | 87.4 | 80.3 | met |
-| bias_startup (µs, stretch) | ≤ 2 | not within 5 % by the end (3.4) | 3.4 | — | stretch |
-| own: vdd18_peak (V) | ≤ 1.95 | 1.832 (voided run) | 1.897 (voided run) | 1.801 | pending: tt and ss_cold runs voided |
+| bias_startup (µs, stretch) | ≤ 2 | 1.41 | 1.99 | 1.02 | met |
+| own: vdd18_peak (V) | ≤ 1.95 | 1.837 | 1.894 | 1.801 | met |
 | own: ldo_ramp_peak (V) | ≤ 1.95 | 1.880 | 1.891 | 1.900 | met |
 | own: ldo_pm_light / heavy (°) | ≥ 45 | 60.0 / 85.0 | 67.3 / 88.1 | 52.6 / 81.4 | met |
-| own: vctrl_pivot (mV) | ≤ 3 | 0.33 (8–241 in mismatch) | 41.4 | 40.3 | pending |
-| own: tail_headroom (mV) | ≥ 50 | 99–158 | 7.3 at 105 °C | 81–156 | pending |
+| own: tail_headroom (mV, least over a cycle) | ≥ 50 | 115–154 | 115–161 | 105–164 | met |
+| own: vctrl_pivot (mV) | ≤ 3 | 0.90 (1.7–15 in 20 samples) | 8.41 | 7.14 | pending |
+| own: vctrl / vg / va settle (ns) | ≤ 10 | 23 / 115 / 139 | 21 / 107 / 156 | 30 / 115 / 118 | pending |
+| own: vctrl / vg / va phase margin (°) | ≥ 45 | 92 / 98 / 117 | 91 / 96 / 117 | 93 / 102 / 115 | met |
 
-The ldo: line 0.04 mV and load 0.44–0.90 mV (≤ 1.5), quiescent 29–54 µA. The slope code spans
-0.85–5.62 mV/K of v_ctrl at every corner. The clock path (clock bench) divides by 32 at every corner
-from 0.5 to 1.6 V of tank swing; squarer and divider draw 0.14 mA at tt.
+Every accuracy, supply and trim point of the run printed a figure (all windows agreed within
+18 ppm), and no run printed an ngspice error. The accuracy residual is small from 27 to 105 °C
+(within ±400 ppm at tt and ff_hot) and rises steeply below 27 °C at every corner, alike at all
+three (+1300 ppm at 0 °C, +5900…+6400 at −40 °C), while the tank's swing falls only 4–8 % (tail
+current 1.01–1.37 mA at −40 °C against 1.48–1.97 at 27 °C) and vg − vctrl rises from 245 to
+274–279 mV: the stand-in chose its slope code from 27 and 85 °C only, and the cold side's
+curvature is not yet explained (design failures, item 44). Supply: VDD18 moves 0.03–0.06 mV and
+vg − vctrl 0.004–0.018 mV over 2.7–3.6 V. Varactor bench: C 1365 / 908 / 1669 fF and dC/dV 3811 /
+2954 / 1751 fF/V at the bias point, which sits +0.031 / −0.086 / +0.147 V from the C–V centre at
+tt / ss_cold / ff_hot (block-bench run). Oscillator (lco bench, block-bench run, code 512, real
+bias, ideal rail): swing within ±2.4 / ±3.7 / ±2.5 % over −40…105 °C, start-up margin 2.96–4.06 /
+2.16–2.95 / 4.43–6.24. vctrl block: slope 0.137–0.780 mV/K at tt, departure from a line in the code
+at most 0.12 mV in 20 samples. The ldo: line 0.04 mV and load 0.44–0.90 mV, quiescent 29–54 µA.
 
 ## Set-up
 
@@ -123,18 +131,24 @@ target to centre the coil's one-sided curvature (review R10).
 
 ## Run times
 
-Wall time of each bench run in the sign-off run of e56f3b2 (clean clone, 8 cores, eight runs at
-once, one ngspice thread each), against the architecture's budgets:
+Wall time of each bench run in the clean-clone run of 5ca3d6f (`bash .ci/run`, 8 cores, one
+ngspice thread a run, several runs at once), against the architecture's budgets. That run's
+`make test` took 3108 s (52 minutes) and ended SIGNOFF FAIL: its four trim rows were refused before
+running (the trim bench then ran on an ideal rail and never used the corner's supply); every other
+row matched the pending list. The trim bench now runs on the ldo; its three runs were timed in a `signoff sim` run of it at the
+three corners after that run (three at once).
 
-| bench | runs | minutes a run | budget |
-|---|---|---|---|
-| accuracy | 36 (3 corners × 12 points) | 6.1 median, 8.7 max | ≤ 2 a point |
-| supply | 6 (3 corners × 2 temperatures, 4 points each) | 13.2 median, 14.3 max | ≤ 2 a point |
-| trim | 3 (14 codes each) | about 53 | ≤ 20 a corner |
-| startup | 3 | 43–47 | ≤ 20 |
-| vctrl | 23 (20 mismatch samples at tt, 3 corners) | 0.4 | |
-| ldo | 3 | under 0.1 | |
-| whole `make test` | | 88 | ≤ 60 (CI allows 120) |
+| bench | runs | minutes a run (median, max) | CPU-minutes | budget |
+|---|---|---|---|---|
+| accuracy | 36 (3 corners × 12 points) | 2.6, 3.4 | 96 | ≤ 1.5 a point |
+| supply | 6 (3 corners × 2 temperatures, 4 points each) | 9.8, 10.0 | 59 | ≤ 1.5 a point |
+| trim | 3 (14 codes each) | 31.8, 32.1 | 96 | ≤ 10 a corner |
+| startup | 3 | 24.3, 27.8 | 74 | ≤ 20 a run |
+| vctrl | 23 (20 mismatch samples at tt, 3 corners) | 0.9, 2.1 | 23 | |
+| ldo | 3 (and 3 for the planted R1 case) | under 0.1 | 0.2 | |
+| whole run | | | about 350 | ≤ 200 CPU-minutes, ≤ 30 minutes on 8 cores |
 
-A frequency point of the whole macro costs about 1 CPU-second a simulated nanosecond at 3 ps;
-the run is over its budget (review R12, open).
+A frequency point costs about 2.6 CPU-minutes: 295 ns of transient at 3.5 ps, of which the first
+190 ns only let the macro settle (README, How a frequency is measured). The budget of the
+architecture (≤ 120 ns a point) is not met (review C8, pending run-time-budget); on a 2-core
+machine the whole run would take about three hours, over CI's 120 minutes.

@@ -24,7 +24,7 @@ its reason. Statuses name the run that set them (see README, "Results").
 | C2 | varactor biased on the knee of its C–V | vg − vctrl(27 °C) at the C–V transition's centre; small swing, larger varactor share | benches/varactor.sp prints C, dC/dV and the bias point against the centre; the accuracy bench prints vgw_mv at every point | partly built: vg − vctrl(27 °C) ≈ +0.246 V, the C–V centre at tt (+0.216 V), 0.086 V under it at ss_cold and 0.147 V over it at ff_hot (varactor bench); slope span +19…+120 ppm/K in ≤ 3.3 ppm/K steps at tt only (pending slope-span) |
 | C3 | pivot from two large, separately mirrored currents | PTAT − CTAT formed once; the 5-bit code scales that one difference | vctrl bench prints pivot_mv (own row vctrl_pivot ≤ 3 mV) and pivot_lin_mv (departure from a line in the code); vctrl_monotonic (locked) in 20 samples | partly built: one PTAT − CTAT difference scaled by a binary feedback string, monotonic in 20 samples (vctrl_monotonic met); pivot 0.90 mV at tt, 8.4 / 7.1 mV at ss_cold / ff_hot, 1.7–15 mV in mismatch, linear in the code within 0.12 mV (vctrl_pivot pending) |
 | C4 | tail headroom and open-loop amplitude | headroom designed in at every accuracy point; swing held over temperature | own row tail_headroom ≥ 50 mV, now the least Vds − Vdsat over the measured cycles (accuracy bench); amplitude (amp_v) printed at every accuracy point | built: least headroom 105 mV (ff_hot, 105 °C) over all accuracy points; swing within ±2.4 / ±3.7 / ±2.5 % over −40…105 °C at tt / ss_cold / ff_hot (lco bench, block-bench run) |
-| C5 | trim_below at ff_hot judged on the wrong bench | fixed MIM re-sized with the compensation's lift at 105 °C counted | trim rows (locked) on the trim bench, now the oscillator with its real bias and v_ctrl on an ideal rail | see README, Results (trim rows, trim bench on the oscillator with its real bias and v_ctrl) |
+| C5 | trim_below at ff_hot judged on the wrong bench | fixed MIM re-sized with the compensation's lift at 105 °C counted | trim rows (locked) on the trim bench, now the oscillator with its real bias and v_ctrl on an ideal rail | built: fmax 861.9 / 857.0 / 869.4 MHz, fmin 713.8 / 684.2 / 742.2 MHz at tt / ss_cold / ff_hot, steps 88–274 ppm, unit_lsb 31.4–31.7 (trim bench on the macro with its real bias and v_ctrl, `signoff sim` run of the three corners after the clean-clone run of 5ca3d6f) |
 | C6 | runs voided by Newton excursions | frequency benches: the operating point is solved directly (no transient op) once the bias's start-up is well posed; startup bench: starts from the power-up state (uic, every node at 0 V with the supplies at 0 V), so no operating point is solved at zero supply | signoff voids a run on any ngspice error: startup row (locked) at every corner, every frequency row | built: no frequency bench printed an ngspice error at any corner in the clean-clone run of 5ca3d6f; the startup runs start from the power-up state |
 | C7 | bias start-up slow, and its figure wrong | bias start-up (bias block) | startup.py's bias_us now reads the core's reference current averaged over each 1.25 ns tank period (the 2f0 charging current drops out); bias_startup (locked stretch) | built: bias bench 0.25 / 0.35 / 0.14 µs after the rail at tt / ss_cold / ff_hot; bias_us on the period-averaged current (startup bench) |
 | C8 | sign-off run time | direct op; 130 ns transients at 3 ps for every frequency point; the trim bench on an ideal rail; a 3.2 µs startup run at 5 ps; fewer instances in vctrl | README's run-time table (CPU-minutes per bench); CI within its limit | open: about 2.5 times the planned transient a frequency point (windows from 190 ns); see README, Run times (pending run-time-budget) |
