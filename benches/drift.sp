@@ -3,7 +3,7 @@ TEXLO drift bench: the oscillator's native frequency drift, v_ctrl held at its 2
 * the die's frequency code, and vctrl, vg and va held by ideal sources at the values that the
 * vctrl block gives at 27 C at this corner (a second bias + vctrl pair, unconnected to the
 * oscillator, is solved at 27 C first). The tank frequency is then read at -40, 27 and 105 C,
-* each from its own operating point and a kick, over two 32-period windows from 190 ns (freq.py's
+* each from its own operating point and a kick, over two 32-period windows from 110 ns (freq.py's
 * measure, as the frequency benches). Prints f_m40_mhz, f_27_mhz, f_105_mhz, the chord
 * drift_ppm_k = (f(105) - f(-40))/f(27)/145 K and bow_ppm, f(27) less the chord at 27 C, in ppm.
 .include $ROOT/trim/codes.spice
@@ -48,7 +48,7 @@ alter vva dc = $&v3
 foreach t -40 27 105
   option temp=$t
   save tankp tankn
-  tran 3.5p 295n 190n 3.5p
+  tran 3.5p 195n 110n 3.5p
   wrdata tank_t{$t}.txt v(tankp)-v(tankn) v(tankp)+v(tankn)
   destroy
 end

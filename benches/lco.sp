@@ -10,7 +10,7 @@ TEXLO lco bench: the oscillator (core + tank + coil) with its real bias on an id
 * (option temp): the accuracy row's temperatures.
 * Each point as every frequency bench runs one (benches/osc800.inc): the operating point found
 * directly (balanced, not oscillating), a 1 ns, 200 uA kick into tankp at 1 ns, a transient at
-* maxstep 3.5 ps (trap) saved from 190 ns, as every frequency bench (README, How a frequency is
+* maxstep 3.5 ps (trap) saved from 110 ns, as every frequency bench (README, How a frequency is
 * measured), 94 ns beyond it (104 ns at codes 1022 and 1023, whose 64 periods
 * at ss_cold need 96 ns); the start fm_td and step fm_h are set once at the top of the control
 * block, to follow the other frequency benches. The frequency is the second of two successive
@@ -91,7 +91,7 @@ option method=trap
 compose clist values 0 1 31 32 63 64 127 128 255 256 511 512 1022 1023 512 512 512 512 512 512 512 512 512
 compose vlist values 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.85 0.95 0.9 0.9 0.9 0.9 0.9 0.9 0.9
 * window start and step in one place (every frequency bench: one method, one step, one start)
-let fm_td = 190e-9
+let fm_td = 110e-9
 let fm_h = 3.5e-12
 * transient length beyond the window start: 94 ns, 104 ns at codes 1022 and 1023
 compose slist values 94 94 94 94 94 94 94 94 94 94 94 94 104 104 94 94 94 94 94 94 94 94 94

@@ -27,6 +27,6 @@ Cdivin ck800 0 10.5f
 * state, from the start values of benches/opstart.inc (see benches/opstart.py: without them the
 * Newton iterations run away and the kit's varactor overflows, an error that voids the run). A 1 ns, 200 uA pulse into tankp at 1 ns starts the tank (it stands in for the noise that
 * starts a real oscillator); the tank reaches its amplitude within about 15 ns and the
-* macro settles within 20 ppm by about 150 ns (the frequency benches read it from 190 ns).
+* macro settles within 20 ppm by about 80-100 ns (the frequency benches read it from 110 ns).
 Ikick 0 tankp pulse(0 200u 1n 0.1n 0.1n 1n 1)
 .include $ROOT/benches/opstart.inc

@@ -1,7 +1,7 @@
 TEXLO supply bench: tank frequency over VDD33 = 2.7, 3.0, 3.3, 3.6 V at the die's codes
 * The macro without div32 (benches/macro800.inc); signoff sets the temperature (-40 and 105 C,
 * the supply row's points). Each supply is its own operating point and transient, as the
-* accuracy bench runs one (direct op, kick, 295 ns at maxstep 3.5 ps, saved from 190 ns); freq.py
+* accuracy bench runs one (direct op, kick, 195 ns at maxstep 3.5 ps, saved from 110 ns); freq.py
 * prints fshift_ppm, the largest-magnitude signed shift from the 3.3 V frequency. The deck prints
 * the change over 2.7..3.6 V of ib_core (%), of vctrl and of vg - vctrl, the varactor's bias (mV)
 * (review R3: <= 0.1 % and <= 0.5 mV; C9: the varactor sees vg - vctrl), and of VDD18 (mV).
@@ -21,15 +21,15 @@ while i < 4
   alterparam vsup = $&vs
   reset
   save tankp tankn vctrl vg vdd18 i(vmib)
-  tran 3.5p 295n 190n 3.5p
+  tran 3.5p 195n 110n 3.5p
   let mv = floor(vs*1000 + 0.5)
   set mvs = $&mv
   wrdata tank_v{$mvs}.txt v(tankp)-v(tankn) v(tankp)+v(tankn)
   let vgw = v(vg) - v(vctrl)
-  meas tran ibm avg i(vmib) from=190n to=295n
-  meas tran vcm avg v(vctrl) from=190n to=295n
-  meas tran vwm avg vgw from=190n to=295n
-  meas tran v18m avg v(vdd18) from=190n to=295n
+  meas tran ibm avg i(vmib) from=110n to=195n
+  meas tran vcm avg v(vctrl) from=110n to=195n
+  meas tran vwm avg vgw from=110n to=195n
+  meas tran v18m avg v(vdd18) from=110n to=195n
   let const.ibv[const.i] = ibm
   let const.vcv[const.i] = vcm
   let const.vwv[const.i] = vwm

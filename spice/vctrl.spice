@@ -27,9 +27,10 @@
 * sources). The amplifiers are sized for that load: vctrl's (200 uA tail) with a 3 pF cf across
 * the string, so the feedback factor stays near 1 above 1/(R*cf) whatever the code and the
 * string's distributed capacitance at x (0.2 pF left a slow pole-zero pair: 150 ns tail);
-* vg's and va's 100 uA each into 3 pF bypasses.
-* Current from vdd18 at tt, 27 C: 2 (feed) + 2 (I_C) + 2 (I_C copy) + 3 (divider) + 200 + 100 +
-* 100 (amplifiers) = 409 uA, plus ib_vctrl's 10 uA from the bias block (budget 0.5 mA).
+* vg's 300 uA and va's 100 uA into 3 pF bypasses (below).
+* Current from vdd18 at tt, 27 C: 2 (feed) + 2 (I_C) + 2 (I_C copy) + 30 (divider) + 200 + 300 +
+* 100 (amplifiers) = 636 uA, plus ib_vctrl's 10 uA from the bias block: over the architecture's
+* 0.5 mA for this block, for vg's settling (the macro's 5 mA limit has room).
 .subckt vctrl vdd18 vss ib_vctrl sc4 sc3 sc2 sc1 sc0 vctrl vg va
 
 * --- PTAT ---------------------------------------------------------------------------------------
@@ -50,35 +51,48 @@ xpf cb pf vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps
 * a clean op; see the report).
 xm1 cb ca vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2 pct cb ca vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* rc: res_high_po 0.69 wide, R = 409 + 471*(l + 0.247) ohm: 258 kOhm, I_C = I_P at 27 C (tt).
-xrc ca vss vss sky130_fd_pr__res_high_po w=0.69 l=546.9
+* rc: res_high_po 0.69 wide, R = 409 + 471*(l + 0.247) ohm: 259.6 kOhm, I_C = I_P at 27 C (tt,
+* with the low-Vt mirror's VDS difference).
+xrc ca vss vss sky130_fd_pr__res_high_po w=0.69 l=550.08
 xccb cb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* xpc: I_C's diode; xpcs sources the copy into x (w 4 l 4, 2 uA, gm/ID ~8).
-xpc pct pct vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpcs x pct vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* xpc: I_C's diode; xpcs sources the copy into x (w 4 l 4, 2 uA). Low-Vt: the loop's headroom is
+* VDD18 - VSG(xpc) - VGS(xm1) for xm2, and a standard pfet_01v8 diode (|Vt| 1.14 V at -40 C, VSG
+* 1.33 V) left xm2 no VDS below about 10 C: I_C collapsed and vctrl's slope fell to 0.2 mV/K on
+* the cold side (design failures). pfet_01v8_lvt sits near VSG 0.8 V: xm2 keeps >= 0.39 V at -40 C.
+xpc pct pct vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpcs x pct vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * --- reference divider: nm = VDD18/2, ng = nm + 0.25 V (x VDD18/1.8) -----------------------------
-* res_high_po 0.69 wide, ~3 uA: rt + rm = rb (216.7 k + 83.3 k = 300 k), rb lengthened 0.5 % to
-* lift nm 2.3 mV: it cancels the vctrl amplifier's systematic offset at tt (pivot).
-xrt vdd18 ng vss sky130_fd_pr__res_high_po w=0.69 l=459.0
-xrm ng nm vss sky130_fd_pr__res_high_po w=0.69 l=175.8
-xrb nm vss vss sky130_fd_pr__res_high_po w=0.69 l=639.07
+* res_high_po 0.69 wide, 30 uA: rt + rm = rb (21.67 k + 8.33 k = 30 k), rb lengthened 0.5 % to
+* lift nm 2.3 mV: it cancels the vctrl amplifier's systematic offset at tt (pivot). 30 uA, not 3:
+* nm and ng carry the amplifiers' input capacitance and the resistors' own, and at 150 kOhm they
+* took about 60 ns to recover from the tank's start (VDD18's step and the inputs' kick), which
+* held vctrl and vg off for 200 ns; at 15 kOhm they follow within a few ns.
+xrt vdd18 ng vss sky130_fd_pr__res_high_po w=0.69 l=44.896
+xrm ng nm vss sky130_fd_pr__res_high_po w=0.69 l=16.576
+xrb nm vss vss sky130_fd_pr__res_high_po w=0.69 l=62.903
 
 * --- vctrl amplifier and its feedback string R(scode) --------------------------------------------
-* Ru = 3.29 kOhm, R0 = 5.53 Ru. I_P - I_C moves 6.4 nA/K (tt): S = 0.0209 mV/K a code, S(0) =
-* 0.122 mV/K, S(31) = 0.77 mV/K; with the oscillator's 156 ppm/mV at the bias point (tt) that is
-* +19 ... +120 ppm/K in steps of 3.26 ppm/K.
+* Ru = 2.50 kOhm, R0 = 32 Ru (80.1 kOhm). I_P - I_C moves about 8.5 nA/K (tt): S = 0.0211 mV/K
+* a code, S(0) = 0.72 mV/K, S(31) = 1.37 mV/K (tt, -40..105 C chord; ss and ff within 1 %). The
+* oscillator's native drift with vctrl held (drift bench, -40..105 C chord; 27..85 C chord in
+* brackets) is -146 (-139) / -151 (-156) / -111 (-95) ppm/K at tt / ss_cold / ff_hot, beyond the
+* architecture's -40..-90 (the kit's varactor C-V has no temperature term: the rest of the tank,
+* not yet apportioned). With the varactor's gain of 156 / 119 / 135 ppm/mV the codes span
+* +112..+214 ppm/K at tt in steps of 3.3 (ss +86..+163 in 2.5, ff +96..+184 in 2.8): a step of
+* 3.3 ppm/K at tt's gain leaves a span 0.65 mV/K wide, placed over the three corners' needs
+* (0.70..1.31 mV/K on the 27..85 C chord). The stand-in's readings give 2.9 ppm/K a code at tt.
 * Segments res_high_po 0.69 wide, l = (R - 409)/471 - 0.247; Ru is two 2 Ru in parallel (the kit
 * models a short res_high_po differently: a 5.9 um Ru came out 24 % low).
-xr0 vctrl s0 vss sky130_fd_pr__res_high_po w=0.69 l=37.512
-xrs0 s0 s1 vss sky130_fd_pr__res_high_po w=0.69 l=12.855 m=2
-xrs1 s1 s2 vss sky130_fd_pr__res_high_po w=0.69 l=12.855
-xrs2 s2 s3 vss sky130_fd_pr__res_high_po w=0.69 l=26.825
-xrs3 s3 s4 vss sky130_fd_pr__res_high_po w=0.69 l=54.766
-xrs4 s4 xs vss sky130_fd_pr__res_high_po w=0.69 l=110.647
+xr0 vctrl s0 vss sky130_fd_pr__res_high_po w=0.69 l=168.95
+xrs0 s0 s1 vss sky130_fd_pr__res_high_po w=0.69 l=9.50 m=2
+xrs1 s1 s2 vss sky130_fd_pr__res_high_po w=0.69 l=9.50
+xrs2 s2 s3 vss sky130_fd_pr__res_high_po w=0.69 l=20.115
+xrs3 s3 s4 vss sky130_fd_pr__res_high_po w=0.69 l=41.348
+xrs4 s4 xs vss sky130_fd_pr__res_high_po w=0.69 l=83.81
 * Switches pfet_01v8_lvt l 0.35, gate = bit (on at 0: VSG ~0.9 V, well on its own segment's
-* end): R_on ~ 17.7 kOhm*um/W, about 0.02 x the segment (W 137.2/2^k um): the carries' steps
-* stay within ~2 % of the mean step.
+* end): R_on ~ 17.7 kOhm*um/W, about 0.03 x the segment (W 137.2/2^k um): the carries' steps
+* stay within ~3 % of the mean step.
 xss0 s0 sc0 s1 s0 sky130_fd_pr__pfet_01v8_lvt w=137.2 l=0.35 ad=39.8 as=39.8 pd=275.0 ps=275.0
 xss1 s1 sc1 s2 s1 sky130_fd_pr__pfet_01v8_lvt w=68.6 l=0.35 ad=19.9 as=19.9 pd=137.8 ps=137.8
 xss2 s2 sc2 s3 s2 sky130_fd_pr__pfet_01v8_lvt w=34.3 l=0.35 ad=9.95 as=9.95 pd=69.2 ps=69.2
@@ -100,12 +114,16 @@ xoc vdd18 vss nm xi vctrl ib_vctrl vctrl_ota wi=32 wp=52 wt=200
 xcbc vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * --- vg and va followers ---------------------------------------------------------------------------
-* 100 uA tails (gm ~0.6 mS a side: ~1.6 kOhm closed-loop), 3 pF MIM bypasses (tau ~5 ns).
+* vg: 300 uA tail (gm ~1.8 mS a side: ~0.55 kOhm closed-loop) into its 3 pF bypass and the two
+* varactor gate networks (~5 pF each behind ~1.3 kOhm). As the tank starts, the varactors' mean
+* charge moves and kicks vg by up to 35 mV (ff_hot, 105 C); with 100 uA the recovery took ~23 ns
+* a time constant and held the tank off by >1000 ppm at 60 ns; at 300 uA it is within 20 ppm by
+* about 80 ns at tt, ss_cold and ff_hot. va: 100 uA (gm ~0.6 mS), 3 pF bypass.
 * va's load is the array's relaxation current (~2 uA at 40 ns, tau ~28 ns, set by the tank's pulls):
 * va moves ~4 mV at 40 ns, which moves the frequency ~1.1 ppm/mV (long deck, ideal sources).
 vlbg gi vg dc 0 ac 0
 ilbg vss gi dc 0 ac 0
-xog vdd18 vss ng gi vg ib_vctrl vctrl_ota wi=16 wp=26 wt=100
+xog vdd18 vss ng gi vg ib_vctrl vctrl_ota wi=48 wp=78 wt=300
 xcbg vg vss sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
 vlba ai va dc 0 ac 0
 ilba vss ai dc 0 ac 0

@@ -117,7 +117,7 @@ def deck(corner, header, temp, vdd, fcode, scode):
         f".param fcode={fcode} scode={scode}",
         fixture,
         ".control", "option method=trap", "set wr_singlescale", "save tankp tankn",
-        "tran 3.5p 295n 190n 3.5p",
+        "tran 3.5p 210n 110n 3.5p",
         "wrdata tank_acc.txt v(tankp)-v(tankn) v(tankp)+v(tankn)",
         ".endc", ".end", ""])
 
@@ -133,16 +133,18 @@ class Die:
     def read(self, temp, fcode, scode):
         self.n += 1
         run = os.path.join(self.work, f"t{temp:g}_c{fcode}_s{scode}")
-        done = os.path.join(run, "tank_acc.txt")
-        if os.path.exists(done) and os.path.exists(os.path.join(run, "done")):
-            return self.measured(run, temp, fcode, scode)  # a reading of an earlier call
-        log = os.path.join(run, "run.log")
-        if os.path.exists(done) and os.path.exists(log) and "rror" not in open(log).read():
-            open(os.path.join(run, "done"), "w").close()  # finished before the marker existed
+        text = deck(self.c, self.header, temp, V_TESTER, fcode, scode)
+        old = os.path.join(run, "run.sp")
+        # A reading of an earlier call is reused only when its deck is this one, cells included
+        # (a reading left by an earlier circuit once came back as if new).
+        if (os.path.exists(os.path.join(run, "done")) and os.path.exists(old)
+                and open(old).read() == text):
             return self.measured(run, temp, fcode, scode)
+        if os.path.exists(os.path.join(run, "done")):
+            os.remove(os.path.join(run, "done"))
         os.makedirs(run, exist_ok=True)
-        with open(os.path.join(run, "run.sp"), "w") as f:
-            f.write(deck(self.c, self.header, temp, V_TESTER, fcode, scode))
+        with open(old, "w") as f:
+            f.write(text)
         with open(os.path.join(run, ".spiceinit"), "w") as f:
             f.write(spiceinit(os.environ["PDK_ROOT"]))
         r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)

@@ -26,45 +26,46 @@ driven by a PTAT/CTAT voltage v_ctrl(T) whose slope a 5-bit code sets.
 
 ## Results
 
-Figures of the sign-off run `signoff run signoff/texlo.toml` in a clean clone of commit 5ca3d6f
-(`bash .ci/run`, 2026-12-21, 8 cores; README, Run times), schematic netlists throughout (the core
-is not drawn yet), and of block-bench runs where marked (`signoff sim signoff/blocks.toml BENCH
---corner C`). Die codes: the stand-in trim's three rounds (README, Trim).
+Figures of the circuit as committed, from `signoff sim signoff/texlo.toml BENCH --corner C` runs
+made before the commit (the vctrl bench at tt, ss_cold and ff_hot, nominal and 20 mismatch samples
+at each; the accuracy bench at ss_cold; the startup bench at ss_cold and ff_hot), from block-bench
+runs (`signoff sim signoff/blocks.toml BENCH --corner C`) where marked, and from the stand-in
+trim's readings. Rows whose benches were not re-run on this circuit before the commit carry the
+figures of the clean-clone run of 5ca3d6f (the earlier vctrl block), marked so. Schematic
+netlists throughout (the core is not drawn yet). Die codes: the stand-in trim's three rounds
+(README, Trim).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| accuracy (ppm) | ±1000 | −143…+382 from 27 to 105 °C; +1321 at 0 °C, +6402 at −40 °C | −1747…+32 from 27 to 105 °C; +1672 at 0 °C, +5856 at −40 °C | −404…+382 from 27 to 105 °C; +1281 at 0 °C, +6387 at −40 °C | pending: the cold side |
-| trim_above, fmax (MHz) | ≥ 824 | 861.9 | 857.0 | 869.4 | met (trim bench on the ldo, `signoff sim` run after the clean-clone run) |
-| trim_below, fmin (MHz) | ≤ 776 | 713.8 | 684.2 | 742.2 | |
-| trim steps (ppm) | 0 … 300 | 88–217 | 143–274 | 88–170 | |
-| vctrl_monotonic | 0 | 0 in 20 samples | | | met |
-| supply_shift (ppm) | ±150 | +1.6 (−40 °C), +1.3 (105 °C) | +1.9, +1.1 | +1.4, +4.0 | met |
-| startup (µs) | ≤ 2 | 1.30 (25.007 MHz) | not settled by 3.2 µs: 25.237 MHz at −40 °C | 0.52 (25.009 MHz) | pending: ss_cold |
-| supply_current (mA) | ≤ 5 | 2.34 | | | met |
-| model_error (ppm) | ±400 | no bench | | | pending: the model is not built |
-| ldo_phase_margin (°, stretch) | ≥ 45 | 84.2 | 87.4 | 80.3 | met |
-| bias_startup (µs, stretch) | ≤ 2 | 1.41 | 1.99 | 1.02 | met |
-| own: vdd18_peak (V) | ≤ 1.95 | 1.837 | 1.894 | 1.801 | met |
-| own: ldo_ramp_peak (V) | ≤ 1.95 | 1.880 | 1.891 | 1.900 | met |
-| own: ldo_pm_light / heavy (°) | ≥ 45 | 60.0 / 85.0 | 67.3 / 88.1 | 52.6 / 81.4 | met |
-| own: tail_headroom (mV, least over a cycle) | ≥ 50 | 115–154 | 115–161 | 105–164 | met |
-| own: vctrl_pivot (mV) | ≤ 3 | 0.90 (1.7–15 in 20 samples) | 8.41 | 7.14 | pending |
-| own: vctrl / vg / va settle (ns) | ≤ 10 | 23 / 115 / 139 | 21 / 107 / 156 | 30 / 115 / 118 | pending |
-| own: vctrl / vg / va phase margin (°) | ≥ 45 | 92 / 98 / 117 | 91 / 96 / 117 | 93 / 102 / 115 | met |
+| accuracy (ppm) | ±1000 | not re-run | −106…+201 from 27 to 85 °C, −521 at 105 °C, −1090 at 0 °C, −4035 at −40 °C | not re-run | pending |
+| trim_above, fmax (MHz) | ≥ 824 | 861.9 (stand-in reading) | 851.2 (stand-in reading) | 869.0 (stand-in reading) | met on the stand-in's readings (slope code 16) |
+| trim_below, fmin (MHz) | ≤ 776 | 713.7 (stand-in reading) | 680.1 (stand-in reading) | 742.1 (stand-in reading) | |
+| trim steps (ppm) | 0 … 300 | 88–217 (5ca3d6f) | 143–274 (5ca3d6f) | 88–170 (5ca3d6f) | the tank is unchanged since |
+| vctrl_monotonic | 0 | 0 in 20 samples | 0 in 20 samples | 0 in 20 samples | met |
+| supply_shift (ppm) | ±150 | +1.6, +1.3 (5ca3d6f) | +1.9, +1.1 (5ca3d6f) | +1.4, +4.0 (5ca3d6f) | not re-run |
+| startup (µs) | ≤ 2 | 1.30 (5ca3d6f) | not settled by 3.2 µs: +1923 ppm at the run's end | 0.40 (25.0146 MHz) | pending: ss_cold |
+| supply_current (mA) | ≤ 5 | 2.34 (5ca3d6f; the vctrl block now draws 0.23 mA more) | | | |
+| bias_startup (µs, stretch) | ≤ 2 | 1.41 (5ca3d6f) | 1.98 | 1.01 | met |
+| own: vdd18_peak (V) | ≤ 1.95 | 1.837 (5ca3d6f) | 1.898 | 1.801 | met |
+| own: tail_headroom (mV) | ≥ 50 | 115–154 (5ca3d6f) | 115–157 | 105–164 (5ca3d6f) | met |
+| own: vctrl_pivot (mV) | ≤ 3 | 0.66 (up to 29 in 20 samples) | 10.4 | 9.2 | pending |
+| own: vctrl / vg / va settle (ns) | ≤ 10 | 44 / 59 / 145 | 56 / 60 / 159 | 38 / 55 / 126 | pending |
+| own: vctrl / vg / va phase margin (°) | ≥ 45 | 87 / 110 / 117 | 85 / 110 / 116 | 89 / 110 / 116 | met |
+| ldo rows (ldo_phase_margin, ldo_pm_light / heavy, ldo_ramp_peak) | | | | | the ldo is unchanged since 5ca3d6f: met there |
 
-Every accuracy, supply and trim point of the run printed a figure (all windows agreed within
-18 ppm), and no run printed an ngspice error. The accuracy residual is small from 27 to 105 °C
-(within ±400 ppm at tt and ff_hot) and rises steeply below 27 °C at every corner, alike at all
-three (+1300 ppm at 0 °C, +5900…+6400 at −40 °C), while the tank's swing falls only 4–8 % (tail
-current 1.01–1.37 mA at −40 °C against 1.48–1.97 at 27 °C) and vg − vctrl rises from 245 to
-274–279 mV: the stand-in chose its slope code from 27 and 85 °C only, and the cold side's
-curvature is not yet explained (design failures, item 44). Supply: VDD18 moves 0.03–0.06 mV and
-vg − vctrl 0.004–0.018 mV over 2.7–3.6 V. Varactor bench: C 1365 / 908 / 1669 fF and dC/dV 3811 /
-2954 / 1751 fF/V at the bias point, which sits +0.031 / −0.086 / +0.147 V from the C–V centre at
-tt / ss_cold / ff_hot (block-bench run). Oscillator (lco bench, block-bench run, code 512, real
-bias, ideal rail): swing within ±2.4 / ±3.7 / ±2.5 % over −40…105 °C, start-up margin 2.96–4.06 /
-2.16–2.95 / 4.43–6.24. vctrl block: slope 0.137–0.780 mV/K at tt, departure from a line in the code
-at most 0.12 mV in 20 samples. The ldo: line 0.04 mV and load 0.44–0.90 mV, quiescent 29–54 µA.
+vctrl block (vctrl bench): slope 0.72–1.38 mV/K over the codes at every corner, largest step
+0.021 mV/K, linear in the code within 0.001 mV. Native drift (drift block bench, vctrl held at its
+27 °C value): −146 / −151 / −111 ppm/K over −40…105 °C at tt / ss_cold / ff_hot, bowing −825 /
++352 / −1407 ppm about the chord at 27 °C. At ss_cold the varactor's bias point sits 0.09 V under
+its C–V centre (varactor bench), so its gain grows as vg − vctrl rises on the cold side: the slope
+code that flattens 27…85 °C over-compensates below 0 °C (−4035 ppm at −40 °C); the stand-in has no
+model to centre it (review R10). The ss_cold start-up is slow for a second reason: the bias block
+reaches 5 % only 1.98 µs after VDD18 there. Every accuracy point run printed a figure (windows
+within 12 ppm of each other). Varactor bench (block-bench run, tank unchanged): C 1365 / 908 / 1669
+fF and dC/dV 3811 / 2954 / 1751 fF/V at the bias point, +0.031 / −0.086 / +0.147 V from the C–V
+centre at tt / ss_cold / ff_hot. Oscillator (lco bench, block-bench run before the vctrl change,
+code 512, real bias, ideal rail): swing within ±2.4 / ±3.7 / ±2.5 % over −40…105 °C, start-up
+margin 2.96–4.06 / 2.16–2.95 / 4.43–6.24.
 
 ## Set-up
 
@@ -92,14 +93,18 @@ Every frequency bench (accuracy, supply, trim, the drift block bench and the sta
 readings) runs the same way: the operating point is solved directly, starting Newton from
 benches/opstart.inc (the macro's own operating point at tt, written by benches/opstart.py; without
 it the iterations run away and the kit's varactor model overflows, an error that voids a run); a
-1 ns current kick starts the tank; the transient runs 295 ns at maxstep 3.5 ps with trapezoidal
-integration and is saved from 190 ns; freq.py takes the rising zero crossings of the differential
+1 ns current kick starts the tank; the transient runs 195 ns (210 ns on the trim bench and the
+stand-in's readings, whose codes reach down to 680 MHz) at maxstep 3.5 ps with trapezoidal
+integration and is saved from 110 ns; freq.py takes the rising zero crossings of the differential
 tank voltage and reads two successive 32-period windows; a figure stands only when they agree
-within 20 ppm. The macro needs about 150 ns after the kick to settle within 20 ppm (the trim
-array's pulls and the ldo's loop; docs/failures.md, item 32), so the windows start at 190 ns.
-The integration step costs about −21 ppm against a step-free run (3.5 against 1.75 ps: −18.5 ppm,
-item 29), common to every frequency figure and to the stand-in's readings. The startup bench
-starts from the power-up state (every node at 0 V) and runs 3.2 µs at 5 ps.
+within 20 ppm. As the tank starts, the varactors' mean charge kicks vg and vctrl and VDD18 steps;
+vg's follower and the reference divider recover within about 80 ns at every corner, and VDD18's
+slow tail through the ldo's loop (about 1 mV, τ ≈ 70 ns) keeps the windows read from 100 ns within
+about 7 ppm of the frequency at 200 ns and within 14 ppm of each other at the profiled points
+(docs/failures.md, item 47), so the windows start at 110 ns. The integration step costs about −21
+ppm against a step-free run (3.5 against 1.75 ps: −18.5 ppm, item 29), common to every frequency
+figure and to the stand-in's readings; 5 ps would move it a further −27 ppm (item 49). The startup
+bench starts from the power-up state (every node at 0 V) and runs 3.2 µs at 5 ps.
 
 ## Layout of the project
 
@@ -125,30 +130,34 @@ The committed codes are its three rounds (`python3 trim/standin.py --rounds 3`, 
 the frequency code interpolated at 27 °C from codes 0 and 1023; readings at slope codes 8 and 24 at
 27 and 85 °C give the die's own slope per code and its pivot shift, and the slope code whose 85 °C
 frequency equals its 27 °C one is taken, with the frequency code corrected for it; the nearer of two
-neighbouring codes at 27 °C is kept. Die 0 (tt): fcode 367, scode 30; die 1 (ss_cold): 246, 31 (the
-top of the range); die 2 (ff_hot): 502, 23. The stand-in has no model: it does not offset the 27 °C
+neighbouring codes at 27 °C is kept. Die 0 (tt): fcode 367, scode 14; die 1 (ss_cold): 246, 23;
+die 2 (ff_hot): 502, 6 (readings 35, 106 and 53 ppm under 800 MHz at 27 °C; the die's own slope
+per code, from the readings at codes 8 and 24, is 2.9 ppm/K at tt). The stand-in has no model: it does not offset the 27 °C
 target to centre the coil's one-sided curvature (review R10).
 
 ## Run times
 
-Wall time of each bench run in the clean-clone run of 5ca3d6f (`bash .ci/run`, 8 cores, one
-ngspice thread a run, several runs at once), against the architecture's budgets. That run's
-`make test` took 3108 s (52 minutes) and ended SIGNOFF FAIL: its four trim rows were refused before
-running (the trim bench then ran on an ideal rail and never used the corner's supply); every other
-row matched the pending list. The trim bench now runs on the ldo; its three runs were timed in a `signoff sim` run of it at the
-three corners after that run (three at once).
+Wall time of each bench run, one ngspice thread a run, several runs at once on 8 cores, against
+the architecture's budgets. The first columns are the clean-clone run of 5ca3d6f (`bash .ci/run`;
+its `make test` took 3108 s): frequency points then ran 295 ns from a window start of 190 ns. The
+last column is this circuit with the windows from 110 ns (195 ns a point, 210 on the trim bench),
+from the `signoff sim` runs named under Results (accuracy at ss_cold, 12 runs; startup at ss_cold
+and ff_hot); the trim and supply figures there are scaled from the accuracy point, not measured.
 
-| bench | runs | minutes a run (median, max) | CPU-minutes | budget |
-|---|---|---|---|---|
-| accuracy | 36 (3 corners × 12 points) | 2.6, 3.4 | 96 | ≤ 1.5 a point |
-| supply | 6 (3 corners × 2 temperatures, 4 points each) | 9.8, 10.0 | 59 | ≤ 1.5 a point |
-| trim | 3 (14 codes each) | 31.8, 32.1 | 96 | ≤ 10 a corner |
-| startup | 3 | 24.3, 27.8 | 74 | ≤ 20 a run |
-| vctrl | 23 (20 mismatch samples at tt, 3 corners) | 0.9, 2.1 | 23 | |
-| ldo | 3 (and 3 for the planted R1 case) | under 0.1 | 0.2 | |
-| whole run | | | about 350 | ≤ 200 CPU-minutes, ≤ 30 minutes on 8 cores |
+| bench | runs | 5ca3d6f: minutes a run (median, max) | 5ca3d6f: CPU-minutes | this circuit: minutes a run | budget |
+|---|---|---|---|---|---|
+| accuracy | 36 (3 corners × 12 points) | 2.6, 3.4 | 96 | 1.87, 2.04 (measured) | ≤ 1.5 a point |
+| supply | 6 (3 corners × 2 temperatures, 4 points each) | 9.8, 10.0 | 59 | about 7.5 (scaled) | ≤ 1.5 a point |
+| trim | 3 (14 codes each) | 31.8, 32.1 (on the ldo, `signoff sim`) | 96 | about 28 (scaled) | ≤ 10 a corner |
+| startup | 3 | 24.3, 27.8 | 74 | 24.4, 25.9 (measured) | ≤ 20 a run |
+| vctrl | 23 (20 mismatch samples at tt, 3 corners) | 0.9, 2.1 | 23 | about 0.5 | |
+| ldo | 3 (and 3 for the planted R1 case) | under 0.1 | 0.2 | unchanged | |
+| whole run | | | about 350 | about 280 (estimate) | ≤ 200 CPU-minutes, ≤ 30 minutes on 8 cores |
 
-A frequency point costs about 2.6 CPU-minutes: 295 ns of transient at 3.5 ps, of which the first
-190 ns only let the macro settle (README, How a frequency is measured). The budget of the
-architecture (≤ 120 ns a point) is not met (review C8, pending run-time-budget); on a 2-core
-machine the whole run would take about three hours, over CI's 120 minutes.
+The budget (≤ 120 ns of transient a frequency point, review C8) is not met (pending
+run-time-budget): the windows start at 110 ns because VDD18's slow tail through the ldo's loop
+(about 1 mV, τ ≈ 70 ns after the tank starts) moves the frequency about 25 ppm at 95 ns; the
+integration step cannot grow (docs/failures.md, item 49). The trim runs and the startup runs are
+each over their budget, and each alone is near 30 minutes of wall time; the benches that take
+longest are listed first in signoff/texlo.toml. On a 2-core machine the whole run would take about
+two and a half hours, over CI's 120 minutes.

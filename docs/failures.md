@@ -231,7 +231,7 @@ deck where said).
     (put negatives in parentheses); `reset` restores the deck's `.temp` (set `option temp` after
     it, or use `alter` and no reset); `vector(n)` holds 0…n−1, not zeros; averages over windows that
     are not whole periods turn the 2f0 ripple into a false slow wobble.
-44. **Accuracy rises steeply below 27 °C (open, first attempt).** Sign-off run of 5ca3d6f, accuracy
+44. **Accuracy rises steeply below 27 °C (first attempt; cause in item 46).** Sign-off run of 5ca3d6f, accuracy
     bench at the stand-in's codes: +1281…+1672 ppm at 0 °C and +5856…+6402 ppm at −40 °C at all three
     corners alike, while 27…105 °C stays within −1747…+382 ppm (within ±404 at tt and ff_hot). The
     swing falls only 4–8 % at −40 °C and vg − vctrl rises 29–34 mV there (the slope code at work).
@@ -243,3 +243,43 @@ deck where said).
     corner's VDD33; the sign-off tool refuses a row whose bench ignores a supply that its corners
     set. Fix: the trim bench runs the macro without div32 (the ldo from the corner's VDD33), as the
     accuracy bench does.
+46. **Item 44's cause: vctrl's CTAT current collapsed below about 10 °C.** Drift block bench at
+    tt (native drift, v_ctrl held): −146 ppm/K, smooth; the accuracy runs' vg − vctrl rose 1.03
+    mV/K above 27 °C but only 0.22 mV/K from 0 to −40 °C. A DC temperature sweep of the vctrl
+    block showed why: its CTAT loop needs VSG(xpc) + VGS(xm1) below VDD18 with room for xm2, and
+    the pfet_01v8 diode xpc (|Vt| 1.14 V at −40 °C, L 4) took 1.33 V: xm2 was left 1 mV of VDS, I_C
+    fell to zero and the slope code stopped acting on the cold side. Fix: xpc and xpcs
+    pfet_01v8_lvt (xm2 keeps 0.39 V at −40 °C) and rc retuned for the pivot; vctrl is now linear
+    over −40…105 °C at all three corners (each side's slope within about 2 % of the chord).
+47. **The frequency took 200 ns to settle at ff_hot, 105 °C and ss_cold, −40 °C** (scratch
+    profiles from t = 0, rebuilt vctrl): +8800 / −4900 ppm at 20 ns, still 28 / 23 ppm off at
+    200 ns, while tt was within 20 ppm by 110 ns. Two slow paths: the reference divider (nm, ng)
+    at 150 kΩ against the amplifiers' inputs and its own poly capacitance recovered with about 60
+    ns from VDD18's step at the start; and the vg follower (100 µA, about 1.6 kΩ) restored the
+    varactors' 35 mV kick with about 23 ns. Fix: the divider at 30 µA (15 kΩ), the vg follower at
+    300 µA; then every profiled point gives two 32-period windows from 100 ns that agree within
+    14 ppm and lie within 7 ppm of the frequency at 200 ns: tt at −40 and 105 °C, ss_cold at 105 °C
+    and at 27 °C with codes 0 and 1023, ff_hot at −40 °C and at 27 °C with code 0 (these with an
+    earlier string, R0 35 Ru); tt at 27 °C, ss_cold at −40 °C and ff_hot at 105 °C with a third
+    change as well, the ldo's feedback divider at 10× the current. That third change did not
+    shorten VDD18's slow tail (about 1 mV, τ ≈ 70 ns after the start, worth about 25 ppm at 95 ns)
+    and was taken back; that tail is what now sets the windows' start (110 ns).
+48. **Native drift beyond the planned slope span.** Drift block bench, −40…105 °C chord with
+    v_ctrl held (27…85 °C chord in brackets): −146 (−139) ppm/K at tt, −151 (−156) at ss_cold,
+    −111 (−95) at ff_hot, against the architecture's −40…−90; bow −825 / +352 / −1407 ppm. Not
+    yet apportioned: the kit's varactor C–V has no temperature term (its charge equation holds
+    none; only its series resistance has a TC), so the drift is the rest of the tank's (coil loss,
+    MOS capacitances, the swing through the varactor's curvature). The varactor's gain is 156 /
+    119 / 135 ppm/mV. With the CTAT fixed (item 46) the old string gave 0.18…1.05
+    mV/K in 4.4 ppm/K steps at tt. Fix: the string re-proportioned (R0 32 Ru, Ru 2.50 kΩ) to
+    0.72…1.37 mV/K in 0.0211 mV/K steps, 3.3 ppm/K at tt's gain: +112…+214 ppm/K at tt (+86…+163 at
+    ss_cold, +96…+184 at ff_hot), which holds the three corners' needs but not the architecture's
+    literal +20…+120 ppm/K (pending, slope-span).
+49. **A larger step for run time was measured and rejected.** Same deck at tt, 27 °C: 5 ps against
+    3.5 ps moves the frequency −26.6 ppm ((ωh)²/12 predicts −27); halving 5 ps would move it about
+    −40 ppm, past the notes' 20 ppm. The frequency benches keep 3.5 ps. KLU as ngspice's solver was
+    tried for speed: the run stopped with "doAnalyses: out of memory"; SPARSE stays.
+50. **The stand-in trim reused readings of an earlier circuit.** Its reading folders (build/trim)
+    were reused whenever a finished reading existed, so after the vctrl change it wrote the old
+    codes at once. Fix: a reading is reused only when its stored deck equals the new one, cells
+    included.

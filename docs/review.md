@@ -14,18 +14,18 @@ its reason. Statuses name the run that set them (see README, "Results").
 | R5 | varactors biased by the tank common mode | varactors AC-coupled through MIM, gates at vg | accuracy bench prints tank common mode; model_error row (locked; the model is not built) | built in the circuit (varactors on MIM, gates at vg); tank CM printed by the accuracy bench; model_error pending (model not built) |
 | R6 | coarse/fine tracking over the cap corners | fine steps through a series MIM at the geometric mean; coarse units from one MIM geometry | trim rows (locked) at all corners; trim bench prints `unit_lsb`. Planted patch moving the bridge off the geometric mean: not built | open: coarse units from one MIM geometry; the fine varactor is sized 2.6× above the geometric mean, because the bridge's DC-path poly moves with the MIM (design failures: "Coarse/fine ratio off by 10 % over the corners"): corner steps 98–256 ppm on the lco bench, unit_lsb 31.7–32.6; departs from R6's letter (MOS sensitivity −0.35 against 1.35 for the MIM, not ≤ 1/10); planted patch pending (fault-r6-bridge) |
 | R7 | capacitor-only nodes in the array | DC path for every inner node | every bench's operating point converges without rshunt (no bench sets rshunt); the lco bench prints the array Q | built: no bench sets rshunt; every frequency bench's op converges directly from benches/opstart.inc (C6) |
-| R8 | slope code moves the 27 °C frequency | PTAT and CTAT both V/R on res_high_po | vctrl bench prints `pivot_mv`; own row `vctrl_pivot` ≤ 3 mV. The cocotb case with a 15 K pivot offset needs the search logic: not built | open: pivot 0.33 mV at tt, 41.4 mV at ss_cold, 40.3 mV at ff_hot, 8–241 mV over 20 mismatch samples (vctrl bench, sign-off run of e56f3b2); row vctrl_pivot pending; the stand-in trim corrects fcode from 27 °C readings at two slope codes |
+| R8 | slope code moves the 27 °C frequency | PTAT and CTAT both V/R on res_high_po | vctrl bench prints `pivot_mv`; own row `vctrl_pivot` ≤ 3 mV. The cocotb case with a 15 K pivot offset needs the search logic: not built | open: pivot 0.66 mV at tt, 10.4 mV at ss_cold, 9.2 mV at ff_hot, up to 29 mV over 20 mismatch samples at tt (vctrl bench, `signoff sim` before the commit); row vctrl_pivot pending; the stand-in trim corrects fcode from 27 °C readings at two slope codes |
 | R9 | trim quantization and the 85 °C lever | nearest-of-two final comparison | cocotb cases (85 °C reading ±2 counts and ±1 K, model slope ±3 ppm/K): the search logic is not built | pending (`trim-search-logic`) |
 | R10 | one-sided temperature residual | the model offsets the 27 °C target to centre the residual; slope span +20…+120 ppm/K | accuracy row (locked) at six temperatures; the model bench prints its predicted residual | open: the model is not built (pending `model`), so no target offset; the slope span is measured on the vctrl and varactor benches (see C2) |
 | R11 | trim range at cap low | array span ≥ 725–875 MHz at tt; fixed MIM set so code 1023 reaches 776 MHz at ff_hot with the compensation's lift at 105 °C (C5) | trim_above and trim_below rows (locked) at every corner, on the oscillator with its real bias and v_ctrl | see README, Results (trim rows) |
 | R12 | sign-off run time | per-bench budgets; direct operating point and 130 ns frequency transients; window-agreement settling (C8) | README records CPU-minutes per bench and the whole run's wall time; CI within its limit | see README, Run times |
 | I4.1 | `make trim` would choose codes from the die's own characterised parameters, which a tester never has | the trim procedure may use only a tester's readings (counts at 27 and 85 °C, at a second slope code if needed) and one parameter set frozen for all corners; the corner netlist acts only as the die | the `make trim` rule is written into architecture notes of this project (README, "Trim"); the stand-in trim/standin.py already uses only frequency readings | pending (`trim-frozen-model`): make trim and the model are not built |
-| C1 | v_ctrl and vg too weak for their load | vctrl, vg and va from unity-gain followers into RF bypasses; the array's pulls and bridges return to va, vg carries only the varactor gates | every frequency bench's window agreement (20 ppm over two 32-period windows from 36 ns); the vctrl bench prints settle_vctrl_ns, settle_vg_ns, settle_va_ns (own rows ≤ 10 ns) and each follower's phase margin (own rows ≥ 45°) | open: vctrl 21–30 ns, vg 107–115 ns, va 118–156 ns to 0.1 mV after a step (vctrl bench; rows vctrl_settle, vg_settle, va_settle pending); phase margins 91–117° (met); in the macro every frequency point settles once its windows start at 190 ns (every accuracy point agreed within 18 ppm) |
-| C2 | varactor biased on the knee of its C–V | vg − vctrl(27 °C) at the C–V transition's centre; small swing, larger varactor share | benches/varactor.sp prints C, dC/dV and the bias point against the centre; the accuracy bench prints vgw_mv at every point | partly built: vg − vctrl(27 °C) ≈ +0.246 V, the C–V centre at tt (+0.216 V), 0.086 V under it at ss_cold and 0.147 V over it at ff_hot (varactor bench); slope span +19…+120 ppm/K in ≤ 3.3 ppm/K steps at tt only (pending slope-span) |
-| C3 | pivot from two large, separately mirrored currents | PTAT − CTAT formed once; the 5-bit code scales that one difference | vctrl bench prints pivot_mv (own row vctrl_pivot ≤ 3 mV) and pivot_lin_mv (departure from a line in the code); vctrl_monotonic (locked) in 20 samples | partly built: one PTAT − CTAT difference scaled by a binary feedback string, monotonic in 20 samples (vctrl_monotonic met); pivot 0.90 mV at tt, 8.4 / 7.1 mV at ss_cold / ff_hot, 1.7–15 mV in mismatch, linear in the code within 0.12 mV (vctrl_pivot pending) |
+| C1 | v_ctrl and vg too weak for their load | vctrl, vg and va from unity-gain followers into RF bypasses; the array's pulls and bridges return to va, vg carries only the varactor gates | every frequency bench's window agreement (20 ppm over two 32-period windows from 110 ns); the vctrl bench prints settle_vctrl_ns, settle_vg_ns, settle_va_ns (own rows ≤ 10 ns) and each follower's phase margin (own rows ≥ 45°) | open: after the tank's start every profiled frequency point is within 20 ppm by 100 ns (docs/failures.md, item 47: the reference divider at 30 µA, the vg follower at 300 µA); to 0.1 mV after a step vctrl settles in 38–56 ns, vg 55–60 ns, va 126–159 ns (vctrl bench at tt, ss_cold, ff_hot, `signoff sim` before the commit; rows vctrl_settle, vg_settle, va_settle pending); phase margins 85–117° (met) |
+| C2 | varactor biased on the knee of its C–V | vg − vctrl(27 °C) at the C–V transition's centre; small swing, larger varactor share | benches/varactor.sp prints C, dC/dV and the bias point against the centre; the accuracy bench prints vgw_mv at every point | partly built: vg − vctrl(27 °C) ≈ +0.243 V at tt, 0.09 V under the C–V centre at ss_cold and 0.15 V over it at ff_hot (varactor and vctrl benches); native drift −146 / −151 / −111 ppm/K at tt / ss_cold / ff_hot (drift block bench); slope codes +112…+214 ppm/K at tt in ≤ 3.3 ppm/K steps, spanning the three corners' needs but not the literal +20…+120 (pending slope-span) |
+| C3 | pivot from two large, separately mirrored currents | PTAT − CTAT formed once; the 5-bit code scales that one difference | vctrl bench prints pivot_mv (own row vctrl_pivot ≤ 3 mV) and pivot_lin_mv (departure from a line in the code); vctrl_monotonic (locked) in 20 samples | partly built: one PTAT − CTAT difference scaled by a binary feedback string, monotonic in 20 samples at each corner (vctrl_monotonic met); pivot 0.66 mV at tt, 10.4 / 9.2 mV at ss_cold / ff_hot, up to 29 mV in mismatch at tt, linear in the code within 0.001 mV (vctrl bench before the commit; vctrl_pivot pending) |
 | C4 | tail headroom and open-loop amplitude | headroom designed in at every accuracy point; swing held over temperature | own row tail_headroom ≥ 50 mV, now the least Vds − Vdsat over the measured cycles (accuracy bench); amplitude (amp_v) printed at every accuracy point | built: least headroom 105 mV (ff_hot, 105 °C) over all accuracy points; swing within ±2.4 / ±3.7 / ±2.5 % over −40…105 °C at tt / ss_cold / ff_hot (lco bench, block-bench run) |
 | C5 | trim_below at ff_hot judged on the wrong bench | fixed MIM re-sized with the compensation's lift at 105 °C counted | trim rows (locked) on the trim bench, now the oscillator with its real bias and v_ctrl on an ideal rail | built: fmax 861.9 / 857.0 / 869.4 MHz, fmin 713.8 / 684.2 / 742.2 MHz at tt / ss_cold / ff_hot, steps 88–274 ppm, unit_lsb 31.4–31.7 (trim bench on the macro with its real bias and v_ctrl, `signoff sim` run of the three corners after the clean-clone run of 5ca3d6f) |
 | C6 | runs voided by Newton excursions | frequency benches: the operating point is solved directly (no transient op) once the bias's start-up is well posed; startup bench: starts from the power-up state (uic, every node at 0 V with the supplies at 0 V), so no operating point is solved at zero supply | signoff voids a run on any ngspice error: startup row (locked) at every corner, every frequency row | built: no frequency bench printed an ngspice error at any corner in the clean-clone run of 5ca3d6f; the startup runs start from the power-up state |
 | C7 | bias start-up slow, and its figure wrong | bias start-up (bias block) | startup.py's bias_us now reads the core's reference current averaged over each 1.25 ns tank period (the 2f0 charging current drops out); bias_startup (locked stretch) | built: bias bench 0.25 / 0.35 / 0.14 µs after the rail at tt / ss_cold / ff_hot; bias_us on the period-averaged current (startup bench) |
-| C8 | sign-off run time | direct op; 130 ns transients at 3 ps for every frequency point; the trim bench on an ideal rail; a 3.2 µs startup run at 5 ps; fewer instances in vctrl | README's run-time table (CPU-minutes per bench); CI within its limit | open: about 2.5 times the planned transient a frequency point (windows from 190 ns); see README, Run times (pending run-time-budget) |
+| C8 | sign-off run time | direct op; 130 ns transients at 3 ps for every frequency point; the trim bench on an ideal rail; a 3.2 µs startup run at 5 ps; fewer instances in vctrl | README's run-time table (CPU-minutes per bench); CI within its limit | open: windows from 110 ns (195 ns a point, 210 on the trim bench) instead of 190 (295); about 280 CPU-minutes estimated for the whole run against 200 (README, Run times; pending run-time-budget) |
 | C9 | figures that can pass while the circuit fails | settle by construction; stand-in readings held to the benches' 20 ppm; supply bench reports vg − vctrl (dvgw_mv); startup.py refuses a run shorter than the ramp, the row's limit and five periods; R10–R12 above corrected | the benches' figures; this table | built |
