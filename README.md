@@ -26,44 +26,49 @@ driven by a PTAT/CTAT voltage v_ctrl(T) whose slope a 5-bit code sets.
 
 ## Results
 
-Figures of the circuit as committed, from `signoff sim signoff/texlo.toml BENCH --corner C` runs
-made before the commit (the vctrl bench at tt, ss_cold and ff_hot, nominal and 20 mismatch samples
-at each; the accuracy bench at ss_cold; the startup bench at ss_cold and ff_hot), from block-bench
-runs (`signoff sim signoff/blocks.toml BENCH --corner C`) where marked, and from the stand-in
-trim's readings. Rows whose benches were not re-run on this circuit before the commit carry the
-figures of the clean-clone run of 5ca3d6f (the earlier vctrl block), marked so. Schematic
-netlists throughout (the core is not drawn yet). Die codes: the stand-in trim's three rounds
-(README, Trim).
+Figures of the sign-off run `signoff run signoff/texlo.toml` in a clean clone of commit b3d2b91
+(`bash .ci/run`, 2026-12-21, 8 cores; README, Run times): SIGNOFF OPEN, every failing row on the
+pending list. The circuit is the one committed since; the array bench and its rows came after
+that run and their figures are from `signoff sim signoff/texlo.toml array --corner tt,ss_cold,ff_hot`.
+Block-bench runs (`signoff sim signoff/blocks.toml BENCH --corner C`) are marked. Schematic netlists
+throughout (the core is not drawn yet). Die codes: the stand-in trim's three rounds (README, Trim).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| accuracy (ppm) | ±1000 | not re-run | −106…+201 from 27 to 85 °C, −521 at 105 °C, −1090 at 0 °C, −4035 at −40 °C | not re-run | pending |
-| trim_above, fmax (MHz) | ≥ 824 | 861.9 (stand-in reading) | 851.2 (stand-in reading) | 869.0 (stand-in reading) | met on the stand-in's readings (slope code 16) |
-| trim_below, fmin (MHz) | ≤ 776 | 713.7 (stand-in reading) | 680.1 (stand-in reading) | 742.1 (stand-in reading) | |
-| trim steps (ppm) | 0 … 300 | 88–217 (5ca3d6f) | 143–274 (5ca3d6f) | 88–170 (5ca3d6f) | the tank is unchanged since |
-| vctrl_monotonic | 0 | 0 in 20 samples | 0 in 20 samples | 0 in 20 samples | met |
-| supply_shift (ppm) | ±150 | +1.6, +1.3 (5ca3d6f) | +1.9, +1.1 (5ca3d6f) | +1.4, +4.0 (5ca3d6f) | not re-run |
-| startup (µs) | ≤ 2 | 1.30 (5ca3d6f) | not settled by 3.2 µs: +1923 ppm at the run's end | 0.40 (25.0146 MHz) | pending: ss_cold |
-| supply_current (mA) | ≤ 5 | 2.34 (5ca3d6f; the vctrl block now draws 0.23 mA more) | | | |
-| bias_startup (µs, stretch) | ≤ 2 | 1.41 (5ca3d6f) | 1.98 | 1.01 | met |
-| own: vdd18_peak (V) | ≤ 1.95 | 1.837 (5ca3d6f) | 1.898 | 1.801 | met |
-| own: tail_headroom (mV) | ≥ 50 | 115–154 (5ca3d6f) | 115–157 | 105–164 (5ca3d6f) | met |
-| own: vctrl_pivot (mV) | ≤ 3 | 0.66 (up to 29 in 20 samples) | 10.4 | 9.2 | pending |
+| accuracy (ppm) | ±1000 | −183…+568 (−40…105 °C) | −106…+201 from 27 to 85 °C; −521 at 105 °C, −1090 at 0 °C, −4035 at −40 °C | −326…+740 from 0 to 105 °C; +2968 at −40 °C | pending: ss_cold and ff_hot |
+| trim_above, fmax (MHz) | ≥ 824 | 861.9 | 848.3 | 869.6 | met |
+| trim_below, fmin (MHz) | ≤ 776 | 713.8 | 678.5 | 742.3 | met |
+| trim steps (ppm) | 0 … 300 | 88–217 | 142–273 | 89–171 | met |
+| vctrl_monotonic | 0 | 0 in 20 samples | | | met |
+| supply_shift (ppm) | ±150 | +0.5 (−40 °C), +2.1 (105 °C) | +0.5, +0.7 | +1.3, +2.8 | met |
+| startup (µs) | ≤ 2 | 0.92 (25.003 MHz) | not settled by 3.2 µs: +1923 ppm at the run's end | 0.40 (25.015 MHz) | pending: ss_cold |
+| supply_current (mA) | ≤ 5 | 2.59 | | | met |
+| model_error (ppm) | ±400 | no bench | | | pending: the model is not built |
+| ldo_phase_margin (°, stretch) | ≥ 45 | 84.2 | 87.4 | 80.3 | met |
+| bias_startup (µs, stretch) | ≤ 2 | 1.40 | 1.98 | 1.01 | met |
+| own: vdd18_peak (V) | ≤ 1.95 | 1.841 | 1.898 | 1.801 | met |
+| own: ldo_ramp_peak (V) | ≤ 1.95 | 1.880 | 1.891 | 1.900 | met |
+| own: ldo_pm_light / heavy (°) | ≥ 45 | 60.0 / 85.0 | 67.3 / 88.1 | 52.6 / 81.4 | met |
+| own: tail_headroom (mV, least over a cycle) | ≥ 50 | 115–153 | 115–157 | 106–163 | met |
+| own: vctrl_pivot (mV) | ≤ 3 | 0.66 (1.9–29 in 20 samples) | 10.4 | 9.2 | pending |
 | own: vctrl / vg / va settle (ns) | ≤ 10 | 44 / 59 / 145 | 56 / 60 / 159 | 38 / 55 / 126 | pending |
 | own: vctrl / vg / va phase margin (°) | ≥ 45 | 87 / 110 / 117 | 85 / 110 / 116 | 89 / 110 / 116 | met |
-| ldo rows (ldo_phase_margin, ldo_pm_light / heavy, ldo_ramp_peak) | | | | | the ldo is unchanged since 5ca3d6f: met there |
+| own: unit_lsb_tt / _ss_cold / _ff_hot (array bench, AC) | 31 … 32.38 / 32.09 / 32.75 | 31.62 | 31.55 | 32.62 | met (`signoff sim`) |
 
-vctrl block (vctrl bench): slope 0.72–1.38 mV/K over the codes at every corner, largest step
-0.021 mV/K, linear in the code within 0.001 mV. Native drift (drift block bench, vctrl held at its
-27 °C value): −146 / −151 / −111 ppm/K over −40…105 °C at tt / ss_cold / ff_hot, bowing −825 /
-+352 / −1407 ppm about the chord at 27 °C. At ss_cold the varactor's bias point sits 0.09 V under
-its C–V centre (varactor bench), so its gain grows as vg − vctrl rises on the cold side: the slope
-code that flattens 27…85 °C over-compensates below 0 °C (−4035 ppm at −40 °C); the stand-in has no
-model to centre it (review R10). The ss_cold start-up is slow for a second reason: the bias block
-reaches 5 % only 1.98 µs after VDD18 there. Every accuracy point run printed a figure (windows
-within 12 ppm of each other). Varactor bench (block-bench run, tank unchanged): C 1365 / 908 / 1669
-fF and dC/dV 3811 / 2954 / 1751 fF/V at the bias point, +0.031 / −0.086 / +0.147 V from the C–V
-centre at tt / ss_cold / ff_hot. Oscillator (lco bench, block-bench run before the vctrl change,
+Every accuracy, supply and trim point printed a figure (windows within 14 ppm of each other), and no
+run printed an ngspice error. At tt the accuracy row holds over −40…105 °C. At ss_cold and ff_hot
+the residual bends on the cold side, in opposite directions: the varactor's bias point sits 0.09 V
+under its C–V centre at ss_cold and 0.15 V over it at ff_hot (varactor bench), so as vg − vctrl
+rises on the cold side its gain grows at ss_cold (over-compensation, −4035 ppm at −40 °C) and falls
+at ff_hot (+2968 ppm); the stand-in chose its slope code from 27 and 85 °C and has no model to
+centre this (review R10). The ss_cold start-up is slow for a second reason: the bias block reaches
+5 % only 1.98 µs after VDD18 there. Supply: VDD18 moves 0.012–0.047 mV and vg − vctrl 0.004–0.010 mV
+over 2.7–3.6 V. vctrl block: slope 0.72–1.38 mV/K over the codes at every corner, largest step 0.021
+mV/K, linear in the code within 0.001 mV. Native drift (drift block bench, vctrl held at its 27 °C
+value): −146 / −151 / −111 ppm/K over −40…105 °C at tt / ss_cold / ff_hot, bowing −825 / +352 /
+−1407 ppm about the chord at 27 °C. Varactor bench (block-bench run, tank unchanged): C 1365 / 908
+/ 1669 fF and dC/dV 3811 / 2954 / 1751 fF/V at the bias point, +0.031 / −0.086 / +0.147 V from the
+C–V centre at tt / ss_cold / ff_hot. Oscillator (lco bench, block-bench run before the vctrl change,
 code 512, real bias, ideal rail): swing within ±2.4 / ±3.7 / ±2.5 % over −40…105 °C, start-up
 margin 2.96–4.06 / 2.16–2.95 / 4.43–6.24.
 
@@ -111,7 +116,7 @@ bench starts from the power-up state (every node at 0 V) and runs 3.2 µs at 5 p
 | folder | what |
 |---|---|
 | spice/ | one block a file: ldo, bias, vctrl, core, tank, coil, squarer, div32; levels lco and texlo |
-| benches/ | plain ngspice decks (startup, accuracy, trim, supply, vctrl, varactor, ldo, and the block benches bias, lco, clock, drift), the fixtures macro800.inc (ldo + oscillator) and osc800.inc (bias, vctrl, lco, squarer), the code drivers codes.inc, the operating-point start values opstart.inc and opstart_ldo.inc with their generator opstart.py, and the post scripts freq.py and startup.py |
+| benches/ | plain ngspice decks (startup, accuracy, trim, supply, vctrl, varactor, array, ldo, and the block benches bias, lco, clock, drift), the fixtures macro800.inc (ldo + oscillator) and osc800.inc (bias, vctrl, lco, squarer), the code drivers codes.inc, the operating-point start values opstart.inc and opstart_ldo.inc with their generator opstart.py, and the post scripts freq.py and startup.py |
 | gmid/ | sweep.py: gm/ID tables of nfet_01v8, pfet_01v8, their lvt flavours and g5v0d10v5 |
 | trim/ | codes.spice (the dies' codes) and standin.py, its generator until the model's `make trim` exists |
 | signoff/ | texlo.limits.toml (locked copy), texlo.toml, blocks.toml, pending |
@@ -138,26 +143,25 @@ target to centre the coil's one-sided curvature (review R10).
 ## Run times
 
 Wall time of each bench run, one ngspice thread a run, several runs at once on 8 cores, against
-the architecture's budgets. The first columns are the clean-clone run of 5ca3d6f (`bash .ci/run`;
-its `make test` took 3108 s): frequency points then ran 295 ns from a window start of 190 ns. The
-last column is this circuit with the windows from 110 ns (195 ns a point, 210 on the trim bench),
-from the `signoff sim` runs named under Results (accuracy at ss_cold, 12 runs; startup at ss_cold
-and ff_hot); the trim and supply figures there are scaled from the accuracy point, not measured.
+the architecture's budgets: the clean-clone run of b3d2b91 (`bash .ci/run`, `make test` 2815 s, 275
+CPU-minutes of ngspice; frequency points 195 ns from a window start of 110 ns, 210 ns on the trim
+bench) beside that of 5ca3d6f (`make test` 3108 s; 295 ns from 190 ns).
 
-| bench | runs | 5ca3d6f: minutes a run (median, max) | 5ca3d6f: CPU-minutes | this circuit: minutes a run | budget |
+| bench | runs | b3d2b91: minutes a run (median, max) | b3d2b91: CPU-minutes | 5ca3d6f: CPU-minutes | budget |
 |---|---|---|---|---|---|
-| accuracy | 36 (3 corners × 12 points) | 2.6, 3.4 | 96 | 1.87, 2.04 (measured) | ≤ 1.5 a point |
-| supply | 6 (3 corners × 2 temperatures, 4 points each) | 9.8, 10.0 | 59 | about 7.5 (scaled) | ≤ 1.5 a point |
-| trim | 3 (14 codes each) | 31.8, 32.1 (on the ldo, `signoff sim`) | 96 | about 28 (scaled) | ≤ 10 a corner |
-| startup | 3 | 24.3, 27.8 | 74 | 24.4, 25.9 (measured) | ≤ 20 a run |
-| vctrl | 23 (20 mismatch samples at tt, 3 corners) | 0.9, 2.1 | 23 | about 0.5 | |
-| ldo | 3 (and 3 for the planted R1 case) | under 0.1 | 0.2 | unchanged | |
-| whole run | | | about 350 | about 280 (estimate) | ≤ 200 CPU-minutes, ≤ 30 minutes on 8 cores |
+| accuracy | 36 (3 corners × 12 points) | 1.70, 1.93 | 61 | 96 | ≤ 1.5 a point |
+| supply | 6 (3 corners × 2 temperatures, 4 points each) | 6.5, 6.7 | 39 | 59 | ≤ 1.5 a point |
+| trim | 3 (14 codes each) | 25.2, 25.5 | 76 | 96 | ≤ 10 a corner |
+| startup | 3 | 26.0, 28.1 | 79 | 74 | ≤ 20 a run |
+| vctrl | 23 (20 mismatch samples at tt, 3 corners) | 0.75, 1.9 | 21 | 23 | |
+| ldo | 3 (and the planted R1 case) | under 0.1 | 0.1 | 0.2 | |
+| whole run | | 47 minutes (`make test`) | 276 | about 350 | ≤ 200 CPU-minutes, ≤ 30 minutes on 8 cores |
 
-The budget (≤ 120 ns of transient a frequency point, review C8) is not met (pending
-run-time-budget): the windows start at 110 ns because VDD18's slow tail through the ldo's loop
-(about 1 mV, τ ≈ 70 ns after the tank starts) moves the frequency about 25 ppm at 95 ns; the
-integration step cannot grow (docs/failures.md, item 49). The trim runs and the startup runs are
-each over their budget, and each alone is near 30 minutes of wall time; the benches that take
-longest are listed first in signoff/texlo.toml. On a 2-core machine the whole run would take about
-two and a half hours, over CI's 120 minutes.
+The budget is not met (review C8, pending run-time-budget): a frequency point still needs 195 ns
+of transient against the planned 120, because VDD18's slow tail through the ldo's loop (about 1 mV,
+τ ≈ 70 ns after the tank starts) moves the frequency about 25 ppm at 95 ns; a faster ldo broke its
+light-load margin and ramp peak (docs/failures.md, item 51), and the integration step cannot grow
+(item 49). The trim runs (14 codes in one deck) and the startup runs (3.2 µs at 5 ps) each take
+25–28 minutes alone, and signoff started the startup runs only after the accuracy and vctrl runs,
+so the whole run took 47 minutes. On a 2-core machine it would take about two and a half
+hours, over CI's 120 minutes.

@@ -283,3 +283,19 @@ deck where said).
     were reused whenever a finished reading existed, so after the vctrl change it wrote the old
     codes at once. Fix: a reading is reused only when its stored deck equals the new one, cells
     included.
+51. **A faster ldo for VDD18's slow tail (tried, taken back).** The ldo alone after a 0.7 mA load
+    step (scratch deck, tt): −39 mV at 10 ns, then a tail of τ ≈ 55 ns (−5.5 mV at 80 ns after the
+    step). Twice the OTA tail (72 µA) cut the tail to −1.9 mV there; three times, and twice the
+    tail with the pair and mirror doubled, rang (+3 to +4 mV); a smaller rz or cc was slower or
+    rang. But with 72 µA the ldo bench gave pm_light 38–44° at tt and ff_hot (row ≥ 45°) and a
+    ramp peak of 1.97–2.01 V (row ≤ 1.95 V): the ramp feed-forward and the light-load pole were
+    sized for 36 µA. Taken back; the windows start at 110 ns instead.
+52. **The array's unit_lsb by AC differs from the oscillator's at ff_hot.** Array bench (AC at 800
+    MHz, tank nodes at 1.25 V): 31.62 / 31.55 / 32.62 at tt / ss_cold / ff_hot, against 31.41 /
+    31.66 / 31.50 read from the trim bench's frequencies; at ff_hot, 105 °C both the LSB (1.24 fF by
+    AC, about 1.15 fF in the oscillator) and the coarse unit (40.6 fF, about 36 fF) are about 10 %
+    larger small-signal, the switches' junctions and the fine varactors seeing the tank's swing.
+    The own rows unit_lsb_* therefore hold the AC figure in each corner's own window (31 … 31 +
+    300/s with s the corner's fine step in ppm), where ff_hot's AC figure sits 0.13 under its top;
+    moving the fine varactors to the geometric-mean point (the planted R6 patch) gives 36.5 / 40.3 /
+    34.0, outside every window.
