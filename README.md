@@ -28,8 +28,10 @@ driven by a PTAT/CTAT voltage v_ctrl(T) whose slope a 5-bit code sets.
 
 Figures of the sign-off run `signoff run signoff/texlo.toml` in a clean clone of commit b3d2b91
 (`bash .ci/run`, 2026-12-21, 8 cores; README, Run times): SIGNOFF OPEN, every failing row on the
-pending list. The circuit is the one committed since; the array bench and its rows came after
-that run and their figures are from `signoff sim signoff/texlo.toml array --corner tt,ss_cold,ff_hot`.
+pending list. The clean-clone run of 16970cc (the same circuit, with the array bench, its rows and
+the planted R6 patch added) gave the same accuracy, supply, trim and startup figures to five digits
+(the vctrl and ldo figures were not compared), the array rows' figures below, and caught both
+planted faults; it also ended SIGNOFF OPEN.
 Block-bench runs (`signoff sim signoff/blocks.toml BENCH --corner C`) are marked. Schematic netlists
 throughout (the core is not drawn yet). Die codes: the stand-in trim's three rounds (README, Trim).
 
@@ -53,7 +55,7 @@ throughout (the core is not drawn yet). Die codes: the stand-in trim's three rou
 | own: vctrl_pivot (mV) | ≤ 3 | 0.66 (1.9–29 in 20 samples) | 10.4 | 9.2 | pending |
 | own: vctrl / vg / va settle (ns) | ≤ 10 | 44 / 59 / 145 | 56 / 60 / 159 | 38 / 55 / 126 | pending |
 | own: vctrl / vg / va phase margin (°) | ≥ 45 | 87 / 110 / 117 | 85 / 110 / 116 | 89 / 110 / 116 | met |
-| own: unit_lsb_tt / _ss_cold / _ff_hot (array bench, AC) | 31 … 32.38 / 32.09 / 32.75 | 31.62 | 31.55 | 32.62 | met (`signoff sim`) |
+| own: unit_lsb_tt / _ss_cold / _ff_hot (array bench, AC) | 31 … 32.38 / 32.09 / 32.75 | 31.62 | 31.55 | 32.62 | met (run of 16970cc) |
 
 Every accuracy, supply and trim point printed a figure (windows within 14 ppm of each other), and no
 run printed an ngspice error. At tt the accuracy row holds over −40…105 °C. At ss_cold and ff_hot
@@ -145,7 +147,9 @@ target to centre the coil's one-sided curvature (review R10).
 Wall time of each bench run, one ngspice thread a run, several runs at once on 8 cores, against
 the architecture's budgets: the clean-clone run of b3d2b91 (`bash .ci/run`, `make test` 2815 s, 275
 CPU-minutes of ngspice; frequency points 195 ns from a window start of 110 ns, 210 ns on the trim
-bench) beside that of 5ca3d6f (`make test` 3108 s; 295 ns from 190 ns).
+bench) beside that of 5ca3d6f (`make test` 3108 s; 295 ns from 190 ns). The run of 16970cc, with the
+array bench added (three runs of under a second), took 2835 s and 289 CPU-minutes (scratch
+simulations ran beside its first minutes).
 
 | bench | runs | b3d2b91: minutes a run (median, max) | b3d2b91: CPU-minutes | 5ca3d6f: CPU-minutes | budget |
 |---|---|---|---|---|---|

@@ -299,3 +299,7 @@ deck where said).
     300/s with s the corner's fine step in ppm), where ff_hot's AC figure sits 0.13 under its top;
     moving the fine varactors to the geometric-mean point (the planted R6 patch) gives 36.5 / 40.3 /
     34.0, outside every window.
+53. **A feed-forward capacitor across the ldo's upper feedback resistor (tried, not kept).** Same
+    scratch load step as item 51: 1, 2 and 4 pF across xrd1 left −6.7 / −5.7 / −5.1 mV at 80 ns
+    after the step (−5.5 mV without) and a slower approach to the end; the slow tail is not the
+    divider's pole. Not put in the circuit.
