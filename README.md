@@ -145,27 +145,29 @@ target to centre the coil's one-sided curvature (review R10).
 ## Run times
 
 Wall time of each bench run, one ngspice thread a run, several runs at once on 8 cores, against
-the architecture's budgets: the clean-clone run of b3d2b91 (`bash .ci/run`, `make test` 2815 s, 275
-CPU-minutes of ngspice; frequency points 195 ns from a window start of 110 ns, 210 ns on the trim
-bench) beside that of 5ca3d6f (`make test` 3108 s; 295 ns from 190 ns). The run of 16970cc, with the
-array bench added (three runs of under a second), took 2835 s and 289 CPU-minutes (scratch
-simulations ran beside its first minutes).
+the architecture's budgets: the clean-clone run of 28d4387 (`HOME=$(mktemp -d) bash .ci/run`, no
+other simulation beside it: `make test` 2682 s, SIGNOFF OPEN with every failing row pending, both
+planted faults caught, the same figures as the runs under Results), beside that of 5ca3d6f
+(`make test` 3108 s; frequency points 295 ns from 190 ns, now 195 ns from 110 ns and 210 ns on the
+trim bench). The runs of b3d2b91 and 16970cc took 2815 s / 276 CPU-minutes and 2835 s / 289 with
+scratch simulations beside them.
 
-| bench | runs | b3d2b91: minutes a run (median, max) | b3d2b91: CPU-minutes | 5ca3d6f: CPU-minutes | budget |
+| bench | runs | 28d4387: minutes a run (median, max) | 28d4387: CPU-minutes | 5ca3d6f: CPU-minutes | budget |
 |---|---|---|---|---|---|
-| accuracy | 36 (3 corners × 12 points) | 1.70, 1.93 | 61 | 96 | ≤ 1.5 a point |
-| supply | 6 (3 corners × 2 temperatures, 4 points each) | 6.5, 6.7 | 39 | 59 | ≤ 1.5 a point |
-| trim | 3 (14 codes each) | 25.2, 25.5 | 76 | 96 | ≤ 10 a corner |
-| startup | 3 | 26.0, 28.1 | 79 | 74 | ≤ 20 a run |
-| vctrl | 23 (20 mismatch samples at tt, 3 corners) | 0.75, 1.9 | 21 | 23 | |
+| accuracy | 36 (3 corners × 12 points) | 1.17, 1.21 | 42 | 96 | ≤ 1.5 a point |
+| supply | 6 (3 corners × 2 temperatures, 4 points each) | 6.1, 6.5 | 37 | 59 | ≤ 1.5 a point |
+| trim | 3 (14 codes each) | 23.5, 23.6 | 71 | 96 | ≤ 10 a corner |
+| startup | 3 | 26.5, 30.1 | 81 | 74 | ≤ 20 a run |
+| vctrl | 23 (20 mismatch samples at tt, 3 corners) | 0.51, 1.3 | 15 | 23 | |
+| array | 3 | under 0.1 | 0.0 | – | |
 | ldo | 3 (and the planted R1 case) | under 0.1 | 0.1 | 0.2 | |
-| whole run | | 47 minutes (`make test`) | 276 | about 350 | ≤ 200 CPU-minutes, ≤ 30 minutes on 8 cores |
+| whole run | | 45 minutes (`make test`) | 245 | about 350 | ≤ 200 CPU-minutes, ≤ 30 minutes on 8 cores |
 
-The budget is not met (review C8, pending run-time-budget): a frequency point still needs 195 ns
-of transient against the planned 120, because VDD18's slow tail through the ldo's loop (about 1 mV,
-τ ≈ 70 ns after the tank starts) moves the frequency about 25 ppm at 95 ns; a faster ldo broke its
-light-load margin and ramp peak (docs/failures.md, item 51), and the integration step cannot grow
-(item 49). The trim runs (14 codes in one deck) and the startup runs (3.2 µs at 5 ps) each take
-25–28 minutes alone, and signoff started the startup runs only after the accuracy and vctrl runs,
-so the whole run took 47 minutes. On a 2-core machine it would take about two and a half
-hours, over CI's 120 minutes.
+The budget is not met (review C8, pending run-time-budget): 245 CPU-minutes against 200 and 45
+minutes against 30. A frequency point still needs 195 ns of transient against the planned 120,
+because VDD18's slow tail through the ldo's loop (about 1 mV, τ ≈ 70 ns after the tank starts)
+moves the frequency about 25 ppm at 95 ns; a faster ldo broke its light-load margin and ramp peak
+(docs/failures.md, items 51 and 53), and the integration step cannot grow (item 49). The trim runs
+(14 codes in one deck) and the startup runs (3.2 µs at 5 ps) each take 23–30 minutes alone, and
+signoff started the startup runs only after the accuracy and vctrl runs. On a 2-core machine the
+whole run would take over two hours (245 CPU-minutes on 2 cores), over CI's 120 minutes.
