@@ -4,14 +4,15 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIG  := signoff/texlo.toml
 CORNERS := tt ss_cold ff_hot
-BENCHES := startup accuracy trim supply vctrl ldo
-BLOCKS  := bias lco clock
+JOBS    ?= $(shell nproc)
+BENCHES := startup accuracy trim supply vctrl varactor array ldo
+BLOCKS  := bias lco clock drift
 
 .PHONY: help tools typ corners mismatch gmid opstart trim-standin test pytest signoff clean
 
 help:
 	@echo "make typ        the startup bench at tt: output frequency, VDD33 current, settle time"
-	@echo "make corners    every bench at tt, ss_cold and ff_hot"
+	@echo "make corners    every bench (sign-off and block benches) at tt, ss_cold and ff_hot"
 	@echo "make mismatch   the vctrl bench over 20 fixed-seed mismatch samples at tt"
 	@echo "make gmid       gm/ID tables of the kit's devices into build/gmid"
 	@echo "make test       pytest of the scripts, then the whole sign-off run"
@@ -27,14 +28,21 @@ tools:
 typ: tools
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt
 
+# each bench and corner into its own folder (a sim empties its --out first), its printed
+# figures and rows into build/corners/BENCH-CORNER.txt
 corners: tools
+	@mkdir -p build/corners
 	@set -e; for b in $(BENCHES); do for c in $(CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c; done; done
+	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c -j $(JOBS) --out build/signoff/corners/$$b-$$c \
+	    | tee build/corners/$$b-$$c.txt; done; done
 	@set -e; for b in $(BLOCKS); do for c in $(CORNERS); do \
-	  $(SIGNOFF) sim signoff/blocks.toml $$b --corner $$c; done; done
+	  $(SIGNOFF) sim signoff/blocks.toml $$b --corner $$c -j $(JOBS) --out build/signoff/corners/$$b-$$c \
+	    | tee build/corners/$$b-$$c.txt; done; done
 
 mismatch: tools
-	$(SIGNOFF) sim $(CONFIG) vctrl --corner tt --samples 20
+	@mkdir -p build/corners
+	$(SIGNOFF) sim $(CONFIG) vctrl --corner tt --samples 20 -j $(JOBS) --out build/signoff/mismatch \
+	  | tee build/corners/mismatch-vctrl-tt.txt
 
 gmid: tools
 	$(PYTHON) gmid/sweep.py

@@ -9,7 +9,11 @@ run (review C6); gmin and source stepping, tried next by ngspice, run away the s
 near the solution avoids both: the benches give ngspice the macro's own operating point at tt,
 27 C, 3.3 V, die 0 as .nodeset values, and ngspice then finds each point's own operating point
 directly (checked at the three corners, -40..105 C and 2.7..3.6 V: no gmin stepping, no error).
-A .nodeset is only the iteration's start: the solution does not depend on it.
+A .nodeset is only the iteration's start: the solution does not depend on it. The script finds
+the operating point twice: from the simulator's default guess (where the vctrl block's two
+amplifiers in series now need gmin stepping, and a varactor's cosh overflows on the way: only
+the converged result is used), then from that result's values as .nodeset, as every bench will
+start; the second must converge directly, with no error, or nothing is written.
 
 The values are written as this script reads them from that op, except:
   - the ldo's nodes above VDD18 follow the supply: VDD33 - (3.3 V - value), as {vsup - d};
@@ -48,32 +52,29 @@ def coarse_nodesets():
     return out
 
 
-def deck(header):
+def deck(header, start=()):
     fixture = standin.inline(os.path.join(ROOT, "benches/macro800.inc"), skip=("opstart",))
     codes = open(os.path.join(ROOT, "trim/codes.spice")).read()
     return "\n".join([
         "opstart: the macro's operating point at tt, 27 C, 3.3 V, die 0", header, ".temp 27",
         ".param vdd=3.3 vref=1.2 vdd18=1.8 die=0", codes, fixture,
         ".nodeset v(vdd18)={1.5*vref}", ".nodeset " + " ".join(coarse_nodesets()),
+        *lines_of(list(start)),
         ".control", "set num_threads=1", "op", "print all", ".endc", ".end", ""])
 
 
-def lines_of(pairs):
-    return [".nodeset " + " ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
-
-
-def main():
-    pdk = os.environ.get("PDK_ROOT") or sys.exit("opstart: PDK_ROOT is not set")
-    header = standin.kit_header(standin.corners()[0], pdk)
+def op(header, start=()):
+    """One op run: (log, start values of every node read from `print all`)."""
+    pdk = os.environ["PDK_ROOT"]
     with tempfile.TemporaryDirectory() as d:
         with open(os.path.join(d, "op.sp"), "w") as f:
-            f.write(deck(header))
+            f.write(deck(header, start))
         with open(os.path.join(d, ".spiceinit"), "w") as f:
             f.write(standin.spiceinit(pdk))
         r = subprocess.run(["ngspice", "-b", "op.sp"], cwd=d, capture_output=True, text=True)
     log = r.stdout + r.stderr
-    if r.returncode != 0 or re.search(r"error|gmin stepping|source stepping", log, re.I):
-        sys.exit("opstart: the tt operating point did not converge directly:\n" + log[-3000:])
+    if r.returncode != 0:
+        sys.exit("opstart: ngspice failed on the tt operating point:\n" + log[-3000:])
     ldo, rest = [], []
     for m in re.finditer(r"^([a-z0-9_.]+) = ([-+0-9.e]+)$", r.stdout, re.M):
         name, v = m.group(1), float(m.group(2))
@@ -85,6 +86,23 @@ def main():
             rest.append(f"v({name})={v:.4g}")
     if len(rest) < 50 or len(ldo) < 5:
         sys.exit(f"opstart: too few nodes read ({len(rest)} and {len(ldo)}): print all unparsed")
+    return log, ldo, rest
+
+
+def lines_of(pairs):
+    return [".nodeset " + " ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
+
+
+def main():
+    pdk = os.environ.get("PDK_ROOT") or sys.exit("opstart: PDK_ROOT is not set")
+    header = standin.kit_header(standin.corners()[0], pdk)
+    # pass 1: from the simulator's default guess (gmin stepping allowed: only its result is used)
+    _, ldo, rest = op(header)
+    # pass 2: from pass 1's values, as every bench will start; it must converge directly
+    log, ldo, rest = op(header, ldo + rest)
+    if re.search(r"error|gmin stepping|source stepping", log, re.I):
+        sys.exit("opstart: the tt operating point did not converge directly from its own start "
+                 "values:\n" + log[-3000:])
     with open(OUT, "w") as f:
         f.write("\n".join([HEAD, "* bias, vctrl, lco and squarer nodes; coarse trim nodes by the code"]
                           + lines_of(rest) + lines_of(coarse_nodesets())) + "\n")

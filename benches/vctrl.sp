@@ -10,12 +10,15 @@
 * V(vdd18)/2. Prints steps_not_rising (k in 0..30 with slope(k+1) <= slope(k)), pivot_mv (largest
 * |pivot|), pivot_lin_mv (largest departure of the pivot from its least-squares line in the code),
 * slope_min_mvk, slope_max_mvk, step_max_mvk, vgw_mv (vg - vctrl at 27 C, code 16).
-* Settling, at the corner's temperature, code 31: a 10 mV step (100 ps edges) of each amplifier's
-* loop-probe source (its input, seen from the output) in one transient, 200 ns apart: the time
-* from the step until the output last leaves its final value +-0.1 mV (settle_*_ns).
+* Settling, at the corner's temperature, code 31: a 10 mV step (100 ps edges) of each output
+* follower's loop-probe source (its input, seen from the output) in one transient, 200 ns apart:
+* the time from the step until the output last leaves its final value +-0.1 mV (settle_*_ns).
+* vctrl's step is in its follower's loop (xov): the wells hang on the follower, and the
+* transimpedance amplifier behind it (xoc with its string) sees only the follower's gate.
 * Phase margin: each loop broken at its probe by Middlebrook's double injection (voltage, then
-* current, two AC runs on the same operating point): T = (Tv*Ti - 1)/(Tv + Ti + 2); vctrl's at
-* codes 0 and 31 (the smaller), vg's and va's at 31 (pm_*_deg).
+* current, two AC runs on the same operating point): T = (Tv*Ti - 1)/(Tv + Ti + 2); vctrl's
+* transimpedance loop at codes 0 and 31 (pm_vctrl_tia_deg, the smaller) and its follower
+* (pm_vctrl_fol_deg), pm_vctrl_deg the smaller of the two; vg's and va's at 31 (pm_*_deg).
 .include ../spice/ldo.spice
 .include ../spice/bias.spice
 .include ../spice/vctrl.spice
@@ -44,27 +47,37 @@ bs2 sc2 0 v=v(vdd18)*v(k2)
 bs1 sc1 0 v=v(vdd18)*v(k1)
 bs0 sc0 0 v=v(vdd18)*v(k0)
 * the load: the tank at frequency code 0, tank nodes at 1.1 V (DC only through MIM). It carries no
-* DC current, so the code sweeps run with it parked on fixed sources (rfc, rfg, rfa 1 mOhm; rlc,
-* rlg, rla 1 TOhm), then it is moved onto vctrl, vg and va for the AC and transient runs: while
-* the ldo's rail finds its operating point (gmin stepping at each sweep's start), Newton iterates
-* of hundreds of volts reach vctrl and vg, and the varactors' cosh overflows (review C6).
+* DC current, so no operating point sees it: it hangs on vctrl, vg and va through 10 nF (clc, clg,
+* cla: open at DC, a short for every AC and transient run), and its DC level comes from fixed
+* sources (rfc, rfg, rfa: 1 mOhm for the code sweeps, then 100 kOhm, once those sources hold the
+* working point's vctrl, vg and va: 1 ms with the 10 nF, and the wells' and switches' junction
+* leakage at 105 C moves the load's level by well under 1 mV). While the ldo's rail or the vctrl amplifiers find their
+* operating point (gmin stepping), Newton iterates of hundreds of volts reach vctrl and vg, and a
+* varactor on them overflows its cosh (review C6): with the load switched on by resistors, each
+* AC run's op at ss_cold did so once vctrl had its follower.
 vtp tankp 0 1.1
 vtn tankn 0 1.1
 * the tank's own rail (its fine-bit inverters' supply) is an ideal 1.8 V: the load, not the ldo's
 * load, is what this bench needs from it
 vdt vdt 0 1.8
 xt vdt 0 tankp tankn lc lg la 0 0 0 0 0 0 0 0 0 0 tank
-rlc vctrl lc 1e12
-rlg vg lg 1e12
-rla va la 1e12
+clc vctrl lc 10n
+clg vg lg 10n
+cla va la 10n
 vfc lcf 0 0.9
 vfg lgf 0 1.15
 vfa laf 0 0.9
 rfc lc lcf 1e-3
 rfg lg lgf 1e-3
 rfa la laf 1e-3
-* a start for Newton near the working point (the varactors' cosh overflows past ~89 V)
-.nodeset v(vdd18)=1.8 v(vctrl)=0.9 v(vg)=1.15 v(va)=0.9 v(xv.x)=0.9 v(xv.nm)=0.9 v(xv.ng)=1.15 v(lc)=0.9 v(lg)=1.15 v(la)=0.9
+* a start for Newton near the working point (the varactors' cosh overflows past ~89 V),
+.nodeset v(vdd18)=1.8 v(vctrl)=0.9 v(vg)=1.15 v(va)=0.9 v(lc)=0.9 v(lg)=1.15 v(la)=0.9
+* and every node of the vctrl block at its tt, 27 C values (each op after the load moves onto the
+* outputs starts from these: from zero, the two vctrl amplifiers' iterates ran away at ss_cold)
+.nodeset v(xv.ai)=0.8993 v(xv.ca)=0.5048 v(xv.cb)=1.182 v(xv.gi)=1.143 v(xv.ng)=1.152 v(xv.nm)=0.9025
+.nodeset v(xv.pct)=1.052 v(xv.pf)=0.5469 v(xv.s0)=0.8996 v(xv.s1)=0.8996 v(xv.s2)=0.8995 v(xv.s3)=0.8995
+.nodeset v(xv.s4)=0.8994 v(xv.vci)=0.8999 v(xv.x)=0.8993 v(xv.xoa.d1)=0.5589 v(xv.xoa.t)=0.1387 v(xv.xoc.d1)=0.5577
+.nodeset v(xv.xoc.t)=0.1388 v(xv.xog.d1)=0.5404 v(xv.xog.t)=0.3325 v(xv.xov.d1)=0.5434 v(xv.xov.t)=0.2296
 
 .control
 set noaskquit
@@ -144,16 +157,13 @@ alter vdi dc = $&vpd
 destroy
 alter rdi = 1e-3
 alter rdl = 1e12
-alter rfc = 1e12
-alter rfg = 1e12
-alter rfa = 1e12
-alter rlc = 1e-3
-alter rlg = 1e-3
-alter rla = 1e-3
+alter rfc = 1e5
+alter rfg = 1e5
+alter rfa = 1e5
 
 * --- phase margins ----------------------------------------------------------------------------
 * vctrl's loop at code 31, then code 0; vg's and va's at code 0 (their loops see no code)
-let pmv = vector(4)
+let pmv = vector(5)
 alter @v.xv.vlbc[acmag] = 1
 ac dec 40 1k 10g
 let tvx = -v(xv.x)/v(xv.xi)
@@ -223,6 +233,38 @@ let const.pmv[1] = 180 + phu
 let fum = fu/1e6
 echo "vctrl: loop c unity gain at $&fum MHz"
 destroy
+alter @v.xv.vlbv[acmag] = 1
+ac dec 40 1k 10g
+let tvx = -v(vctrl)/v(xv.vi)
+let tvre = real(tvx)
+let tvim = imag(tvx)
+set p1 = "$curplot"
+setplot const
+let tvr = {$p1}.tvre
+let tvi = {$p1}.tvim
+destroy {$p1}
+alter @v.xv.vlbv[acmag] = 0
+alter @i.xv.ilbv[acmag] = 1
+ac dec 40 1k 10g
+alter @i.xv.ilbv[acmag] = 0
+let iy = i(v.xv.vlbv)
+let ti = iy/(1 - iy)
+let tvx = const.tvr + j(const.tvi)
+let tl = (tvx*ti - 1)/(tvx + ti + 2)
+let tmag = abs(tl)
+let tph = 180/pi*cph(tl)
+let fu = -1
+let phu = 0
+meas ac fu when tmag=1 fall=1
+meas ac phu find tph at=fu
+if fu <= 0
+  echo "vctrl: ERROR loop v: no unity-gain crossing"
+  quit 1
+end
+let const.pmv[4] = 180 + phu
+let fum = fu/1e6
+echo "vctrl: loop v unity gain at $&fum MHz"
+destroy
 alter @v.xv.vlbg[acmag] = 1
 ac dec 40 1k 10g
 let tvx = -v(vg)/v(xv.gi)
@@ -288,10 +330,17 @@ let fum = fu/1e6
 echo "vctrl: loop a unity gain at $&fum MHz"
 destroy
 setplot const
-let pm_c = pmv[0]
-if pmv[1] < pm_c
-  let pm_c = pmv[1]
+let pm_t = pmv[0]
+if pmv[1] < pm_t
+  let pm_t = pmv[1]
 end
+let pm_f = pmv[4]
+let pm_c = pm_t
+if pm_f < pm_c
+  let pm_c = pm_f
+end
+echo "pm_vctrl_tia_deg = $&pm_t"
+echo "pm_vctrl_fol_deg = $&pm_f"
 let pm_g = pmv[2]
 let pm_a = pmv[3]
 echo "pm_vctrl_deg = $&pm_c"
@@ -303,7 +352,7 @@ alter vk3 dc = 1
 alter vk2 dc = 1
 alter vk1 dc = 1
 alter vk0 dc = 1
-alter @v.xv.vlbc[pulse] = [ 0 10m 5n 100p 100p 1 2 ]
+alter @v.xv.vlbv[pulse] = [ 0 10m 5n 100p 100p 1 2 ]
 alter @v.xv.vlbg[pulse] = [ 0 10m 205n 100p 100p 1 2 ]
 alter @v.xv.vlba[pulse] = [ 0 10m 405n 100p 100p 1 2 ]
 save vctrl vg va

@@ -4,6 +4,10 @@
 * VDD18 (R2). The OTA tail is mirrored from a resistor fed by VREF, so the loop runs as soon as
 * VREF does, long before VDD33 could start a beta multiplier (R1). Until that tail conducts, a
 * weak PMOS holds the pass gate at VDD33 (R1). VDD18 therefore soft-starts with VREF.
+* A copy of the pass current adds to the OTA tail (8 x 1/91 of it, less an offset), so the loop's
+* unity-gain frequency rises with the load as the output pole gm_p/(2 pi 100 pF) does: about
+* 18 MHz at the 2.3 mA running load, where VDD18 is within 0.1 mV 45 ns after a 0.1 mA step
+* (10 ns edge) begins, while at 0.1x, output pole near 11 MHz, the tail grows by only a third.
 * Sizes from build/gmid/nfet_g5v0d10v5.csv and pfet_g5v0d10v5.csv (tt, 27 C).
 * Diffusion 0.29 um each side of a finger: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 * Loop probe: vlb (0 V) and ilb (0 A) sit in the feedback wire; instance parameters vac and iac
@@ -17,18 +21,44 @@ xrref vref nb vss sky130_fd_pr__res_high_po w=0.69 l=210
 * gm/ID ~20 at L 2 (weak inversion, nfet_g5v0d10v5 table) so VGS sits low and the drop on rref
 * stays large at ss, -40 C: 4 uA over W 64 = 0.06 uA/um.
 xmr nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* tail 7.5 x the reference: 36 uA at tt, 21 uA at ss, -40 C (>= 20 uA, R2); same density as xmr.
+* base tail 7.5 x the reference: 31 uA at tt, 21 uA at ss, -40 C (>= 20 uA, R2); xmr's density.
 xmt tail nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 m=30 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
+* --- load-tracking tail ----------------------------------------------------------------------
+* xms is one finger of the pass device (same gate, source at VDD33 through xml, bulk on its own
+* source): 27.5 uA at 2.5 mA through the pass device (1/91; gm/ID 11.6 as the pass device's 11.1).
+* xmc, gate on the divider's 0.6 V tap, holds xms's drain at 1.69 V, near VDD18, so xms's VSD
+* follows the pass device's with VDD33 (without it line_mv was 1.7 x larger at ff, 105 C).
+xms sd pg sl sl sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 m=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmc sa fbm sd sd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 m=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* limit: xmpl (4 uA from xmnl, gm/ID 11.5 at L 2) and xml (40 x) let xms draw at most about
+* 160 uA at tt, 100 uA at ss, -40 C when the pass gate falls in dropout (iq 0.57 mA at VDD33
+* 1.8 V, tt); at 27.5 uA xml drops 14 mV. Its own diode, not xmpd: 20 fingers of xml on pd
+* held the R1 release until 2.3 us at ss, -40 C.
+xmnl pl nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpl pl pl vdd33 vdd33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 m=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xml sl pl vdd33 vdd33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 m=40 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* xmoff takes the first 4 uA (4 x the reference unit), so at 0.1x (5.6 uA sensed) the tail grows
+* by only 11 uA and the light-load crossing stays below that load's output pole.
+xmoff sa nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* xna (gm/ID 13.4 at L 2, 0.36 uA/um) and xmta (8 x) add 178 uA to the tail at 1x, 227 uA at 1.3x.
+* rf 200 kOhm with xmta's gate (2.1 pF) filters the copy at 0.4 us: unfiltered, the copy
+* closed a fast positive loop (pg -> xms -> tail -> xm2 -> pg) that rang at 25 MHz after a step.
+xna sa sa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrf sa sf vss sky130_fd_pr__res_high_po w=0.69 l=423.5
+xmta tail sf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 m=32 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
 * --- five-transistor OTA ------------------------------------------------------------------
-* pair: gm/ID 15 at L 2 (nfet table, 0.24 uA/um): 17 uA -> W 80; gm 0.26 mS, gm/gds 1600.
+* pair: 104 uA a side at 1x -> W 240: gm/ID 12.8 at L 2 (nfet table, 0.43 uA/um), gm 1.36 mS,
+* gm/gds 1460, Cgg 1.0 pF; gm/ID 17.8 at 0.1x (21 uA). W 320 cost 2-9 deg of margin.
 * fb on the diode side: VDD18 high -> pg high -> pass device less on.
-xm1 d1 fb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2 pg vref tail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* mirror: gm/ID 10 at L 4 (pfet table, 0.16 uA/um): 17 uA -> W 100; gm/gds 480 sets the
-* OTA gain near 500 with the pair, for load regulation <= 1.5 mV at 105 C.
-xm3 d1 d1 vdd33 vdd33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 m=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm4 pg d1 vdd33 vdd33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 m=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1 d1 fb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 m=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2 pg vref tail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 m=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* mirror W 200 at L 4 (pfet table: 0.52 uA/um, gm/ID 5.7, gm/gds 330 at 1x): VSG 1.35 V keeps
+* xm4 at 1.07 V (the pass device's VSG) saturated; W 100 (1.04 uA/um) gave 4-6 x the line shift
+* and 2.4 x the load shift; L 8 lost regulation at ff, 105 C (line_mv -880).
+xm3 d1 d1 vdd33 vdd33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 m=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm4 pg d1 vdd33 vdd33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 m=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * --- pass device ----------------------------------------------------------------------------
 * gm/ID 10 at L 0.5 (pfet table, 1.8 uA/um): 3 mA (1.3x load) -> W 1600; 80 fingers of 20.
@@ -36,16 +66,22 @@ xm4 pg d1 vdd33 vdd33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 m=5 ad=5.8 as=5.8 pd
 xmp vdd18 pg vdd33 vdd33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 m=80 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * --- Miller compensation (R2) --------------------------------------------------------------
-* cc 6 pF: gm1/(2 pi cc) = 7 MHz unity gain, under the light-load output pole gm_p/(2 pi 100 pF).
-* rz 3 kOhm (>> 1/gm_p) turns the right-half-plane zero into a left-half-plane one near 9 MHz.
-xrz pg nz vss sky130_fd_pr__res_high_po w=0.69 l=8.2
+* cc 6 pF: (2/3) gm1/(2 pi cc) = 24 MHz at 1x, 7 MHz at 0.1x; 5 pF split the poles less (4-6
+* deg off pm_light). rz 950 Ohm (> 1/gm_p = 36 Ohm at 1x, 140 Ohm at 0.1x) puts the zero near
+* 29 MHz. A zero fz slows the closed loop's main pole to fu*fz/(fu + fz): 11 MHz here, 2.2 MHz
+* with the former 4.4 kOhm (fz 6 MHz, fu 3.4 MHz), the 45-60 ns tail. 850 Ohm left ff, 105 C
+* 0.05 mV under at 50 ns; 1100 Ohm cost 5 deg at 1.3x, ss, -40 C.
+xrz pg nz vss sky130_fd_pr__res_high_po w=0.69 l=0.9
 xcc nz vdd18 sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 
 * --- feedback divider 1:2, res_high_po (VDD18 = 1.5*VREF) ----------------------------------
-* three equal 120 kOhm units (5 uA from VDD18): one on top, two below.
-xrd1 vdd18 fbs vss sky130_fd_pr__res_high_po w=0.69 l=253.7
-xrd2 fbs fbm vss sky130_fd_pr__res_high_po w=0.69 l=253.7
-xrd3 fbm vss vss sky130_fd_pr__res_high_po w=0.69 l=253.7
+* three equal 3 kOhm units (200 uA from VDD18): one on top, two below. Thevenin 2 kOhm with the
+* pair's gate (1.0 pF) puts fb's pole near 80 MHz (120 kOhm units with a W 320 pair: 12 deg);
+* the 200 uA also keeps the output pole above 10 MHz at 0.1x load. W 2 (R = 160 + 162.5*(l +
+* 0.247)) for 34 um2 a unit.
+xrd1 vdd18 fbs vss sky130_fd_pr__res_high_po w=2 l=17.23
+xrd2 fbs fbm vss sky130_fd_pr__res_high_po w=2 l=17.23
+xrd3 fbm vss vss sky130_fd_pr__res_high_po w=2 l=17.23
 * loop probe (zero in use)
 vlb fb fbs dc 0 ac {vac}
 ilb vss fb dc 0 ac {iac}

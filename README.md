@@ -11,7 +11,7 @@ driven by a PTAT/CTAT voltage v_ctrl(T) whose slope a 5-bit code sets.
  VDD33 ──┬──────────────────────────────────────────┐
          │   VREF (1.2 V)                           │
       ┌──┴──┐◄──┘                                   │
-      │ ldo │ OTA biased from VREF, ramp feed-forward, Miller + nulling R
+      │ ldo │ OTA biased from VREF, load-tracking tail, ramp feed-forward, Miller + nulling R
       └──┬──┘
  VDD18 ──┴───┬─────────┬───────────┬──────────────┬───────────┐
           ┌──┴───┐  ┌──┴───┐   ┌───┴───┐      ┌───┴────┐  ┌───┴───┐
@@ -26,53 +26,60 @@ driven by a PTAT/CTAT voltage v_ctrl(T) whose slope a 5-bit code sets.
 
 ## Results
 
-Figures of the sign-off run `signoff run signoff/texlo.toml` in a clean clone of commit b3d2b91
-(`bash .ci/run`, 2026-12-21, 8 cores; README, Run times): SIGNOFF OPEN, every failing row on the
-pending list. The clean-clone run of 16970cc (the same circuit, with the array bench, its rows and
-the planted R6 patch added) gave the same accuracy, supply, trim and startup figures to five digits
-(the vctrl and ldo figures were not compared), the array rows' figures below, and caught both
-planted faults; it also ended SIGNOFF OPEN.
-Block-bench runs (`signoff sim signoff/blocks.toml BENCH --corner C`) are marked. Schematic netlists
-throughout (the core is not drawn yet). Die codes: the stand-in trim's three rounds (README, Trim).
+Figures of `signoff sim` runs of the circuit of this commit, made while working (2026-12-21, 8
+cores shared with other simulations; one bench at its three corners a run: accuracy, trim, supply,
+startup, vctrl with its 20 samples at tt, ldo). The clean-clone CI run of this commit is named in
+the closing note of its issue; the last whole run recorded here is that of 28d4387 (README, Run
+times), before the vctrl follower and the ldo's load-tracking tail. The array rows' figures are
+from the array bench (run at the session's start; the tank is unchanged since 16970cc, which gave
+the same figures). Block-bench runs (`signoff sim signoff/blocks.toml BENCH --corner C`) are
+marked. Schematic netlists throughout (the core is not drawn yet). Die codes: the stand-in trim's
+three rounds on this circuit (README, Trim).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| accuracy (ppm) | ±1000 | −183…+568 (−40…105 °C) | −106…+201 from 27 to 85 °C; −521 at 105 °C, −1090 at 0 °C, −4035 at −40 °C | −326…+740 from 0 to 105 °C; +2968 at −40 °C | pending: ss_cold and ff_hot |
-| trim_above, fmax (MHz) | ≥ 824 | 861.9 | 848.3 | 869.6 | met |
-| trim_below, fmin (MHz) | ≤ 776 | 713.8 | 678.5 | 742.3 | met |
-| trim steps (ppm) | 0 … 300 | 88–217 | 142–273 | 89–171 | met |
+| accuracy (ppm) | ±1000 | −190…+372 (−40…105 °C) | −361…+226 from 27 to 105 °C; −1040 at 0 °C, −3939 at −40 °C | −272…+510 from 27 to 105 °C; +702 at 0 °C, +2766 at −40 °C | pending: ss_cold and ff_hot |
+| trim_above, fmax (MHz) | ≥ 824 | 861.4 | 847.2 | 870.4 | met |
+| trim_below, fmin (MHz) | ≤ 776 | 713.3 | 678.0 | 742.2 | met |
+| trim steps (ppm) | 0 … 300 | 86–218 | 135–272 | 128–175 | met |
 | vctrl_monotonic | 0 | 0 in 20 samples | | | met |
-| supply_shift (ppm) | ±150 | +0.5 (−40 °C), +2.1 (105 °C) | +0.5, +0.7 | +1.3, +2.8 | met |
-| startup (µs) | ≤ 2 | 0.92 (25.003 MHz) | not settled by 3.2 µs: +1923 ppm at the run's end | 0.40 (25.015 MHz) | pending: ss_cold |
-| supply_current (mA) | ≤ 5 | 2.59 | | | met |
+| supply_shift (ppm) | ±150 | −0.5 (−40 °C), −1.4 (105 °C) | −0.5, −1.1 | −0.3, −1.5 | met |
+| startup (µs) | ≤ 2 | 1.70 | not settled by the run's end (2.20 = 3.2 µs; −1183 ppm at 3.14 µs) | 1.06 | pending: ss_cold |
+| supply_current (mA) | ≤ 5 | 3.31 | (2.16) | (4.78) | met |
 | model_error (ppm) | ±400 | no bench | | | pending: the model is not built |
-| ldo_phase_margin (°, stretch) | ≥ 45 | 84.2 | 87.4 | 80.3 | met |
-| bias_startup (µs, stretch) | ≤ 2 | 1.40 | 1.98 | 1.01 | met |
-| own: vdd18_peak (V) | ≤ 1.95 | 1.841 | 1.898 | 1.801 | met |
-| own: ldo_ramp_peak (V) | ≤ 1.95 | 1.880 | 1.891 | 1.900 | met |
-| own: ldo_pm_light / heavy (°) | ≥ 45 | 60.0 / 85.0 | 67.3 / 88.1 | 52.6 / 81.4 | met |
-| own: tail_headroom (mV, least over a cycle) | ≥ 50 | 115–153 | 115–157 | 106–163 | met |
-| own: vctrl_pivot (mV) | ≤ 3 | 0.66 (1.9–29 in 20 samples) | 10.4 | 9.2 | pending |
-| own: vctrl / vg / va settle (ns) | ≤ 10 | 44 / 59 / 145 | 56 / 60 / 159 | 38 / 55 / 126 | pending |
-| own: vctrl / vg / va phase margin (°) | ≥ 45 | 87 / 110 / 117 | 85 / 110 / 116 | 89 / 110 / 116 | met |
-| own: unit_lsb_tt / _ss_cold / _ff_hot (array bench, AC) | 31 … 32.38 / 32.09 / 32.75 | 31.62 | 31.55 | 32.62 | met (run of 16970cc) |
+| ldo_phase_margin (°, stretch) | ≥ 45 | 66.4 | 64.8 | 65.0 | met |
+| bias_startup (µs, stretch) | ≤ 2 | 1.45 | 2.12 | 1.03 | missed at ss_cold (a stretch row: gates nothing) |
+| own: vdd18_peak (V) | ≤ 1.95 | 1.881 | 1.905 | 1.806 | met |
+| own: ldo_ramp_peak (V) | ≤ 1.95 | 1.876 | 1.885 | 1.889 | met |
+| own: ldo_pm_light / heavy (°) | ≥ 45 | 61.3 / 65.3 | 63.5 / 60.7 | 59.3 / 65.1 | met |
+| own: tail_headroom (mV, least over a cycle) | ≥ 50 | 117–155 | 118–164 | 106–164 | met |
+| own: vctrl_pivot (mV) | ≤ 3 | 0.45 (1.8–34 in 20 samples) | 9.8 | 8.8 | pending |
+| own: vctrl / vg / va settle (ns) | ≤ 10 | 38 / 56 / 143 | 36 / 58 / 157 | 39 / 52 / 124 | pending |
+| own: vctrl / vg / va phase margin (°) | ≥ 45 | 81 / 111 / 118 | 80 / 112 / 117 | 83 / 111 / 117 | met |
+| own: unit_lsb_tt / _ss_cold / _ff_hot (array bench, AC) | 31 … 32.38 / 32.09 / 32.75 | 31.62 | 31.55 | 32.62 | met |
 
-Every accuracy, supply and trim point printed a figure (windows within 14 ppm of each other), and no
-run printed an ngspice error. At tt the accuracy row holds over −40…105 °C. At ss_cold and ff_hot
-the residual bends on the cold side, in opposite directions: the varactor's bias point sits 0.09 V
-under its C–V centre at ss_cold and 0.15 V over it at ff_hot (varactor bench), so as vg − vctrl
-rises on the cold side its gain grows at ss_cold (over-compensation, −4035 ppm at −40 °C) and falls
-at ff_hot (+2968 ppm); the stand-in chose its slope code from 27 and 85 °C and has no model to
-centre this (review R10). The ss_cold start-up is slow for a second reason: the bias block reaches
-5 % only 1.98 µs after VDD18 there. Supply: VDD18 moves 0.012–0.047 mV and vg − vctrl 0.004–0.010 mV
-over 2.7–3.6 V. vctrl block: slope 0.72–1.38 mV/K over the codes at every corner, largest step 0.021
-mV/K, linear in the code within 0.001 mV. Native drift (drift block bench, vctrl held at its 27 °C
-value): −146 / −151 / −111 ppm/K over −40…105 °C at tt / ss_cold / ff_hot, bowing −825 / +352 /
-−1407 ppm about the chord at 27 °C. Varactor bench (block-bench run, tank unchanged): C 1365 / 908
-/ 1669 fF and dC/dV 3811 / 2954 / 1751 fF/V at the bias point, +0.031 / −0.086 / +0.147 V from the
-C–V centre at tt / ss_cold / ff_hot. Oscillator (lco bench, block-bench run before the vctrl change,
-code 512, real bias, ideal rail): swing within ±2.4 / ±3.7 / ±2.5 % over −40…105 °C, start-up
-margin 2.96–4.06 / 2.16–2.95 / 4.43–6.24.
+Every accuracy, supply and trim point printed a figure (windows within 7.0 ppm of each other), and
+no run printed an ngspice error. At tt the accuracy row holds over −40…105 °C, and VDD33 now moves
+every accuracy point by under 3 ppm. At ss_cold and ff_hot the residual bends on the cold side, in
+opposite directions: the varactor's bias point sits under its C–V centre at ss_cold and over it at
+ff_hot (varactor bench, signoff sim run of this circuit: +0.026 / −0.090 / +0.142 V from the
+centre at tt / ss_cold / ff_hot; C 1347 / 896 / 1659 fF, dC/dV 3861 / 2861 / 1830 fF/V at the
+bias point), so as vg − vctrl rises on the cold side
+its gain grows at ss_cold (over-compensation) and falls at ff_hot; the stand-in chose its slope
+code from 27 and 85 °C and has no model to centre this (review R10). A bias that follows the corner
+was studied (docs/failures.md, item 56): ss_cold would need an offset near 0.45 V against tt's 0.25
+V, and ff_hot's cold end stays near +2000 ppm at any offset, so it was not put in. Start-up got
+slower with the vctrl follower (tt 0.92 → 1.70 µs, ff_hot 0.40 → 1.06 µs; still within the row):
+the vctrl block's amplifier tails now hang 900 µm of gate on ib_vctrl's 10 µA diode, which settles
+in about 0.27 µs at start-up (item 57); ss_cold does not settle by the run's end. The supply current
+rose with the follower (0.3 mA) and the ldo's load-tracking tail and divider (0.4 mA): 3.31 mA at
+tt, 4.78 mA at ff_hot (limit 5 mA, judged at tt), over the architecture's blocks budgets (vctrl
+0.94 mA, ldo 0.45 mA against 0.12 and 0.05). Supply: VDD18 moves 0.014–0.139 mV and vg − vctrl
+0.002–0.015 mV over 2.7–3.6 V. vctrl block: slope 0.71–1.36 mV/K over the codes at every corner, largest step 0.021 mV/K, linear in the code within 0.001 mV (vctrl bench); vctrl's phase margin is the smaller of its amplifier's (80–83°) and its follower's (83–84°). Native drift (drift block bench, before this
+change, vctrl held at its 27 °C value): −146 / −151 / −111 ppm/K over −40…105 °C at tt / ss_cold /
+ff_hot, bowing −825 / +352 / −1407 ppm about the chord at 27 °C. Oscillator (lco bench, block-bench
+run before the vctrl changes, code 512, real bias, ideal rail): swing within ±2.4 / ±3.7 / ±2.5 %
+over −40…105 °C, start-up margin 2.96–4.06 / 2.16–2.95 / 4.43–6.24.
 
 ## Set-up
 
@@ -104,11 +111,14 @@ it the iterations run away and the kit's varactor model overflows, an error that
 stand-in's readings, whose codes reach down to 680 MHz) at maxstep 3.5 ps with trapezoidal
 integration and is saved from 110 ns; freq.py takes the rising zero crossings of the differential
 tank voltage and reads two successive 32-period windows; a figure stands only when they agree
-within 20 ppm. As the tank starts, the varactors' mean charge kicks vg and vctrl and VDD18 steps;
-vg's follower and the reference divider recover within about 80 ns at every corner, and VDD18's
-slow tail through the ldo's loop (about 1 mV, τ ≈ 70 ns) keeps the windows read from 100 ns within
-about 7 ppm of the frequency at 200 ns and within 14 ppm of each other at the profiled points
-(docs/failures.md, item 47), so the windows start at 110 ns. The integration step costs about −21
+within 20 ppm. As the tank starts, the varactors' mean charge kicks vctrl, vg and the varactor
+gate nodes, the array's off nodes and bridges shift, and VDD18 steps. Scratch profiles of one
+point from t = 0 to 300 ns on this circuit (die 0's codes, 27 °C at tt, −40 °C and 2.7 V at
+ss_cold, 105 °C and 3.6 V at ff_hot; docs/failures.md, items 54 and 55): read from 110 ns, the
+two windows agree within 3.1 / 4.7 / 6.9 ppm and the figure lies within 3.5 / 3.2 / 3.0 ppm of
+the frequency at 200–300 ns. Read from 90 ns they would disagree by 25 ppm at ss_cold, where the
+varactor gate networks (1.3 kΩ with about 6 pF, τ ≈ 13 ns there) and vctrl are still recovering
+from the kick, and by 19 ppm at ff_hot; so the windows still start at 110 ns. The integration step costs about −21
 ppm against a step-free run (3.5 against 1.75 ps: −18.5 ppm, item 29), common to every frequency
 figure and to the stand-in's readings; 5 ps would move it a further −27 ppm (item 49). The startup
 bench starts from the power-up state (every node at 0 V) and runs 3.2 µs at 5 ps.
@@ -137,9 +147,10 @@ The committed codes are its three rounds (`python3 trim/standin.py --rounds 3`, 
 the frequency code interpolated at 27 °C from codes 0 and 1023; readings at slope codes 8 and 24 at
 27 and 85 °C give the die's own slope per code and its pivot shift, and the slope code whose 85 °C
 frequency equals its 27 °C one is taken, with the frequency code corrected for it; the nearer of two
-neighbouring codes at 27 °C is kept. Die 0 (tt): fcode 367, scode 14; die 1 (ss_cold): 246, 23;
-die 2 (ff_hot): 502, 6 (readings 35, 106 and 53 ppm under 800 MHz at 27 °C; the die's own slope
-per code, from the readings at codes 8 and 24, is 2.9 ppm/K at tt). The stand-in has no model: it does not offset the 27 °C
+neighbouring codes at 27 °C is kept. Die 0 (tt): fcode 364, scode 15; die 1 (ss_cold): 241, 23;
+die 2 (ff_hot): 503, 7 (readings 55, 79 and 19 ppm under 800 MHz at 27 °C; the die's own slope
+per code, from the readings at codes 8 and 24, is 2.8 ppm/K at tt; re-read on this circuit, after
+the vctrl follower and the ldo's load-tracking tail). The stand-in has no model: it does not offset the 27 °C
 target to centre the coil's one-sided curvature (review R10).
 
 ## Run times
@@ -164,10 +175,13 @@ scratch simulations beside them.
 | whole run | | 45 minutes (`make test`) | 245 | about 350 | ≤ 200 CPU-minutes, ≤ 30 minutes on 8 cores |
 
 The budget is not met (review C8, pending run-time-budget): 245 CPU-minutes against 200 and 45
-minutes against 30. A frequency point still needs 195 ns of transient against the planned 120,
-because VDD18's slow tail through the ldo's loop (about 1 mV, τ ≈ 70 ns after the tank starts)
-moves the frequency about 25 ppm at 95 ns; a faster ldo broke its light-load margin and ramp peak
-(docs/failures.md, items 51 and 53), and the integration step cannot grow (item 49). The trim runs
-(14 codes in one deck) and the startup runs (3.2 µs at 5 ps) each take 23–30 minutes alone, and
-signoff started the startup runs only after the accuracy and vctrl runs. On a 2-core machine the
-whole run would take over two hours (245 CPU-minutes on 2 cores), over CI's 120 minutes.
+minutes against 30 in the run of 28d4387. A frequency point still needs 195 ns of transient against
+the planned 120. The slow tails found then are gone from this circuit: vctrl's own (its string's
+R·cf, now behind a follower) and VDD18's (the ldo's load-tracking tail) (docs/failures.md, items 54
+and 55); but at ss_cold, −40 °C the varactor gate networks (τ ≈ 13 ns there) and vctrl are still
+recovering from the tank's start, and windows read from 90 ns disagree by 25 ppm, so they still
+start at 110 ns; the integration step cannot grow (item 49). The trim runs (14 codes in one deck)
+and the startup runs (3.2 µs at 5 ps) each take 23–30 minutes alone. On a 2-core machine the whole
+run would take over two hours (245 CPU-minutes on 2 cores), over CI's 120 minutes. This circuit's
+whole-run time is that of its clean-clone CI run (closing note of the issue); the follower and the
+ldo's tail add a few devices to every step.

@@ -303,3 +303,75 @@ deck where said).
     scratch load step as item 51: 1, 2 and 4 pF across xrd1 left −6.7 / −5.7 / −5.1 mV at 80 ns
     after the step (−5.5 mV without) and a slower approach to the end; the slow tail is not the
     divider's pole. Not put in the circuit.
+54. **vctrl's slow tail was its string, not the ldo.** Scratch profiles of one accuracy point (tt,
+    27 °C, 3.6 V, die 0, 300 ns from t = 0, 3.5 ps): with the ldo the tank was −30 / −20 / −10 ppm
+    off its final frequency at 96 / 126 / 156 ns; with an ideal VDD18 in the ldo's place it was
+    still −18 / −15 / −10 ppm off at 126 / 156 / 186 ns, so VDD18's tail was not the cause. Node
+    averages over the run showed vctrl 0.18 mV low at 100 ns and 0.10 mV at 200 ns (×150 ppm/mV):
+    the wells' kick sat on the vctrl amplifier's own output, so it moved the charge of cf (3 pF
+    across the string), which then relaxed through the string with R(scode)·cf = 0.24…0.47 µs —
+    the loop holds only x, not cf's voltage. Fix: a unity-gain follower xov (the vg follower's
+    300 µA size) drives vctrl and its bypass; the amplifier's output vci carries only the string,
+    cf and the follower's gate. Same deck with the ideal rail: 9.6 / 2.9 / 1.7 ppm off at 96 / 126 /
+    156 ns; with the ldo within ±7.4 ppm from 66 ns. First cut's trouble: with a standard NMOS pair
+    the follower's tail had 53 mV of VDS at ss_cold (its inputs follow vctrl down to 0.80 V at
+    code 31, −40 °C), so its pair is nfet_01v8_lvt (vctrl_otal). Its systematic offset (−5.5 mV:
+    the pair's drains 0.35 V apart) moved every pivot; rb was lengthened to 63.72 µm (nm +5.8 mV)
+    and the vctrl bench's pivot is 0.46 / 9.8 / 8.8 mV at tt / ss_cold / ff_hot (0.66 / 10.4 / 9.2
+    before). The vctrl bench's AC ops at ss_cold then overflowed a varactor's cosh during gmin
+    stepping (the load switched onto the outputs by resistors): the load now hangs on vctrl, vg and
+    va through 10 nF, so no operating point sees it. The block draws 0.94 mA (0.64 before).
+55. **VDD18's 45–60 ns tail after a load step (fixed: load-tracking OTA tail).** Scratch 0.1 mA
+    step decks (tt, ss_cold, ff_hot): 1.45–1.53 mV off at 50 ns, 0.44–0.68 mV at 100 ns. Cause:
+    rz (4.4 kΩ by the kit's formula, not the 3 kΩ of its comment) put the Miller zero fz at 6
+    MHz, which slows the closed loop's main pole to fu·fz/(fu + fz) ≈ 2.2 MHz at the 3.4 MHz
+    crossing fu; and a fixed tail cannot serve both loads, since the output
+    pole gm_p/(2π·100 pF) sits near 7 MHz at 0.1× and 42 MHz at 1×. Tried on the way: a fixed
+    5× tail with the divider as a 0.36 mA bleeder reached pm_light 42° at ff_hot with 0.17 mV
+    left at 50 ns at ss_cold; a tail copy of the pass current without a filter rang at 25 MHz (a
+    positive loop pg → copy → tail → xm2 → pg the loop-gain bench does not see); the copy's
+    dropout limit on the R1 bias node pd held the R1 release until 2.3 µs at ss_cold (the ldo
+    bench's ramp never reached 1.75 V); without a cascode on the copy and with the W 100 mirror,
+    line_mv was 4–6× today's. Fix: one pass-device finger copies 1/91 of the pass current
+    (cascoded to near VDD18, limited in dropout by its own bias), less a 4 µA offset, into a tail
+    mirror of 8× through a 200 kΩ filter (0.4 µs); pair W 240, mirror W 200, rz 950 Ω (zero near
+    29 MHz), divider 3 × 3 kΩ (200 µA, also a minimum load). ldo bench: pm 66/65/65°, pm_light
+    61/64/59°, pm_heavy 65/61/65° at tt/ss_cold/ff_hot, ramp peak 1.876–1.889 V, iq 446/402/492
+    µA; step decks 0.074/0.083/0.001 mV at 50 ns. The planted R1 patch still applies and gives
+    2.10 V at tt.
+56. **Accuracy at ss_cold and ff_hot: a varactor bias that follows the corner (studied, not put
+    in the circuit).** Scratch study (helper work; the oscillator with its real bias and ideal
+    vctrl, vg, va sources as the drift bench has them, the dies' codes; slope S set so that f(85 °C)
+    = f(27 °C), residual against f(27 °C); at offset 0.25 V it gives −3885 ppm at ss_cold, −40 °C,
+    against the accuracy bench's −4035). Worst residual over −40…105 °C against the offset
+    vg − vctrl(27 °C): tt 451 / 297 / +1616 ppm at 0.15 / 0.25 / 0.35 V (under 1000 for about
+    0.15–0.31 V); ss_cold −3885 / −2291 / +120 / +1611 at 0.25 / 0.35 / 0.45 / 0.50 V (under 1000
+    only for about 0.41–0.48 V); ff_hot +2009 / +1983 / +2472 at 0.05 / 0.15 / 0.25 V. The worst
+    point is −40 °C everywhere. So ss_cold needs about +0.20 V over tt's offset, twice the
+    varactor's kit shift (0.112 V), and ff_hot cannot be met by the offset at all: something else
+    in the oscillator bows at ff, cold (not yet found). A circuit for ng = nm + Voff(corner) (two
+    level-shift cells of lvt devices with PTAT I·R, 16 µA) gave ng − Vmid 259 / 341 / 189 mV at
+    tt / ss / ff, slope −0.06 / −0.12 / +0.02 mV/K, and moved the varactor bench's bias to +37 / −4
+    / +86 mV from the C–V centre (+31 / −86 / +147 before); the study at those offsets gives 293 /
+    −2638 / +2059 ppm: ss_cold improved, not met, ff_hot unchanged. Found on the way: vg's follower
+    (NMOS pair, pfet_01v8 mirror) stops following above about Vmid + 0.28 V (vg − ng −19 mV at
+    0.35, −59 mV at 0.45), so a larger offset also needs lvt mirror loads there; more level-shift
+    cells reached +122…+161 mV only with a tt offset of 0.33–0.41 V, a TC of −0.5…−0.75 mV/K or a
+    2–6 mV bow at −40 °C. Not put in the circuit: it does not meet the row at either corner. Next:
+    find ff_hot's cold-side bow (the native bow at ff_hot is −1407 ppm, item 48) before the bias.
+57. **The follower slowed the start-up (found, not yet fixed).** Startup bench (signoff sim runs
+    of this circuit, 5 ps): settle_us 1.70 / 2.20 / 1.06 µs at tt / ss_cold / ff_hot, against 0.92 /
+    not settled / 0.40 µs before the follower and the ldo change; bias_us 1.45 / 2.12 / 1.03 µs
+    (1.40 / 1.98 / 1.01 before). The output's period error decays with about 0.4 µs after VDD18
+    regulates. Scratch deck of the bias and vctrl blocks alone on an ideal 1 µs VDD18 ramp (no
+    tank, 2 ns steps): vg − vctrl is 16 mV over its final value at 2.0 µs and 1.6 mV at 2.5 µs
+    (−2.8 and −0.6 mV before), and the gate line of ib_vctrl's mirror reaches 0.682 V at 1.5 µs
+    against 0.722 V before (0.727 V final). Cause: the three followers' and the amplifier's tails
+    are l = 4 copies of ib_vctrl's diode xnd (900 µm of gate now, 600 before: about 30 pF) fed by
+    its 10 µA, so the line settles with C/gm ≈ 0.27 µs, and I_P (xnp, a copy on the same line)
+    with it. With cf at 0.5 pF instead of 3 pF the scratch start-up was worse, not faster (vci 39
+    mV off its final value at 2.0 µs against 5 mV; 10 and 20 ps scratch runs): the string's R·cf is
+    not the cause, and cf stays 3 pF. Next: the amplifiers' tails from a
+    reference of their own (short devices, a larger current, or a source-follower helper on the
+    line), leaving xnd and xnp for I_P alone. The ss_cold bias_us (2.12 µs) also carries the
+    ldo's slower ramp (VDD18 reaches 1.75 V 0.16 µs later there, item 55).
