@@ -155,33 +155,31 @@ target to centre the coil's one-sided curvature (review R10).
 
 ## Run times
 
-Wall time of each bench run, one ngspice thread a run, several runs at once on 8 cores, against
-the architecture's budgets: the clean-clone run of 28d4387 (`HOME=$(mktemp -d) bash .ci/run`, no
-other simulation beside it: `make test` 2682 s, SIGNOFF OPEN with every failing row pending, both
-planted faults caught, the same figures as the runs under Results), beside that of 5ca3d6f
-(`make test` 3108 s; frequency points 295 ns from 190 ns, now 195 ns from 110 ns and 210 ns on the
-trim bench). The runs of b3d2b91 and 16970cc took 2815 s / 276 CPU-minutes and 2835 s / 289 with
-scratch simulations beside them.
+Wall time of each bench run, one ngspice thread a run, several runs at once on 8 cores, from each
+run's folder (run.sp to run.log), against the architecture's budgets: the clean-clone run of
+2e23f99 (`HOME=$(mktemp -d) bash .ci/run`, nothing else running: `make test` 3429 s, SIGNOFF OPEN
+with every failing row pending, both planted faults caught, the figures under Results), beside
+that of 28d4387 (`make test` 2682 s, the circuit before the vctrl follower and the ldo's
+load-tracking tail). The machine ran slower on the day of 2e23f99: one accuracy point of the
+28d4387 circuit took 1.96 minutes there that morning (8 runs at once), against 1.17 in its own run.
 
-| bench | runs | 28d4387: minutes a run (median, max) | 28d4387: CPU-minutes | 5ca3d6f: CPU-minutes | budget |
+| bench | runs | 2e23f99: minutes a run (median, max) | 2e23f99: CPU-minutes | 28d4387: CPU-minutes | budget |
 |---|---|---|---|---|---|
-| accuracy | 36 (3 corners × 12 points) | 1.17, 1.21 | 42 | 96 | ≤ 1.5 a point |
-| supply | 6 (3 corners × 2 temperatures, 4 points each) | 6.1, 6.5 | 37 | 59 | ≤ 1.5 a point |
-| trim | 3 (14 codes each) | 23.5, 23.6 | 71 | 96 | ≤ 10 a corner |
-| startup | 3 | 26.5, 30.1 | 81 | 74 | ≤ 20 a run |
-| vctrl | 23 (20 mismatch samples at tt, 3 corners) | 0.51, 1.3 | 15 | 23 | |
-| array | 3 | under 0.1 | 0.0 | – | |
-| ldo | 3 (and the planted R1 case) | under 0.1 | 0.1 | 0.2 | |
-| whole run | | 45 minutes (`make test`) | 245 | about 350 | ≤ 200 CPU-minutes, ≤ 30 minutes on 8 cores |
+| accuracy | 36 (3 corners × 12 points) | 1.91, 2.23 | 68.6 | 42 | ≤ 1.5 a point |
+| supply | 6 (3 corners × 2 temperatures, 4 points each) | 8.05, 8.62 | 48.8 | 37 | ≤ 1.5 a point |
+| trim | 3 (14 codes each) | 31.39, 31.78 | 94.1 | 71 | ≤ 10 a corner |
+| startup | 3 | 30.40, 33.10 | 91.9 | 81 | ≤ 20 a run |
+| vctrl | 23 (20 mismatch samples at tt, 3 corners) | 1.25, 2.59 | 34.8 | 15 | |
+| array | 3 | under 0.1 | 0.0 | 0.0 | |
+| ldo | 3 (and the planted R1 case) | under 0.1 | 0.1 | 0.1 | |
+| whole run | | 57 minutes (`make test`) | 338 | 245 | ≤ 200 CPU-minutes, ≤ 30 minutes on 8 cores |
 
-The budget is not met (review C8, pending run-time-budget): 245 CPU-minutes against 200 and 45
-minutes against 30 in the run of 28d4387. A frequency point still needs 195 ns of transient against
+The budget is not met (review C8, pending run-time-budget): 338 CPU-minutes against 200 and 57
+minutes against 30 in the run of 2e23f99 (245 and 45 in that of 28d4387). A frequency point still needs 195 ns of transient against
 the planned 120. The slow tails found then are gone from this circuit: vctrl's own (its string's
 R·cf, now behind a follower) and VDD18's (the ldo's load-tracking tail) (docs/failures.md, items 54
 and 55); but at ss_cold, −40 °C the varactor gate networks (τ ≈ 13 ns there) and vctrl are still
 recovering from the tank's start, and windows read from 90 ns disagree by 25 ppm, so they still
 start at 110 ns; the integration step cannot grow (item 49). The trim runs (14 codes in one deck)
-and the startup runs (3.2 µs at 5 ps) each take 23–30 minutes alone. On a 2-core machine the whole
-run would take over two hours (245 CPU-minutes on 2 cores), over CI's 120 minutes. This circuit's
-whole-run time is that of its clean-clone CI run (closing note of the issue); the follower and the
-ldo's tail add a few devices to every step.
+and the startup runs (3.2 µs at 5 ps) each take 30–33 minutes alone. On a 2-core machine the whole
+run would take close to three hours (338 CPU-minutes on 2 cores), over CI's 120 minutes.
