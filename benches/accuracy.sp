@@ -1,12 +1,12 @@
 TEXLO accuracy bench: tank frequency at the die's trimmed codes
 * The macro without div32 (benches/macro800.inc) at the corner's process, at the temperature
 * and VDD33 that signoff sets for each point of the accuracy row (-40..105 C x 2.7, 3.6 V).
-* Operating point found directly, the tank kicked at 1 ns; 195 ns of transient at maxstep 3.5 ps,
-* trapezoidal (every frequency bench: one method, one step), saved from 110 ns, when the macro has
-* settled (vg and vctrl recover from the varactors' kick as the tank starts within about 80 ns at
-* every corner; VDD18's slow tail through the ldo's loop leaves under 10 ppm by 110 ns).
-* freq.py measures the frequency over two successive 32-period windows
-* from 110 ns and prints ferr_ppm =
+* Operating point found directly, the tank kicked at 1 ns; 163 ns of transient at the frequency
+* benches' maxstep (benches/tstep.inc: 7 ps), trapezoidal (every frequency bench: one method, one
+* step), saved from tw0 = 120 ns, when the macro has settled (vg and vctrl recover from the
+* varactors' kick as the tank starts: README, How a frequency is measured); two 16-period windows
+* at the lowest accuracy frequency (797 MHz) end by 162 ns. freq.py measures the frequency over the
+* two windows, corrects it for the step (f = tan(pi*f_read*h)/(pi*h)) and prints ferr_ppm =
 * (f - 800 MHz)/800 MHz only when they agree within 20 ppm, with the tank amplitude and common
 * mode. This deck prints the oscillator's supply current (ilco_ma: tail and pairs), the core's
 * reference current, vctrl, vg, va and vg - vctrl (the varactor's bias), VDD18, and the tail
@@ -15,22 +15,26 @@ TEXLO accuracy bench: tank frequency at the die's trimmed codes
 * once the core is drawn, headroom is read from its labelled nets.
 .include $ROOT/trim/codes.spice
 .include $ROOT/benches/macro800.inc
+.include $ROOT/benches/codes.inc
 .control
 option method=trap
 set wr_singlescale
+let tw0 = 120e-9
+let tw1 = 163e-9
+echo "$&tstep" > tstep.txt
 save tankp tankn vctrl vg va vdd18 i(vmlco) i(vmib) xlco.xcore.ntx xlco.xcore.ns @m.xlco.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xlco.xcore.xmct.msky130_fd_pr__nfet_01v8[vdsat]
-tran 3.5p 195n 110n 3.5p
+tran $&tstep $&tw1 $&tw0 $&tstep
 wrdata tank_acc.txt v(tankp)-v(tankn) v(tankp)+v(tankn)
-meas tran ilco avg i(vmlco) from=110n to=195n
-meas tran vct avg v(vctrl) from=110n to=195n
-meas tran vgg avg v(vg) from=110n to=195n
-meas tran vaa avg v(va) from=110n to=195n
-meas tran v18 avg v(vdd18) from=110n to=195n
-meas tran ibc avg i(vmib) from=110n to=195n
+meas tran ilco avg i(vmlco) from=$&tw0 to=$&tw1
+meas tran vct avg v(vctrl) from=$&tw0 to=$&tw1
+meas tran vgg avg v(vg) from=$&tw0 to=$&tw1
+meas tran vaa avg v(va) from=$&tw0 to=$&tw1
+meas tran v18 avg v(vdd18) from=$&tw0 to=$&tw1
+meas tran ibc avg i(vmib) from=$&tw0 to=$&tw1
 let dmt = v(xlco.xcore.ntx) - @m.xlco.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 let dmc = v(xlco.xcore.ns) - v(xlco.xcore.ntx) - @m.xlco.xcore.xmct.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran hmt min dmt from=110n to=195n
-meas tran hmc min dmc from=110n to=195n
+meas tran hmt min dmt from=$&tw0 to=$&tw1
+meas tran hmc min dmc from=$&tw0 to=$&tw1
 let headroom_mv = hmt*1e3
 if hmc lt hmt
   let headroom_mv = hmc*1e3

@@ -3,8 +3,8 @@ TEXLO drift bench: the oscillator's native frequency drift, v_ctrl held at its 2
 * the die's frequency code, and vctrl, vg and va held by ideal sources at the values that the
 * vctrl block gives at 27 C at this corner (a second bias + vctrl pair, unconnected to the
 * oscillator, is solved at 27 C first). The tank frequency is then read at -40, 27 and 105 C,
-* each from its own operating point and a kick, over two 32-period windows from 110 ns (freq.py's
-* measure, as the frequency benches). Prints f_m40_mhz, f_27_mhz, f_105_mhz, the chord
+* each from its own operating point and a kick, over two 16-period windows from 120 ns at the
+* frequency benches' maxstep, corrected for the step (freq.py's measure, as the frequency benches). Prints f_m40_mhz, f_27_mhz, f_105_mhz, the chord
 * drift_ppm_k = (f(105) - f(-40))/f(27)/145 K and bow_ppm, f(27) less the chord at 27 C, in ppm.
 .include $ROOT/trim/codes.spice
 .include $ROOT/spice/bias.spice
@@ -28,6 +28,7 @@ Xbias2 vdd18 0 ibc2 ibv2 bias
 Xdc2 ibc2 ibc2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xvctrl2 vdd18 0 ibv2 sc4 sc3 sc2 sc1 sc0 vctrl2 vg2 va2 vctrl
 .include $ROOT/benches/codes.inc
+.include $ROOT/benches/tstep.inc
 Ikick 0 tankp pulse(0 200u 1n 0.1n 0.1n 1n 1)
 * operating-point start values of the frequency benches (benches/opstart.py)
 .include $ROOT/benches/opstart.inc
@@ -45,10 +46,11 @@ echo "va_27_v = $&v3"
 alter vvc dc = $&v1
 alter vvg dc = $&v2
 alter vva dc = $&v3
+echo "$&tstep" > tstep.txt
 foreach t -40 27 105
   option temp=$t
   save tankp tankn
-  tran 3.5p 195n 110n 3.5p
+  tran $&tstep 163n 120n $&tstep
   wrdata tank_t{$t}.txt v(tankp)-v(tankn) v(tankp)+v(tankn)
   destroy
 end

@@ -54,6 +54,7 @@ def coarse_nodesets():
 
 def deck(header, start=()):
     fixture = standin.inline(os.path.join(ROOT, "benches/macro800.inc"), skip=("opstart",))
+    fixture += "\n" + standin.inline(os.path.join(ROOT, "benches/codes.inc"))
     codes = open(os.path.join(ROOT, "trim/codes.spice")).read()
     return "\n".join([
         "opstart: the macro's operating point at tt, 27 C, 3.3 V, die 0", header, ".temp 27",

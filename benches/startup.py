@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """TEXLO start-up figures from the startup bench's waveforms (its post script).
 
-Reads $SIGNOFF_DIR/clk25.txt (time, v(clk25) at every time point) and qib.txt (time, the integral
-of the core's reference current on a 1.25 ns grid), written by benches/startup.sp, and prints
+Reads $SIGNOFF_DIR/clk25.txt (time, v(clk25) at every time point), qib.txt (time, the integral
+of the core's reference current on a 1.25 ns grid) and tstep.txt (the run's maxstep h), written
+by benches/startup.sp, and prints
 
   settle_us  µs from the end of the 1 µs VDD33 ramp until every later CLK25 period lies within
              40 ns ± 1000 ppm (specification: startup row); 0 when it is settled by the ramp's end
@@ -12,7 +13,10 @@ of the core's reference current on a 1.25 ns grid), written by benches/startup.s
   fout_mhz   CLK25 frequency over the last 20 periods
   periods    output periods seen after the ramp, and the last period's error (ppm)
 
-Rising edges of CLK25 are taken at half the 1.8 V rail, linearly interpolated. The run must be
+Rising edges of CLK25 are taken at half the 1.8 V rail, linearly interpolated. Each output period
+spans 32 tank periods, so it carries the trapezoidal rule's error on the tank at step h (the rule
+reads a resonance w as (2/h)*atan(w*h/2)): every period is corrected as the frequency benches
+correct a frequency (freq.trap_correct on 32/T), before the band test and fout_mhz. The run must be
 long enough for the row (review C9): it must reach the row's limit, 2 µs after the ramp's end, and
 five output periods more, so that any settle time within the limit is followed by at least five
 good periods; a shorter run stops with an error. An output that has not settled (fewer than five
@@ -24,7 +28,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from freq import MeasureError, read_wrdata  # noqa: E402
+from freq import MeasureError, read_step, read_wrdata, trap_correct  # noqa: E402
 
 T_RAMP = 1e-6
 T_OUT = 40e-9
@@ -39,6 +43,17 @@ def rising_edges(t, v, th):
     for i in range(1, len(t)):
         if v[i - 1] < th <= v[i]:
             out.append(t[i - 1] + (t[i] - t[i - 1]) * (th - v[i - 1]) / (v[i] - v[i - 1]))
+    return out
+
+
+def corrected_edges(edges, h):
+    """Edges rebuilt from the first with each period corrected for the step error on the tank.
+    A period shorter than 128 steps (a tank above 1/(4h), far out of the band: a glitch while
+    the macro starts) is kept as it is, where the correction would not hold."""
+    out = edges[:1]
+    for a, b in zip(edges, edges[1:]):
+        ft = 32.0 / (b - a)
+        out.append(out[-1] + (32.0 / trap_correct(ft, h) if ft * h < 0.25 else b - a))
     return out
 
 
@@ -97,11 +112,13 @@ def main():
     try:
         t, v = read_wrdata(os.path.join(d, "clk25.txt"))[:2]
         tq, q = read_wrdata(os.path.join(d, "qib.txt"))[:2]
+        h = read_step(d)
         bias = bias_time(*period_means(tq, q))
         check_length(t[-1])
     except MeasureError as e:
         sys.exit(f"startup.py: ERROR {e}")
-    edges = rising_edges(t, v, V_TH)
+    edges = corrected_edges(rising_edges(t, v, V_TH), h)
+    print(f"tstep_ps = {h * 1e12:.6g}")
     print(f"bias_us = {bias * 1e6:.6g}")
     try:
         settle = settle_time(edges)

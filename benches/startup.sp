@@ -3,8 +3,13 @@ TEXLO startup bench: the whole macro from the VDD33 ramp to a settled 25 MHz out
 * 1 us; VREF is ideal and rises with VDD33 until 1.2 V, then holds; CLK25 drives 100 fF.
 * A seeded Gaussian current (trrandom, 1 uA rms in 1 ns steps) into tankp stands in for the
 * noise that starts a real oscillator; a symmetric circuit in a noiseless simulator never starts.
-* maxstep 5 ps: at 5 ps the transient's frequency error is (w h)^2/12 = 53 ppm at
-* 800 MHz, against the row's 1000 ppm; the frequency benches keep 3.5 ps (about 21 ppm).
+* maxstep 5 ps, trapezoidal: the rule reads the tank (w h)^2/12 = 53 ppm low at 800 MHz, and
+* startup.py corrects every output period for it (as freq.py corrects the frequency benches).
+* A longer step does not hold against the step halved (docs/failures.md, item 60): 7 ps against
+* 3.5 ps and 10 ps against 5 ps keep settle_us within 0.005-0.025 us at every corner, but the
+* last 20 periods' frequency at tt moves 58 and 30 ppm (the output still climbs about 1500 ppm a
+* microsecond at the run's end, review D3, and the start from the seeded noise shifts by a few
+* ns with the step), against the 20 ppm that the step check allows.
 * Start (uic): every node at 0 V, as at power-up with VDD33 and VREF at 0 V; the transient then
 * follows the ramp. No operating point is solved at t = 0: at zero supply the macro's nodes are
 * held only by off transistors, and the direct Newton iterate there ran away far enough that the
@@ -41,7 +46,9 @@ Ikick 0 xtexlo.tankp dc 0 trrandom(2 1n 0 1u)
 option method=trap
 set wr_singlescale
 save clk25 vdd18 i(vdd33) i(v.xtexlo.vib)
-tran 1.25n 3.2u 0 5p uic
+let hstep = 5e-12
+echo "$&hstep" > tstep.txt
+tran 1.25n 3.2u 0 $&hstep uic
 meas tran vdd18_peak_v max v(vdd18)
 meas tran idd avg i(vdd33) from=2.6u to=3.2u
 let idd_ma = -idd*1e3

@@ -1,15 +1,20 @@
 TEXLO supply bench: tank frequency over VDD33 = 2.7, 3.0, 3.3, 3.6 V at the die's codes
 * The macro without div32 (benches/macro800.inc); signoff sets the temperature (-40 and 105 C,
 * the supply row's points). Each supply is its own operating point and transient, as the
-* accuracy bench runs one (direct op, kick, 195 ns at maxstep 3.5 ps, saved from 110 ns); freq.py
+* accuracy bench runs one (direct op, kick, 163 ns at the frequency benches' maxstep, saved from
+* 120 ns; two 16-period windows, corrected for the step); freq.py
 * prints fshift_ppm, the largest-magnitude signed shift from the 3.3 V frequency. The deck prints
 * the change over 2.7..3.6 V of ib_core (%), of vctrl and of vg - vctrl, the varactor's bias (mV)
 * (review R3: <= 0.1 % and <= 0.5 mV; C9: the varactor sees vg - vctrl), and of VDD18 (mV).
 .include $ROOT/trim/codes.spice
 .include $ROOT/benches/macro800.inc
+.include $ROOT/benches/codes.inc
 .control
 option method=trap
 set wr_singlescale
+let tw0 = 120e-9
+let tw1 = 163e-9
+echo "$&tstep" > tstep.txt
 compose vlist values 2.7 3.0 3.3 3.6
 let ibv = vector(4)
 let vcv = vector(4)
@@ -21,15 +26,15 @@ while i < 4
   alterparam vsup = $&vs
   reset
   save tankp tankn vctrl vg vdd18 i(vmib)
-  tran 3.5p 195n 110n 3.5p
+  tran $&tstep $&tw1 $&tw0 $&tstep
   let mv = floor(vs*1000 + 0.5)
   set mvs = $&mv
   wrdata tank_v{$mvs}.txt v(tankp)-v(tankn) v(tankp)+v(tankn)
   let vgw = v(vg) - v(vctrl)
-  meas tran ibm avg i(vmib) from=110n to=195n
-  meas tran vcm avg v(vctrl) from=110n to=195n
-  meas tran vwm avg vgw from=110n to=195n
-  meas tran v18m avg v(vdd18) from=110n to=195n
+  meas tran ibm avg i(vmib) from=$&tw0 to=$&tw1
+  meas tran vcm avg v(vctrl) from=$&tw0 to=$&tw1
+  meas tran vwm avg vgw from=$&tw0 to=$&tw1
+  meas tran v18m avg v(vdd18) from=$&tw0 to=$&tw1
   let const.ibv[const.i] = ibm
   let const.vcv[const.i] = vcm
   let const.vwv[const.i] = vwm

@@ -5,14 +5,17 @@
 * coarse off-pull hangs on va): vg sees the two varactor gates through their resistors, vctrl the
 * varactor wells, va the array's pulls and bridges. Slope-code bits are bit*V(vdd18) (B-sources
 * on 0/1 V sources altered per code: no reset, so a mismatch sample keeps one draw throughout).
-* Each code's temperature sweeps start at 27 C and step 6.7 K down to -40, 7.8 K up to 105 C
-* (continuation: a jump of 145 K lets the ldo's Newton iterates run away). Per code: slope = chord (vctrl(105) - vctrl(-40))/145 K; pivot = vctrl(27 C) - Vmid, Vmid =
+* Each code's temperature sweeps start at 27 C and step 13.4 K down to -40, 15.6 K up to 105 C
+* (continuation: a jump of 145 K lets the ldo's Newton iterates run away; at half these steps,
+* the sweeps of earlier runs, every figure came out the same at the three corners and in the 20
+* samples at tt, to 0.0005 mV/K (one slope of one sample), in twice the time). Per code: slope = chord (vctrl(105) - vctrl(-40))/145 K; pivot = vctrl(27 C) - Vmid, Vmid =
 * V(vdd18)/2. Prints steps_not_rising (k in 0..30 with slope(k+1) <= slope(k)), pivot_mv (largest
 * |pivot|), pivot_lin_mv (largest departure of the pivot from its least-squares line in the code),
 * slope_min_mvk, slope_max_mvk, step_max_mvk, vgw_mv (vg - vctrl at 27 C, code 16).
 * Settling, at the corner's temperature, code 31: a 10 mV step (100 ps edges) of each output
 * follower's loop-probe source (its input, seen from the output) in one transient, 200 ns apart:
-* the time from the step until the output last leaves its final value +-0.1 mV (settle_*_ns).
+* the time from the step until the output last leaves its final value +-0.1 mV (settle_*_ns);
+* maxstep 100 ps (at 50 ps each settling time came out within 0.01 ns of it).
 * vctrl's step is in its follower's loop (xov): the wells hang on the follower, and the
 * transimpedance amplifier behind it (xoc with its string) sees only the follower's gate.
 * Phase margin: each loop broken at its probe by Middlebrook's double injection (voltage, then
@@ -99,13 +102,13 @@ while ix < 32
   alter vk2 dc = $&b2
   alter vk1 dc = $&b1
   alter vk0 dc = $&b0
-  dc temp 27 -40 -6.7
+  dc temp 27 -40 -13.4
   let const.pv[const.ix] = (v(vctrl)[0] - v(vdd18)[0]/2)*1e3
   let const.gw[const.ix] = (v(vg)[0] - v(vctrl)[0])*1e3
-  let const.vlo = v(vctrl)[10]
+  let const.vlo = v(vctrl)[5]
   destroy
-  dc temp 27 105 7.8
-  let const.sl[const.ix] = (v(vctrl)[10] - const.vlo)/145*1e3
+  dc temp 27 105 15.6
+  let const.sl[const.ix] = (v(vctrl)[5] - const.vlo)/145*1e3
   destroy
   let const.cx[const.ix] = const.ix
   let ix = ix + 1
@@ -356,7 +359,7 @@ alter @v.xv.vlbv[pulse] = [ 0 10m 5n 100p 100p 1 2 ]
 alter @v.xv.vlbg[pulse] = [ 0 10m 205n 100p 100p 1 2 ]
 alter @v.xv.vlba[pulse] = [ 0 10m 405n 100p 100p 1 2 ]
 save vctrl vg va
-tran 50p 600n 0 50p
+tran 100p 600n 0 100p
 let ts = vector(3)
 let n = 0
 foreach nd vctrl vg va

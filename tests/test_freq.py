@@ -1,18 +1,33 @@
-"""benches/freq.py: frequency, window agreement and the trim and supply figures."""
+"""benches/freq.py: frequency, window agreement, the step correction and the trim and supply figures."""
 import math
 
 import pytest
 
 import freq
 
+H = 7e-12  # the decks' maxstep in these cases
 
-def write_sine(path, f, amp=0.9, cm=0.9, t0=150e-9, t1=350e-9, dt=3e-12, chirp=0.0):
+
+def read_at(f, h=H):
+    """What the trapezoidal rule at step h reads for a resonance at f (the inverse of the
+    correction): (1/(pi h)) * atan(pi f h)."""
+    return math.atan(math.pi * f * h) / (math.pi * h)
+
+
+def write_step(folder, h=H):
+    (folder / "tstep.txt").write_text(f"{h:.6E}\n")
+
+
+def write_sine(path, f, amp=0.9, cm=0.9, t0=150e-9, t1=350e-9, dt=3e-12, chirp=0.0, h=H):
+    """A tank waveform as a deck at step h writes it for a true frequency f."""
+    write_step(path.parent, h)
+    fr = read_at(f, h)
     with open(path, "w") as fh:
         fh.write(" time v(tankp)-v(tankn) v(tankp)+v(tankn)\n")
         n = int((t1 - t0) / dt)
         for i in range(n + 1):
             t = t0 + i * dt
-            ph = 2 * math.pi * (f * t + 0.5 * chirp * t * t) + 0.3
+            ph = 2 * math.pi * (fr * t + 0.5 * chirp * t * t) + 0.3
             fh.write(f"{t:.15e} {amp * math.sin(ph):.12e} {2 * cm:.12e}\n")
 
 
@@ -35,7 +50,7 @@ def test_unsettled_is_an_error(tmp_path):
 
 def test_short_run_is_an_error(tmp_path):
     p = tmp_path / "tank_acc.txt"
-    write_sine(p, 800e6, t1=200e-9)
+    write_sine(p, 800e6, t1=170e-9)
     with pytest.raises(freq.MeasureError, match="crossings"):
         freq.measure(str(p))
 
@@ -62,6 +77,24 @@ def test_supply_mode_keeps_sign(tmp_path):
     assert abs(fig["fshift_ppm"] + 125) < 2
 
 
+def test_correction_undoes_the_rule():
+    # the rule's error at 800 MHz and 7 ps is about (w h)^2/12 = 103 ppm; the correction undoes it
+    fr = read_at(800e6)
+    assert (800e6 - fr) / 800e6 * 1e6 == pytest.approx((2 * math.pi * 800e6 * H) ** 2 / 12 * 1e6, rel=0.02)
+    assert freq.trap_correct(fr, H) == pytest.approx(800e6, rel=1e-12)
+
+
+def test_missing_or_bad_step_is_an_error(tmp_path):
+    p = tmp_path / "tank_acc.txt"
+    write_sine(p, 800e6)
+    (tmp_path / "tstep.txt").unlink()
+    with pytest.raises(freq.MeasureError, match="step"):
+        freq.mode_accuracy(str(tmp_path))
+    (tmp_path / "tstep.txt").write_text("seven\n")
+    with pytest.raises(freq.MeasureError, match="unparsed"):
+        freq.mode_accuracy(str(tmp_path))
+
+
 def test_trim_mode_linear_array(tmp_path):
     # tank capacitance linear in the code: 1 fF a code on 3.5 pF with 10 nH
     for code in sorted({c for p in freq.STEP_PAIRS for c in p}):
@@ -70,7 +103,7 @@ def test_trim_mode_linear_array(tmp_path):
     fig = dict(freq.mode_trim(str(tmp_path)))
     assert abs(fig["unit_lsb"] - 32) < 0.05
     assert 0 < fig["step_min_ppm"] < fig["step_max_ppm"] < 150
-    assert fig["fmax_mhz"] > fig["fmin_mhz"]
+    assert fig["fmax_mhz"] == pytest.approx(1e-6 / (2 * math.pi * math.sqrt(10e-9 * 3.5e-12)), rel=2e-6)
 
 
 def test_trim_mode_missing_code(tmp_path):

@@ -43,10 +43,14 @@ def test_bias_time():
     assert startup.bias_time(t, ib) == pytest.approx(0.76e-6, abs=2e-9)
 
 
-def write_run(folder, f_out, t_end=3.2e-6, start=1.1e-6):
-    """clk25.txt: a clock of f_out (a sine about half the rail) from `start`; qib.txt: the
-    integral of a reference current that rises to 20 uA by 0.5 us, on a 1.25 ns grid."""
+def write_run(folder, f_out, t_end=3.2e-6, start=1.1e-6, h=10e-12):
+    """clk25.txt: a clock (a sine about half the rail) from `start`, as a run at step h shows an
+    output of true frequency f_out (its tank, 32 times faster, read low by the trapezoidal rule);
+    qib.txt: the integral of a reference current that rises to 20 uA by 0.5 us, on a 1.25 ns
+    grid; tstep.txt: h."""
     import math
+    (folder / "tstep.txt").write_text(f"{h:.6E}\n")
+    f_out = math.atan(math.pi * 32 * f_out * h) / (math.pi * h) / 32
     with open(folder / "clk25.txt", "w") as fh:
         fh.write(" time v(clk25)\n")
         t, dt = 0.0, 1e-10
@@ -76,8 +80,17 @@ def test_main_settled(tmp_path):
     r = run_main(tmp_path)
     assert r.returncode == 0
     fig = dict(l.split(" = ") for l in r.stdout.splitlines() if " = " in l)
-    assert float(fig["settle_us"]) == pytest.approx(0.1, abs=0.01)
-    assert float(fig["fout_mhz"]) == pytest.approx(25.0, rel=1e-4)
+    assert float(fig["settle_us"]) == pytest.approx(0.11, abs=0.005)  # the first rising edge, a quarter period after 1.1 us
+    assert float(fig["fout_mhz"]) == pytest.approx(25.0, rel=1e-5)
+    assert float(fig["tstep_ps"]) == pytest.approx(10)
+
+
+def test_main_without_the_step_is_an_error(tmp_path):
+    write_run(tmp_path, 25e6)
+    (tmp_path / "tstep.txt").unlink()
+    r = run_main(tmp_path)
+    assert r.returncode != 0
+    assert "tstep.txt" in r.stdout + r.stderr
 
 
 def test_main_not_settled_gives_a_failing_lower_bound(tmp_path):

@@ -44,7 +44,7 @@ SCODE_MID = 16
 SCODE_PROBES = (8, 24)
 T_SEARCH = 27.0
 T_SLOPE = 85.0
-# A reading's two 32-period windows must agree within the architecture's 20 ppm, as a bench's
+# A reading's two 16-period windows must agree within the architecture's 20 ppm, as a bench's
 # figure must (review C9: the first stand-in accepted 500 ppm while the macro still drifted).
 READ_AGREE_PPM = 20.0
 V_TESTER = 3.3
@@ -108,6 +108,7 @@ def spiceinit(pdk_root):
 
 def deck(corner, header, temp, vdd, fcode, scode):
     fixture = inline(os.path.join(ROOT, "benches/macro800.inc"))
+    codes = inline(os.path.join(ROOT, "benches/codes.inc"))
     p = corner["params"]
     return "\n".join([
         f"* stand-in trim reading: die {p['die']} ({corner['name']}), {temp} C, {vdd} V, "
@@ -115,9 +116,9 @@ def deck(corner, header, temp, vdd, fcode, scode):
         header, f".temp {temp}",
         f".param vdd={vdd} vref={p['vref']} vdd18={p['vdd18']} die={p['die']}",
         f".param fcode={fcode} scode={scode}",
-        fixture,
-        ".control", "option method=trap", "set wr_singlescale", "save tankp tankn",
-        "tran 3.5p 210n 110n 3.5p",
+        fixture, codes,
+        ".control", "option method=trap", "set wr_singlescale", 'echo "$&tstep" > tstep.txt',
+        "save tankp tankn", "tran $&tstep 170n 120n $&tstep",
         "wrdata tank_acc.txt v(tankp)-v(tankn) v(tankp)+v(tankn)",
         ".endc", ".end", ""])
 

@@ -26,25 +26,24 @@ driven by a PTAT/CTAT voltage v_ctrl(T) whose slope a 5-bit code sets.
 
 ## Results
 
-Figures of `signoff sim` runs of the circuit of this commit, made while working (2026-12-21, 8
-cores shared with other simulations; one bench at its three corners a run: accuracy, trim, supply,
-startup, vctrl with its 20 samples at tt, ldo). The clean-clone CI run of this commit is named in
-the closing note of its issue; the last whole run recorded here is that of 28d4387 (README, Run
-times), before the vctrl follower and the ldo's load-tracking tail. The array rows' figures are
-from the array bench (run at the session's start; the tank is unchanged since 16970cc, which gave
-the same figures). Block-bench runs (`signoff sim signoff/blocks.toml BENCH --corner C`) are
-marked. Schematic netlists throughout (the core is not drawn yet). Die codes: the stand-in trim's
-three rounds on this circuit (README, Trim).
+Figures of `signoff sim` runs of the benches of this commit (2026-12-21, 8 cores shared with other
+simulations; one bench at its three corners a run: accuracy, trim, supply, startup, vctrl with its
+20 samples at tt, array, varactor, ldo), each frequency corrected for the integration step (How a
+frequency is measured). Where the new method moved a figure, the figure of the circuit's earlier
+runs (the clean-clone run of 2e23f99: 3.5 ps, 32-period windows from 110 ns, uncorrected) stands
+beside it in brackets; the circuit is that of 2e23f99. The clean-clone CI run of this commit is
+named under Run times. Schematic netlists throughout (the core is not drawn yet). Die codes: the
+stand-in trim's three rounds, re-read with the new method (README, Trim).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| accuracy (ppm) | ±1000 | −190…+372 (−40…105 °C) | −361…+226 from 27 to 105 °C; −1040 at 0 °C, −3939 at −40 °C | −272…+510 from 27 to 105 °C; +702 at 0 °C, +2766 at −40 °C | pending: ss_cold and ff_hot |
-| trim_above, fmax (MHz) | ≥ 824 | 861.4 | 847.2 | 870.4 | met |
-| trim_below, fmin (MHz) | ≤ 776 | 713.3 | 678.0 | 742.2 | met |
-| trim steps (ppm) | 0 … 300 | 86–218 | 135–272 | 128–175 | met |
+| accuracy (ppm) | ±1000 | −160.6…+398.5 (−190…+372) over −40…105 °C | −332…+254 from 27 to 105 °C (−361…+226); −1013.7 at 0 °C (−1040), −3911.5 at −40 °C (−3939) | −241…+541 from 27 to 105 °C (−272…+510); +733 at 0 °C (+702), +2795.5 at −40 °C (+2766) | pending: ss_cold and ff_hot |
+| trim_above, fmax (MHz) | ≥ 824 | 861.41 (861.38) | 847.20 (847.18) | 870.46 (870.43) | met |
+| trim_below, fmin (MHz) | ≤ 776 | 713.35 (713.33) | 678.02 (678.00) | 742.18 (742.16) | met |
+| trim steps (ppm) | 0 … 300 | 85.7–217.9 (85.8–217.9) | 134.7–272.1 (134.6–272.0) | 128.1–174.2 (127.9–174.8) | met |
 | vctrl_monotonic | 0 | 0 in 20 samples | | | met |
-| supply_shift (ppm) | ±150 | −0.5 (−40 °C), −1.4 (105 °C) | −0.5, −1.1 | −0.3, −1.5 | met |
-| startup (µs) | ≤ 2 | 1.70 | not settled by the run's end (2.20 = 3.2 µs; −1183 ppm at 3.14 µs) | 1.06 | pending: ss_cold |
+| supply_shift (ppm) | ±150 | −0.5 (−40 °C), −1.5 (105 °C) | −0.5, −1.1 | −0.3, −1.5 | met |
+| startup (µs) | ≤ 2 | 1.70 | not settled by the run's end (2.2 = 3.2 µs; the last period −682 ppm) | 1.06 | pending: ss_cold |
 | supply_current (mA) | ≤ 5 | 3.31 | (2.16) | (4.78) | met |
 | model_error (ppm) | ±400 | no bench | | | pending: the model is not built |
 | ldo_phase_margin (°, stretch) | ≥ 45 | 66.4 | 64.8 | 65.0 | met |
@@ -58,8 +57,14 @@ three rounds on this circuit (README, Trim).
 | own: vctrl / vg / va phase margin (°) | ≥ 45 | 81 / 111 / 118 | 80 / 112 / 117 | 83 / 111 / 117 | met |
 | own: unit_lsb_tt / _ss_cold / _ff_hot (array bench, AC) | 31 … 32.38 / 32.09 / 32.75 | 31.62 | 31.55 | 32.62 | met |
 
-Every accuracy, supply and trim point printed a figure (windows within 7.0 ppm of each other), and
-no run printed an ngspice error. At tt the accuracy row holds over −40…105 °C, and VDD33 now moves
+The old figures in brackets are the uncorrected ones at 3.5 ps; the step's correction there was
++26 ppm, and the trim bench of 2f52760 corrected for it gave fmax 861.4067 / 847.1969 / 870.4531
+MHz and steps within 0.8 ppm of today's (docs/failures.md, item 59). The startup figures are
+those of the same 5 ps run as before, its periods now corrected (+53 ppm a period): settle_us
+1.701 / 1.056 µs at tt / ff_hot against 1.70 / 1.06 before.
+
+Every accuracy, supply and trim point printed a figure (16-period windows within 4.6 ppm of each
+other), and no run printed an ngspice error. At tt the accuracy row holds over −40…105 °C, and VDD33 now moves
 every accuracy point by under 3 ppm. At ss_cold and ff_hot the residual bends on the cold side, in
 opposite directions: the varactor's bias point sits under its C–V centre at ss_cold and over it at
 ff_hot (varactor bench, signoff sim run of this circuit: +0.026 / −0.090 / +0.142 V from the
@@ -100,6 +105,8 @@ on the pending list, signoff/pending, which CI prints; it is not a sign-off. The
 specification's, in the locked signoff/texlo.limits.toml; the project's own rows (the design review's
 guards) are in signoff/texlo.toml. Block benches for design work (bias, lco, clock, drift) are in
 signoff/blocks.toml, run by `signoff sim signoff/blocks.toml BENCH --corner C`; no row rests on them.
+blocks.toml has no rows, so `.ci/run` does not run it (a run of it would check nothing; `make
+corners` runs its benches); every configuration with rows, signoff/texlo.toml, runs in CI.
 
 ## How a frequency is measured
 
@@ -107,21 +114,48 @@ Every frequency bench (accuracy, supply, trim, the drift block bench and the sta
 readings) runs the same way: the operating point is solved directly, starting Newton from
 benches/opstart.inc (the macro's own operating point at tt, written by benches/opstart.py; without
 it the iterations run away and the kit's varactor model overflows, an error that voids a run); a
-1 ns current kick starts the tank; the transient runs 195 ns (210 ns on the trim bench and the
-stand-in's readings, whose codes reach down to 680 MHz) at maxstep 3.5 ps with trapezoidal
-integration and is saved from 110 ns; freq.py takes the rising zero crossings of the differential
-tank voltage and reads two successive 32-period windows; a figure stands only when they agree
-within 20 ppm. As the tank starts, the varactors' mean charge kicks vctrl, vg and the varactor
-gate nodes, the array's off nodes and bridges shift, and VDD18 steps. Scratch profiles of one
-point from t = 0 to 300 ns on this circuit (die 0's codes, 27 °C at tt, −40 °C and 2.7 V at
-ss_cold, 105 °C and 3.6 V at ff_hot; docs/failures.md, items 54 and 55): read from 110 ns, the
-two windows agree within 3.1 / 4.7 / 6.9 ppm and the figure lies within 3.5 / 3.2 / 3.0 ppm of
-the frequency at 200–300 ns. Read from 90 ns they would disagree by 25 ppm at ss_cold, where the
-varactor gate networks (1.3 kΩ with about 6 pF, τ ≈ 13 ns there) and vctrl are still recovering
-from the kick, and by 19 ppm at ff_hot; so the windows still start at 110 ns. The integration step costs about −21
-ppm against a step-free run (3.5 against 1.75 ps: −18.5 ppm, item 29), common to every frequency
-figure and to the stand-in's readings; 5 ps would move it a further −27 ppm (item 49). The startup
-bench starts from the power-up state (every node at 0 V) and runs 3.2 µs at 5 ps.
+1 ns current kick starts the tank; the transient runs 163 ns (170 ns on the trim bench and the
+stand-in's readings, whose codes reach down to 678 MHz) at the maxstep of benches/tstep.inc, 7 ps,
+with trapezoidal integration, and is saved from 120 ns; freq.py takes the rising zero crossings
+of the differential tank voltage and reads two successive 16-period windows; a figure stands only
+when they agree within 20 ppm.
+
+The trapezoidal rule reads a resonance w at step h as (2/h)·atan(w·h/2), about (w·h)²/12 low
+(103 ppm at 800 MHz and 7 ps). freq.py corrects every window with f = tan(π·f_read·h)/(π·h),
+reading h from the file tstep.txt that each deck writes from benches/tstep.inc, and says so where
+it prints (its figures tstep_ps and trap_ppm). The step is the longest at which the corrected
+figure at h and at h/2 agree within 3 ppm, one accuracy point at 27 °C a corner (scratch copies of
+the accuracy deck, 16-period windows from 120 ns; docs/failures.md, item 58):
+
+| corner (27 °C, corner's vdd) | 7 ps (ppm) | 3.5 ps (ppm) | apart |
+|---|---|---|---|
+| tt | −26.0 | −27.9 | 1.9 |
+| ss_cold | −52.9 | −54.3 | 1.4 |
+| ff_hot | +11.1 | +8.4 | 2.7 |
+
+With the windows used before (32 periods from 110 ns) the pairs read −27.6 / −29.2, −53.6 /
+−54.7 and +9.4 / +6.5 (1.6, 1.1, 2.9 apart); the differences grow about as h², so 8 ps would exceed
+3 ppm at ff_hot (about 3.5 expected; not run). Windows, on the same 7 ps profiles and six more at −40 and 105 °C at every corner:
+two 16-period windows agree within 20 ppm from 100 ns (18.0 ppm at ss_cold, −40 °C, the worst),
+within 8.4 ppm from 110 ns and within 4.5 ppm from 120 ns; from 120 ns the 16-period figure lies
+within 2.5 ppm of the 32-period one at all nine profiled points (from 110 ns it departed by 3.4
+and 3.7 ppm at ff_hot and tt, 105 °C) and within 4.8 ppm of the frequency read at 200–260 ns.
+As the tank starts, the varactors' mean charge kicks vctrl, vg and the varactor gate nodes, the
+array's off nodes and bridges shift, and VDD18 steps; at ss_cold, −40 °C the varactor gate
+networks (1.3 kΩ with about 6 pF, τ ≈ 13 ns there) and vctrl are the last to recover.
+
+The trim bench still solves one operating point a code: read inside one transient, 40 to 180 ns
+after each code's switch, the worst step came out 24–161 ppm off that of an operating point a
+code (the array's bridges and off nodes relax after a switch with a tail of about 200 ns), against
+the 5 ppm that the one-transient reading had to hold (docs/failures.md, item 59).
+
+The startup bench starts from the power-up state (every node at 0 V) and runs 3.2 µs at 5 ps;
+startup.py corrects every output period (32 tank periods) the same way. A longer step did not hold
+against the step halved: 7 against 3.5 ps and 10 against 5 ps kept settle_us within 0.025 µs at
+every corner, but the last 20 periods' frequency at tt moved 58 and 30 ppm, over the 20 ppm of the
+check (the output at tt still climbs about 1500 ppm a microsecond at the run's end, review D3;
+docs/failures.md, item 60). The lco block bench (signoff/blocks.toml) measures inside ngspice at
+3.5 ps with 32-period windows and no correction (about −26 ppm); no row rests on it.
 
 ## Layout of the project
 
@@ -142,44 +176,43 @@ and 85 °C, at the codes it chooses. The trim procedure may use those readings a
 parameters frozen for all dies; it never uses the die's own characterised parameters (second review,
 case 1). `make trim` and the model are not built yet; until then trim/standin.py writes
 trim/codes.spice from transistor runs that use only such readings (see its header), each read as
-the frequency benches read theirs (same deck fixture, timing, kit settings and 20 ppm window test).
+the frequency benches read theirs (same deck fixture, step and its correction, windows, kit
+settings and 20 ppm window test).
 The committed codes are its three rounds (`python3 trim/standin.py --rounds 3`, 8 readings a die):
 the frequency code interpolated at 27 °C from codes 0 and 1023; readings at slope codes 8 and 24 at
 27 and 85 °C give the die's own slope per code and its pivot shift, and the slope code whose 85 °C
 frequency equals its 27 °C one is taken, with the frequency code corrected for it; the nearer of two
 neighbouring codes at 27 °C is kept. Die 0 (tt): fcode 364, scode 15; die 1 (ss_cold): 241, 23;
-die 2 (ff_hot): 503, 7 (readings 55, 79 and 19 ppm under 800 MHz at 27 °C; the die's own slope
-per code, from the readings at codes 8 and 24, is 2.8 ppm/K at tt; re-read on this circuit, after
-the vctrl follower and the ldo's load-tracking tail). The stand-in has no model: it does not offset the 27 °C
+die 2 (ff_hot): 503, 7 (readings −26, −52 and +11 ppm from 800 MHz at 27 °C; the die's own slope
+per code, from the readings at codes 8 and 24, is 2.8 ppm/K at tt; re-read with the step
+correction at 7 ps and the 16-period windows: the same codes as the readings at 3.5 ps, which lay
+27–30 ppm lower). The stand-in has no model: it does not offset the 27 °C
 target to centre the coil's one-sided curvature (review R10).
 
 ## Run times
 
-Wall time of each bench run, one ngspice thread a run, several runs at once on 8 cores, from each
-run's folder (run.sp to run.log), against the architecture's budgets: the clean-clone run of
-2e23f99 (`HOME=$(mktemp -d) bash .ci/run`, nothing else running: `make test` 3429 s, SIGNOFF OPEN
-with every failing row pending, both planted faults caught, the figures under Results), beside
-that of 28d4387 (`make test` 2682 s, the circuit before the vctrl follower and the ldo's
-load-tracking tail). The machine ran slower on the day of 2e23f99: one accuracy point of the
-28d4387 circuit took 1.96 minutes there that morning (8 runs at once), against 1.17 in its own run.
+User time (CPU-minutes) of each bench at its three corners, one ngspice thread a run, from the
+`signoff sim` runs of this commit's benches (`/usr/bin/time` around each; 8 cores shared with other
+runs), beside the clean-clone run of 2e23f99 (wall time of each run from its folder, 8 runs at
+once: its 338 CPU-minutes; the review of the corners measured 235 CPU-minutes of user time in the
+clean-clone run of 2f52760, the same circuit), against the architecture's budgets. The whole
+run's user time from this commit's clean-clone CI run is in the closing note of issue 14 and
+replaces this table's sum once recorded here.
 
-| bench | runs | 2e23f99: minutes a run (median, max) | 2e23f99: CPU-minutes | 28d4387: CPU-minutes | budget |
-|---|---|---|---|---|---|
-| accuracy | 36 (3 corners × 12 points) | 1.91, 2.23 | 68.6 | 42 | ≤ 1.5 a point |
-| supply | 6 (3 corners × 2 temperatures, 4 points each) | 8.05, 8.62 | 48.8 | 37 | ≤ 1.5 a point |
-| trim | 3 (14 codes each) | 31.39, 31.78 | 94.1 | 71 | ≤ 10 a corner |
-| startup | 3 | 30.40, 33.10 | 91.9 | 81 | ≤ 20 a run |
-| vctrl | 23 (20 mismatch samples at tt, 3 corners) | 1.25, 2.59 | 34.8 | 15 | |
-| array | 3 | under 0.1 | 0.0 | 0.0 | |
-| ldo | 3 (and the planted R1 case) | under 0.1 | 0.1 | 0.1 | |
-| whole run | | 57 minutes (`make test`) | 338 | 245 | ≤ 200 CPU-minutes, ≤ 30 minutes on 8 cores |
+| bench | runs | this commit: CPU-minutes (`signoff sim`) | 2e23f99: CPU-minutes | budget |
+|---|---|---|---|---|
+| accuracy | 36 (3 corners × 12 points) | 10.0 (17 s a point) | 68.6 | ≤ 1.5 a point |
+| supply | 6 (3 corners × 2 temperatures, 4 points each) | 6.4 (16 s a point) | 48.8 | ≤ 1.5 a point |
+| trim | 3 (14 codes each) | 11.4 (3.7–3.9 a corner) | 94.1 | ≤ 10 a corner |
+| startup | 3 (3.2 µs at 5 ps) | 22.7 (6.9–8.2 a run) | 91.9 | ≤ 20 a run |
+| vctrl | 23 (20 mismatch samples at tt, 3 corners) | 8.0 | 34.8 | |
+| array, varactor, ldo | 9 (and the planted R1 and R6 cases) | under 1 | 0.1 | |
+| whole run | | about 60 | 338 | ≤ 150 CPU-minutes, ≤ 30 minutes on 8 cores |
 
-The budget is not met (review C8, pending run-time-budget): 338 CPU-minutes against 200 and 57
-minutes against 30 in the run of 2e23f99 (245 and 45 in that of 28d4387). A frequency point still needs 195 ns of transient against
-the planned 120. The slow tails found then are gone from this circuit: vctrl's own (its string's
-R·cf, now behind a follower) and VDD18's (the ldo's load-tracking tail) (docs/failures.md, items 54
-and 55); but at ss_cold, −40 °C the varactor gate networks (τ ≈ 13 ns there) and vctrl are still
-recovering from the tank's start, and windows read from 90 ns disagree by 25 ppm, so they still
-start at 110 ns; the integration step cannot grow (item 49). The trim runs (14 codes in one deck)
-and the startup runs (3.2 µs at 5 ps) each take 30–33 minutes alone. On a 2-core machine the whole
-run would take close to three hours (338 CPU-minutes on 2 cores), over CI's 120 minutes.
+What moved it (docs/failures.md, items 58–60): every frequency figure is corrected for the
+trapezoidal rule's error, so the frequency benches run at 7 ps instead of 3.5; two 16-period
+windows from 120 ns (163 ns a point, 170 on the trim bench) instead of 32-period windows from
+110 ns (195 and 210 ns); the vctrl bench's temperature continuation at 13.4 / 15.6 K and its
+settling transient at 100 ps (its figures unchanged). The trim bench keeps an operating point a
+code (item 59) and the startup run its 5 ps (item 60). On a 2-core machine the whole run takes
+about half an hour.

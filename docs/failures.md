@@ -375,3 +375,55 @@ deck where said).
     reference of their own (short devices, a larger current, or a source-follower helper on the
     line), leaving xnd and xnp for I_P alone. The ss_cold bias_us (2.12 µs) also carries the
     ldo's slower ramp (VDD18 reaches 1.75 V 0.16 µs later there, item 55).
+
+## Run cost on a 2-core CI (issue 14)
+
+58. **The frequency benches' step held at 3.5 ps for an error that a formula removes (fixed:
+    corrected figures at 7 ps, 16-period windows from 120 ns).** The trapezoidal rule reads a
+    resonance w at step h as (2/h)·atan(w·h/2); freq.py now corrects every window with
+    f = tan(π·f_read·h)/(π·h) (+103 ppm at 800 MHz and 7 ps, +26 ppm at 3.5 ps), reading h from
+    tstep.txt, which each deck writes from benches/tstep.inc. Step check (scratch copies of the
+    accuracy deck saved from 50 to 260 ns, `signoff sim ... accuracy --at temp=27`, the corner's
+    vdd): corrected figure at 7 ps against 3.5 ps, two 16-period windows from 120 ns: tt −26.0 /
+    −27.9 ppm, ss_cold −52.9 / −54.3, ff_hot +11.1 / +8.4 (1.9, 1.4, 2.7 ppm apart); with the old
+    windows (32 periods from 110 ns) −27.6 / −29.2, −53.6 / −54.7, +9.4 / +6.5 (1.6, 1.1, 2.9).
+    8 ps was not run: the differences grow about as h² (about 3.5 ppm expected at ff_hot), so 7 ps
+    is the longest step on this grid that holds 3 ppm. Windows (the same 7 ps profiles, and six
+    more at −40 and 105 °C at every corner): two 16-period windows agree within 20 ppm from 100 ns
+    (18.0 ppm at ss_cold, −40 °C: too close to the limit for a bench that must not void points),
+    within 8.4 ppm from 110 ns and within 4.5 ppm from 120 ns; from 110 ns the 16-period figure
+    departs from the 32-period one by 3.4 and 3.7 ppm at ff_hot and tt, 105 °C (over 3 ppm), from
+    120 ns by at most 2.5 ppm at all nine profiled points (tt, ss_cold, ff_hot × −40, 27, 105 °C),
+    and it lies within 4.8 ppm of the frequency read at 200–260 ns. So the windows start at 120 ns
+    and the transient ends at 163 ns (170 ns on the trim bench and the stand-in, whose codes reach
+    678 MHz), against 195 (210) ns at 3.5 ps before: an accuracy point took 17 CPU-seconds in
+    the `signoff sim` runs of the new deck, where a 3.5 ps profile of 260 ns took 52. The stand-in, re-run on the new method, chose the same codes
+    (364/15, 241/23, 503/7); its readings moved +27…+30 ppm, the correction at 3.5 ps.
+59. **The trim codes read inside one transient did not agree with an operating point a code
+    (tried, not kept).** A trim deck that held each of the 14 codes for a segment of one
+    transient (bits from PWL sources with 0.5 ns edges, the code in force written as a fourth
+    column; scratch runs at 7 ps with 150 and 250 ns segments at tt, ss_cold and ff_hot) was read
+    40, 60, …, 180 ns after each switch and compared with the trim bench of 2f52760 (an operating
+    point a code, 3.5 ps, 32-period windows from 110 ns, both corrected for the step): fmax and
+    fmin agreed within 0.009 MHz, but the worst step came out 24–56 / 38–161 / 25–126 ppm off
+    the per-code one at tt / ss_cold / ff_hot (read 180 … 40 ns after the switch), still
+    shrinking at 180 ns with a tail of about 200 ns: the array's bridges and off nodes relax
+    through their poly pulls after a switch (30–50 ns) and va's follower behind them (va settles
+    to 0.1 mV in 124–157 ns, vctrl bench). Reading each code to within the 5 ppm that the steps
+    need would take segments of about 0.7 µs, 10 µs in all, against 14 operating points (about 2
+    CPU-seconds each) and 170 ns transients. The trim bench keeps an operating point a code, at 7
+    ps with 16-period windows from 120 ns: against the bench of 2f52760 (both corrected) fmax
+    861.4096 / 847.1991 / 870.4586 MHz against 861.4067 / 847.1969 / 870.4531, fmin 713.3521 /
+    678.0179 / 742.1804 against 713.3507 / 678.0178 / 742.1773, each step within 0.8 ppm (worst
+    63→64 at ff_hot, 131.1 against 132.0 ppm); about 230 CPU-seconds a corner.
+60. **The startup run's step stays at 5 ps.** startup.py now corrects every output period for the
+    step (the tank's 32 periods, as freq.py corrects a frequency). Startup bench at every corner
+    (`signoff sim`, copies of the deck at 3.5, 5, 7 and 10 ps): settle_us 1.676 / 1.701 / 1.681 /
+    1.679 µs at tt, 1.036 / 1.056 / 1.036 / 1.036 at ff_hot, not settled (2.2, the run's end) at
+    ss_cold at every step; the last 20 periods' frequency 24.978423 / 24.977799 / 24.976977 /
+    24.977043 MHz at tt (7 against 3.5 ps: −58 ppm; 10 against 5 ps: −30), ff_hot +3.9 and +21.0
+    ppm, ss_cold within 1 ppm. settle_us holds within 0.05 µs at both steps, the last periods do
+    not hold 20 ppm at tt: the output there still climbs about 1500 ppm a microsecond at the run's
+    end (review D3), and the start from the seeded noise moves a few ns with the step (settle_us
+    does not even move monotonically with it). The step stays 5 ps (417–491 CPU-seconds a run);
+    once the tail is gone (the curvature issue, its startup item) the check can be run again.

@@ -1,7 +1,8 @@
 # TEXLO review table
 
-Each finding of the design review of the plan (the shared design review, R1–R12) and of the second
-review (issue 4) and of the review of the first circuit (C1–C9), the guard that stands for it in this project, and its status now. "Built" means the
+Each finding of the design review of the plan (the shared design review, R1–R12), of the second
+review (issue 4), of the review of the first circuit (C1–C9) and of the review of the corners
+(D1–D6), the guard that stands for it in this project, and its status now. "Built" means the
 guard runs in `signoff run signoff/texlo.toml`; "pending" means it is listed in signoff/pending with
 its reason. Statuses name the run that set them (see README, "Results").
 
@@ -18,7 +19,7 @@ its reason. Statuses name the run that set them (see README, "Results").
 | R9 | trim quantization and the 85 °C lever | nearest-of-two final comparison | cocotb cases (85 °C reading ±2 counts and ±1 K, model slope ±3 ppm/K): the search logic is not built | pending (`trim-search-logic`) |
 | R10 | one-sided temperature residual | the model offsets the 27 °C target to centre the residual; slope span +20…+120 ppm/K | accuracy row (locked) at six temperatures; the model bench prints its predicted residual | open: the model is not built (pending `model`), so no target offset; the slope span is measured on the vctrl and varactor benches (see C2) |
 | R11 | trim range at cap low | array span ≥ 725–875 MHz at tt; fixed MIM set so code 1023 reaches 776 MHz at ff_hot with the compensation's lift at 105 °C (C5) | trim_above and trim_below rows (locked) at every corner, on the oscillator with its real bias and v_ctrl | see README, Results (trim rows) |
-| R12 | sign-off run time | per-bench budgets; direct operating point and 130 ns frequency transients; window-agreement settling (C8) | README records CPU-minutes per bench and the whole run's wall time; CI within its limit | see README, Run times |
+| R12 | sign-off run time | per-bench budgets; direct operating point; 163 ns frequency transients at 7 ps, corrected for the step; window-agreement settling (C8, D5) | README records CPU-minutes per bench and the whole run's time; CI within its limit | see README, Run times |
 | I4.1 | `make trim` would choose codes from the die's own characterised parameters, which a tester never has | the trim procedure may use only a tester's readings (counts at 27 and 85 °C, at a second slope code if needed) and one parameter set frozen for all corners; the corner netlist acts only as the die | the `make trim` rule is written into architecture notes of this project (README, "Trim"); the stand-in trim/standin.py already uses only frequency readings | pending (`trim-frozen-model`): make trim and the model are not built |
 | C1 | v_ctrl and vg too weak for their load | vctrl, vg and va from unity-gain followers into RF bypasses; the array's pulls and bridges return to va, vg carries only the varactor gates | every frequency bench's window agreement (20 ppm over two 32-period windows from 110 ns); the vctrl bench prints settle_vctrl_ns, settle_vg_ns, settle_va_ns (own rows ≤ 10 ns) and each follower's phase margin (own rows ≥ 45°) | built: vctrl (its follower added: design failures, item 54), vg and va from unity-gain followers; every frequency point's windows agree within 7 ppm from 110 ns (signoff sim runs of this circuit); settle_vctrl / vg / va 36–39 / 52–58 / 124–157 ns at the three corners (vctrl bench) (own rows ≤ 10 ns: pending) |
 | C2 | varactor biased on the knee of its C–V | vg − vctrl(27 °C) at the C–V transition's centre; small swing, larger varactor share | benches/varactor.sp prints C, dC/dV and the bias point against the centre; the accuracy bench prints vgw_mv at every point | partly built: vg − vctrl(27 °C) ≈ +0.243 V at tt, 0.09 V under the C–V centre at ss_cold and 0.15 V over it at ff_hot (varactor and vctrl benches); native drift −146 / −151 / −111 ppm/K at tt / ss_cold / ff_hot (drift block bench); slope codes +112…+214 ppm/K at tt in ≤ 3.3 ppm/K steps, spanning the three corners' needs but not the literal +20…+120 (pending slope-span) |
@@ -27,5 +28,11 @@ its reason. Statuses name the run that set them (see README, "Results").
 | C5 | trim_below at ff_hot judged on the wrong bench | fixed MIM re-sized with the compensation's lift at 105 °C counted | trim rows (locked) on the trim bench, now the oscillator with its real bias and v_ctrl on an ideal rail | built: fmax 861.9 / 848.3 / 869.6 MHz, fmin 713.8 / 678.5 / 742.3 MHz at tt / ss_cold / ff_hot, steps 88–273 ppm, unit_lsb 31.4–31.7 (trim bench on the macro from the corner's VDD33, clean-clone run of b3d2b91) |
 | C6 | runs voided by Newton excursions | frequency benches: the operating point is solved directly (no transient op) once the bias's start-up is well posed; startup bench: starts from the power-up state (uic, every node at 0 V with the supplies at 0 V), so no operating point is solved at zero supply | signoff voids a run on any ngspice error: startup row (locked) at every corner, every frequency row | built: no bench printed an ngspice error at any corner in the clean-clone run of b3d2b91; the startup runs start from the power-up state |
 | C7 | bias start-up slow, and its figure wrong | bias start-up (bias block) | startup.py's bias_us now reads the core's reference current averaged over each 1.25 ns tank period (the 2f0 charging current drops out); bias_startup (locked stretch) | built: bias bench 0.25 / 0.35 / 0.14 µs after the rail at tt / ss_cold / ff_hot; bias_us on the period-averaged current (startup bench) |
-| C8 | sign-off run time | direct op; 130 ns transients at 3 ps for every frequency point; the trim bench on an ideal rail; a 3.2 µs startup run at 5 ps; fewer instances in vctrl | README's run-time table (CPU-minutes per bench); CI within its limit | open: windows still from 110 ns (195 ns a point, 210 on the trim bench), now limited at ss_cold by the varactor gate networks' recovery; the last whole run (28d4387) took 245 CPU-minutes and 45 minutes on 8 cores against 200 and 30 (pending run-time-budget) |
+| C8 | sign-off run time | direct op; 163 ns transients (170 on the trim bench) at 7 ps for every frequency point, each figure corrected for the trapezoidal error, two 16-period windows from 120 ns (D5); the trim bench with an operating point a code (in one transient the steps did not hold: docs/failures.md, item 59); a 3.2 µs startup run at 5 ps; the vctrl bench's continuation sweeps at 13.4 / 15.6 K and its transient at 100 ps; fewer instances in vctrl | README's run-time table (CPU-minutes per bench); CI within its limit | see README, Run times (the clean-clone run named there) |
 | C9 | figures that can pass while the circuit fails | settle by construction; stand-in readings held to the benches' 20 ppm; supply bench reports vg − vctrl (dvgw_mv); startup.py refuses a run shorter than the ramp, the row's limit and five periods; R10–R12 above corrected | the benches' figures; this table | built |
+| D1 | the cold-side bend is not mainly the varactor's offset, and no offset-and-slope trim removes it | cut the curvature at its sources (D2); if what is left exceeds \|k\| ≤ 0.12 ppm/K², a second-order term that the trim sets from a tester's readings, checked on dies off the locked corners | accuracy row (locked) at three corners; the accuracy bench prints swing, vg − vctrl and the residual's parts; dies off the locked corners trimmed and measured | pending: the curvature issue (accuracy row pending at ss_cold and ff_hot) |
+| D2 | native drift four times the coil's, not apportioned | apportion on the drift bench; less gate on the tank nodes; start-up margin won back from the varactor branch's loss | the drift bench's table of parts in the README; accuracy row | pending: the curvature issue |
+| D3 | startup at ss_cold cannot pass as built, and tt passes on a slow tail | accuracy first (D1); vctrl's string at R(scode)·cf ≤ 40 ns; a bias start-up that injects until the loop runs | startup row (locked); startup.py's last periods against the accuracy bench's figure (own row ≤ 100 ppm apart) | pending: the curvature issue (startup pending at ss_cold) |
+| D4 | mismatch moves the varactor's bias point | mirror area (or current) for σ ≤ 2 mV; `make mismatch` trims fixed-seed dies | vctrl_pivot (own row) in its 20 samples; make mismatch's trimmed dies | pending: the curvature issue (vctrl_pivot, mismatch-seeds pending) |
+| D5 | run cost over a 2-core CI | every frequency figure corrected for the trapezoidal error and the step lengthened where the corrected figures at h and h/2 agree within 3 ppm; 16-period windows; the trim codes inside one transient; the startup step checked the same way | README's run-time table (CPU-minutes of user time per bench, whole run ≤ 150); the step checks recorded (README, How a frequency is measured; docs/failures.md, items 58–60); CI within its limit | built, but for the trim codes in one transient: freq.py and startup.py correct every frequency and period for the step; the frequency benches run at 7 ps (corrected figures at 7 and 3.5 ps within 1.1–2.9 ppm at tt / ss_cold / ff_hot, 27 °C), two 16-period windows from 120 ns; the vctrl bench's continuation and transient steps doubled (figures unchanged); the trim bench keeps an operating point a code (read in one transient, the worst step stayed 24–38 ppm off even 180 ns after a switch: item 59); the startup run stays at 5 ps, its periods corrected (7 and 10 ps moved the last periods at tt 58 and 30 ppm against the step halved: item 60); the whole run's user time is in README, Run times |
+| D6 | the stand-in reads to 0.1 ppm, a tester to 9.8 | the stand-in rounds each reading to the tester's count resolution | the stand-in's readings in trim/codes.spice's header | pending: the curvature issue |
