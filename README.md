@@ -31,8 +31,8 @@ simulations; one bench at its three corners a run: accuracy, trim, supply, start
 20 samples at tt, array, varactor, ldo), each frequency corrected for the integration step (How a
 frequency is measured). Where the new method moved a figure, the figure of the circuit's earlier
 runs (the clean-clone run of 2e23f99: 3.5 ps, 32-period windows from 110 ns, uncorrected) stands
-beside it in brackets; the circuit is that of 2e23f99. The clean-clone CI run of this commit is
-named under Run times. Schematic netlists throughout (the core is not drawn yet). Die codes: the
+beside it in brackets; the circuit is that of 2e23f99. The clean-clone CI run of 6874123 (Run
+times) gave the same figures for every row. Schematic netlists throughout (the core is not drawn yet). Die codes: the
 stand-in trim's three rounds, re-read with the new method (README, Trim).
 
 | row | limit | tt | ss_cold | ff_hot | status |
@@ -42,7 +42,7 @@ stand-in trim's three rounds, re-read with the new method (README, Trim).
 | trim_below, fmin (MHz) | ≤ 776 | 713.35 (713.33) | 678.02 (678.00) | 742.18 (742.16) | met |
 | trim steps (ppm) | 0 … 300 | 85.7–217.9 (85.8–217.9) | 134.7–272.1 (134.6–272.0) | 128.1–174.2 (127.9–174.8) | met |
 | vctrl_monotonic | 0 | 0 in 20 samples | | | met |
-| supply_shift (ppm) | ±150 | −0.5 (−40 °C), −1.5 (105 °C) | −0.5, −1.1 | −0.3, −1.5 | met |
+| supply_shift (ppm) | ±150 | −0.5 (−40 °C), −1.5 (105 °C) (−0.5, −1.4) | −0.5, −1.1 (−0.5, −1.1) | −0.3, −1.5 (−0.3, −1.5) | met |
 | startup (µs) | ≤ 2 | 1.70 | not settled by the run's end (2.2 = 3.2 µs; the last period −682 ppm) | 1.06 | pending: ss_cold |
 | supply_current (mA) | ≤ 5 | 3.31 | (2.16) | (4.78) | met |
 | model_error (ppm) | ±400 | no bench | | | pending: the model is not built |
@@ -58,7 +58,8 @@ stand-in trim's three rounds, re-read with the new method (README, Trim).
 | own: unit_lsb_tt / _ss_cold / _ff_hot (array bench, AC) | 31 … 32.38 / 32.09 / 32.75 | 31.62 | 31.55 | 32.62 | met |
 
 The old figures in brackets are the uncorrected ones at 3.5 ps; the step's correction there was
-+26 ppm, and the trim bench of 2f52760 corrected for it gave fmax 861.4067 / 847.1969 / 870.4531
++26 ppm, and the accuracy figures moved +26.3…+31 ppm: that correction plus the step check's and
+the windows' own allowances (within 3 ppm each; How a frequency is measured). The trim bench of 2f52760, corrected for it, gave fmax 861.4067 / 847.1969 / 870.4531
 MHz and steps within 0.8 ppm of today's (docs/failures.md, item 59). The startup figures are
 those of the same 5 ps run as before, its periods now corrected (+53 ppm a period): settle_us
 1.701 / 1.056 µs at tt / ff_hot against 1.70 / 1.06 before.
@@ -191,28 +192,33 @@ target to centre the coil's one-sided curvature (review R10).
 
 ## Run times
 
-User time (CPU-minutes) of each bench at its three corners, one ngspice thread a run, from the
-`signoff sim` runs of this commit's benches (`/usr/bin/time` around each; 8 cores shared with other
-runs), beside the clean-clone run of 2e23f99 (wall time of each run from its folder, 8 runs at
-once: its 338 CPU-minutes; the review of the corners measured 235 CPU-minutes of user time in the
-clean-clone run of 2f52760, the same circuit), against the architecture's budgets. The whole
-run's user time from this commit's clean-clone CI run is in the closing note of issue 14 and
-replaces this table's sum once recorded here.
+CPU-minutes of each bench in the clean-clone CI run of 6874123 (`HOME=$(mktemp -d) bash .ci/run`
+in a fresh clone with the shared folder beside it, nothing else running, 8 cores: SIGNOFF OPEN, 18
+of 25 items passed, every failing row on the pending list, both planted faults caught; `make
+test` 732 s; user time of the whole run 3525 s = 58.7 CPU-minutes, `/usr/bin/time` around
+`.ci/run`). A bench's figure is the sum of its runs' times from their folders (run.sp to
+run.log, one ngspice thread a run, 8 runs at once on 8 cores; they add up to the same 58.7). Beside
+it, the clean-clone run of 2e23f99, the same circuit before this method (338 CPU-minutes added up
+from its runs' wall times on a busier day; the review of the corners measured 235 CPU-minutes of
+user time in the clean-clone run of 2f52760, the same circuit again), and the architecture's
+budgets.
 
-| bench | runs | this commit: CPU-minutes (`signoff sim`) | 2e23f99: CPU-minutes | budget |
-|---|---|---|---|---|
-| accuracy | 36 (3 corners × 12 points) | 10.0 (17 s a point) | 68.6 | ≤ 1.5 a point |
-| supply | 6 (3 corners × 2 temperatures, 4 points each) | 6.4 (16 s a point) | 48.8 | ≤ 1.5 a point |
-| trim | 3 (14 codes each) | 11.4 (3.7–3.9 a corner) | 94.1 | ≤ 10 a corner |
-| startup | 3 (3.2 µs at 5 ps) | 22.7 (6.9–8.2 a run) | 91.9 | ≤ 20 a run |
-| vctrl | 23 (20 mismatch samples at tt, 3 corners) | 8.0 | 34.8 | |
-| array, varactor, ldo | 9 (and the planted R1 and R6 cases) | under 1 | 0.1 | |
-| whole run | | about 60 | 338 | ≤ 150 CPU-minutes, ≤ 30 minutes on 8 cores |
+| bench | runs | 6874123: minutes a run (median, max) | 6874123: CPU-minutes | 2e23f99: CPU-minutes | budget |
+|---|---|---|---|---|---|
+| accuracy | 36 (3 corners × 12 points) | 0.27, 0.31 | 10.0 | 68.6 | ≤ 1.5 a point |
+| supply | 6 (3 corners × 2 temperatures, 4 points each) | 1.04, 1.11 | 6.3 | 48.8 | ≤ 1.5 a point |
+| trim | 3 (14 codes each) | 3.86, 3.95 | 11.7 | 94.1 | ≤ 10 a corner |
+| startup | 3 (3.2 µs at 5 ps) | 7.39, 8.08 | 22.3 | 91.9 | ≤ 20 a run |
+| vctrl | 23 (20 mismatch samples at tt, 3 corners) | 0.26, 0.71 | 8.2 | 34.8 | |
+| array, ldo | 6 | under 0.1 | 0.0 | 0.1 | |
+| planted faults (R1 on ldo, R6 on array) | 6 | under 0.1 | 0.1 | | |
+| whole run | | 12.2 minutes (`make test`) | 58.7 | 338 | ≤ 150 CPU-minutes, ≤ 30 minutes on 8 cores |
 
 What moved it (docs/failures.md, items 58–60): every frequency figure is corrected for the
 trapezoidal rule's error, so the frequency benches run at 7 ps instead of 3.5; two 16-period
 windows from 120 ns (163 ns a point, 170 on the trim bench) instead of 32-period windows from
 110 ns (195 and 210 ns); the vctrl bench's temperature continuation at 13.4 / 15.6 K and its
 settling transient at 100 ps (its figures unchanged). The trim bench keeps an operating point a
-code (item 59) and the startup run its 5 ps (item 60). On a 2-core machine the whole run takes
-about half an hour.
+code (item 59) and the startup run its 5 ps (item 60). On a 2-core machine the run's 58.7
+CPU-minutes take about half an hour (the three startup runs, 7–8 minutes each, set its end).
+The varactor bench is not run by `signoff run` (no row uses it); `make corners` runs it.
