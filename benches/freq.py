@@ -144,12 +144,17 @@ def mode_accuracy(d):
             ("amp_v", m["amp"]), ("cm_v", m["cm"]), ("agree_ppm", m["agree"])] + step_figures(h)
 
 
+def measure_each(d, tag, h):
+    """{n: corrected f} of the files tank_<tag><n>.txt in folder d."""
+    f = {}
+    for p in glob.glob(os.path.join(d, f"tank_{tag}*.txt")):
+        f[int(re.search(rf"tank_{tag}(\d+)\.txt$", p).group(1))] = measure(p, h=h)["f"]
+    return f
+
+
 def mode_supply(d):
     h = read_step(d)
-    f = {}
-    for p in glob.glob(os.path.join(d, "tank_v*.txt")):
-        mv = int(re.search(r"tank_v(\d+)\.txt$", p).group(1))
-        f[mv] = measure(p, h=h)["f"]
+    f = measure_each(d, "v", h)
     if 3300 not in f or len(f) < 2:
         raise MeasureError(f"{d}: the supply points (3300 mV and others) are missing: {sorted(f)}")
     shifts = {mv: (fv - f[3300]) / f[3300] * 1e6 for mv, fv in f.items() if mv != 3300}
@@ -161,10 +166,7 @@ def mode_supply(d):
 
 def mode_trim(d):
     h = read_step(d)
-    f = {}
-    for p in glob.glob(os.path.join(d, "tank_c*.txt")):
-        code = int(re.search(r"tank_c(\d+)\.txt$", p).group(1))
-        f[code] = measure(p, h=h)["f"]
+    f = measure_each(d, "c", h)
     need = sorted({c for pair in STEP_PAIRS for c in pair})
     missing = [c for c in need if c not in f]
     if missing:
