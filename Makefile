@@ -8,12 +8,15 @@ JOBS    ?= $(shell nproc)
 BENCHES := startup accuracy trim supply vctrl varactor array ldo
 BLOCKS  := bias lco clock drift
 
-.PHONY: help tools typ corners mismatch gmid opstart trim-standin test pytest signoff clean
+.PHONY: help tools typ corners mismatch drift gmid opstart trim-standin test pytest signoff clean
 
 help:
 	@echo "make typ        the startup bench at tt: output frequency, VDD33 current, settle time"
 	@echo "make corners    every bench (sign-off and block benches) at tt, ss_cold and ff_hot"
-	@echo "make mismatch   the vctrl bench over 20 fixed-seed mismatch samples at tt"
+	@echo "make mismatch   the vctrl bench over 20 fixed-seed mismatch samples at tt, then three"
+	@echo "                fixed-seed tt dies trimmed by the stand-in and read at six temperatures"
+	@echo "make drift      the native drift apportioned (drift_parts) and the varactor branch's Q at"
+	@echo "                five temperatures, each corner, and the README's tables from them"
 	@echo "make gmid       gm/ID tables of the kit's devices into build/gmid"
 	@echo "make test       pytest of the scripts, then the whole sign-off run"
 	@echo "make opstart    rewrite the frequency benches' operating-point start values (after a cell changes)"
@@ -43,6 +46,21 @@ mismatch: tools
 	@mkdir -p build/corners
 	$(SIGNOFF) sim $(CONFIG) vctrl --corner tt --samples 20 -j $(JOBS) --out build/signoff/mismatch \
 	  | tee build/corners/mismatch-vctrl-tt.txt
+	$(PYTHON) trim/standin.py --seeds 1,2,3 --jobs $(JOBS) | tee build/corners/mismatch-dies-tt.txt
+
+# the drift apportioned (review D2): drift_parts, branch_q and the accuracy bench at 3.3 V at five
+# temperatures, each corner into its own folder; freq.py drift_table prints the README's tables
+DRIFT_T := -40,0,27,85,105
+drift: tools
+	@mkdir -p build/drift
+	@set -e; for c in $(CORNERS); do \
+	  $(SIGNOFF) sim signoff/blocks.toml drift_parts --corner $$c --at temp=$(DRIFT_T) -j $(JOBS) \
+	    --out build/drift/drift_parts-$$c > build/drift/drift_parts-$$c.txt; \
+	  $(SIGNOFF) sim signoff/blocks.toml branch_q --corner $$c --at temp=$(DRIFT_T) -j $(JOBS) \
+	    --out build/drift/branch_q-$$c > build/drift/branch_q-$$c.txt; \
+	  $(SIGNOFF) sim $(CONFIG) accuracy --corner $$c --at temp=$(DRIFT_T) --at vdd=3.3 -j $(JOBS) \
+	    --out build/drift/accuracy-$$c > build/drift/accuracy-$$c.txt; done
+	$(PYTHON) benches/freq.py drift_table build/drift
 
 gmid: tools
 	$(PYTHON) gmid/sweep.py

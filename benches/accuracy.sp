@@ -10,9 +10,10 @@ TEXLO accuracy bench: tank frequency at the die's trimmed codes
 * (f - 800 MHz)/800 MHz only when they agree within 20 ppm, with the tank amplitude and common
 * mode. This deck prints the oscillator's supply current (ilco_ma: tail and pairs), the core's
 * reference current, vctrl, vg, va and vg - vctrl (the varactor's bias), VDD18, and the tail
-* headroom: the least Vds - Vdsat over the measured cycles of the tail MT and of its cascode MCT
-* (review C4: the least over a cycle, not the mean). The device probes need the schematic core:
-* once the core is drawn, headroom is read from its labelled nets.
+* headroom: the least Vds - Vdsat over the measured cycles of the tail MT (review C4: the least
+* over a cycle, not the mean; the core has no tail cascode since the pairs were resized, so MT's
+* drain is the pairs' source ns). The device probes need the schematic core: once the core is
+* drawn, headroom is read from its labelled nets.
 .include $ROOT/trim/codes.spice
 .include $ROOT/benches/macro800.inc
 .include $ROOT/benches/codes.inc
@@ -22,7 +23,7 @@ set wr_singlescale
 let tw0 = 120e-9
 let tw1 = 163e-9
 echo "$&tstep" > tstep.txt
-save tankp tankn vctrl vg va vdd18 i(vmlco) i(vmib) xlco.xcore.ntx xlco.xcore.ns @m.xlco.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xlco.xcore.xmct.msky130_fd_pr__nfet_01v8[vdsat]
+save tankp tankn vctrl vg va vdd18 i(vmlco) i(vmib) xlco.xcore.ns @m.xlco.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 tran $&tstep $&tw1 $&tw0 $&tstep
 wrdata tank_acc.txt v(tankp)-v(tankn) v(tankp)+v(tankn)
 meas tran ilco avg i(vmlco) from=$&tw0 to=$&tw1
@@ -31,22 +32,13 @@ meas tran vgg avg v(vg) from=$&tw0 to=$&tw1
 meas tran vaa avg v(va) from=$&tw0 to=$&tw1
 meas tran v18 avg v(vdd18) from=$&tw0 to=$&tw1
 meas tran ibc avg i(vmib) from=$&tw0 to=$&tw1
-let dmt = v(xlco.xcore.ntx) - @m.xlco.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-let dmc = v(xlco.xcore.ns) - v(xlco.xcore.ntx) - @m.xlco.xcore.xmct.msky130_fd_pr__nfet_01v8[vdsat]
+let dmt = v(xlco.xcore.ns) - @m.xlco.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran hmt min dmt from=$&tw0 to=$&tw1
-meas tran hmc min dmc from=$&tw0 to=$&tw1
 let headroom_mv = hmt*1e3
-if hmc lt hmt
-  let headroom_mv = hmc*1e3
-end
-let hmt_mv = hmt*1e3
-let hmc_mv = hmc*1e3
 let ilco_ma = ilco*1e3
 let ib_core_ua = ibc*1e6
 let vgw_mv = (vgg - vct)*1e3
 echo "headroom_mv = $&headroom_mv"
-echo "headroom_tail_mv = $&hmt_mv"
-echo "headroom_cascode_mv = $&hmc_mv"
 echo "ilco_ma = $&ilco_ma"
 echo "ib_core_ua = $&ib_core_ua"
 echo "vctrl_v = $&vct"

@@ -2,7 +2,7 @@
 * 1.8 V rail, and from a 1 us rail ramp
 * The diodes stand for the core's and the vctrl block's input devices (one VGS to vss); a 0 V
 * source in series with each reads its current. xdc is the core's reference diode M1 (w 6.4,
-* l 0.5: ib_core now lands on its gate, ~0.72 V, not on the cascode gate). vdd18 is the
+* l 0.5: ib_core lands on its gate, ~0.72 V). vdd18 is the
 * corner's {vdd18}. Ccl stands for the gate of the core's tail MT (84 fingers of 6.4 x 0.5 um,
 * ~2.3 pF), which the bias charges.
 * start_us is counted from the rail's end (1 us): the last time ib_core lies outside 5 % of its

@@ -6,6 +6,10 @@ TEXLO drift bench: the oscillator's native frequency drift, v_ctrl held at its 2
 * each from its own operating point and a kick, over two 16-period windows from 120 ns at the
 * frequency benches' maxstep, corrected for the step (freq.py's measure, as the frequency benches). Prints f_m40_mhz, f_27_mhz, f_105_mhz, the chord
 * drift_ppm_k = (f(105) - f(-40))/f(27)/145 K and bow_ppm, f(27) less the chord at 27 C, in ppm.
+* Temperature by option temp: ngspice-45 re-evaluates the kit's expressions of temper (the
+* varactor's series resistance) on option temp; this deck read at -40 C and at 27 C gave the
+* same three frequencies to 1 Hz (tt). The apportioned drift, one deck a temperature and five
+* points, with the squarer's load: benches/drift_parts.sp.
 .include $ROOT/trim/codes.spice
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/vctrl.spice
@@ -26,7 +30,9 @@ Xlco vdd18 0 ib_core vctrl vg va fc9 fc8 fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0 tankp t
 * the reference pair: bias + vctrl at mid slope code, read at 27 C only
 Xbias2 vdd18 0 ibc2 ibv2 bias
 Xdc2 ibc2 ibc2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xvctrl2 vdd18 0 ibv2 sc4 sc3 sc2 sc1 sc0 vctrl2 vg2 va2 vctrl
+* named Xvctrl, as in the macro, so that the start values of benches/opstart.inc (its slope bits
+* are expressions of sc, which ngspice refuses on a node that does not exist) find its nodes
+Xvctrl vdd18 0 ibv2 sc4 sc3 sc2 sc1 sc0 vctrl2 vg2 va2 vctrl
 .include $ROOT/benches/codes.inc
 .include $ROOT/benches/tstep.inc
 Ikick 0 tankp pulse(0 200u 1n 0.1n 0.1n 1n 1)

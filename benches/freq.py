@@ -23,7 +23,14 @@ MODE accuracy: tank_acc.txt            -> ferr_ppm, f_mhz, amp_v, cm_v, agree_pp
 MODE supply:   tank_v<mV>.txt          -> fshift_ppm (largest-magnitude signed shift from 3300 mV)
 MODE trim:     tank_c<code>.txt        -> fmax_mhz, fmin_mhz, step_min_ppm, step_max_ppm, unit_lsb
 MODE drift:    tank_t<T>.txt (-40, 27, 105) -> f_m40_mhz, f_27_mhz, f_105_mhz, drift_ppm_k, bow_ppm
-Every mode also prints tstep_ps and trap_ppm (the correction added at 800 MHz).
+MODE drift_parts: one temperature of benches/drift_parts.sp: tank_a.txt, tank_b.txt, ac_ref.txt,
+               ac_run.txt -> f_a_mhz, f_b_mhz, amp_a_v, amp_b_v, the parts' shares in ppm
+               (coil_ppm, array_ppm, squarer_ppm, branch_ppm, parts_ppm) and the loss split
+Every mode above also prints tstep_ps and trap_ppm (the correction added at 800 MHz).
+MODE drift_table: DIR holds signoff --out folders of drift_parts (and, if run, of the accuracy
+               bench at 3.3 V and of branch_q) at -40, 0, 27, 85 and 105 C: prints the README's
+               tables "Native drift, apportioned" (chord, bow at 27 C, curvature k of each part)
+               and the residual's parts with the compensation on, then the chords as figures.
 """
 import glob
 import math
@@ -190,7 +197,200 @@ def mode_drift(d):
             ("drift_ppm_k", chord / f[27] * 1e6), ("bow_ppm", (f[27] - at27) / f[27] * 1e6)] + step_figures(h)
 
 
-MODES = {"accuracy": mode_accuracy, "supply": mode_supply, "trim": mode_trim, "drift": mode_drift}
+# --- the drift apportioned (review D2): benches/drift_parts.sp, one temperature a deck
+# ac_ref.txt / ac_run.txt columns (wr_singlescale): frequency (scale), frequency, then real and
+# imaginary parts of (b)'s tank cell, coil, squarer, one branch pair (differential) and (a)'s core
+AC_COLS = ["scale", "f", "tank_g", "tank_b", "coil_g", "coil_b", "sq_g", "sq_b", "br_g", "br_b",
+           "core_g", "core_b"]
+PARTS = ["coil", "array", "squarer", "branch"]
+
+
+def read_ac(path):
+    cols = read_wrdata(path)
+    if len(cols) != len(AC_COLS):
+        raise MeasureError(f"{path}: {len(cols)} columns, expected {len(AC_COLS)}")
+    return dict(zip(AC_COLS, cols))
+
+
+def interp(xs, ys, x):
+    """Linear interpolation of ys(xs) at x, inside the grid only."""
+    if not xs[0] <= x <= xs[-1]:
+        raise MeasureError(f"{x:g} lies outside the AC grid {xs[0]:g}..{xs[-1]:g}")
+    for i in range(1, len(xs)):
+        if x <= xs[i]:
+            w = (x - xs[i - 1]) / (xs[i] - xs[i - 1])
+            return ys[i - 1] + w * (ys[i] - ys[i - 1])
+    return ys[-1]
+
+
+def slope(xs, ys, x):
+    """x * dy/dx at x: central differences on the grid, interpolated linearly."""
+    d = [(ys[i + 1] - ys[i - 1]) / (xs[i + 1] - xs[i - 1]) for i in range(1, len(xs) - 1)]
+    return x * interp(xs[1:-1], d, x)
+
+
+def parts_at(ref, run, f):
+    """Each part's frequency share (ppm) at (b)'s frequency f: -dB/S, dB the part's susceptance
+    at this temperature less that at 27 C, S = w dB/dw of (b)'s passive tank (tank cell, coil,
+    squarer); the array is the tank cell less the branch pair (MIM and varactor C carry no
+    temperature term). Also the loss split and the branch pair's Q at this temperature."""
+    fs = run["f"]
+    btot = [a + b + c for a, b, c in zip(run["tank_b"], run["coil_b"], run["sq_b"])]
+    s = slope(fs, btot, f)
+    if s <= 0:
+        raise MeasureError(f"the passive tank's susceptance does not rise with frequency at {f:g} Hz")
+
+    def db(key):
+        return interp(fs, run[key], f) - interp(ref["f"], ref[key], f)
+    d = {"coil": db("coil_b"), "squarer": db("sq_b"), "branch": db("br_b")}
+    d["array"] = db("tank_b") - d["branch"]
+    out = {p: -d[p] / s * 1e6 for p in PARTS}
+    g = {k: interp(fs, run[k + "_g"], f) for k in ("tank", "coil", "sq", "br")}
+    gsum = g["tank"] + g["coil"] + g["sq"]
+    loss = {"coil_loss_pct": g["coil"] / gsum * 100, "branch_loss_pct": g["br"] / gsum * 100,
+            "array_loss_pct": (g["tank"] - g["br"]) / gsum * 100, "squarer_loss_pct": g["sq"] / gsum * 100,
+            "q_branch": interp(fs, run["br_b"], f) / g["br"], "q_tank": interp(fs, run["tank_b"], f) / g["tank"],
+            "q_passive": s / 2 / gsum}
+    return out, loss
+
+
+def mode_drift_parts(d):
+    h = read_step(d)
+    a = measure(os.path.join(d, "tank_a.txt"), h=h)
+    b = measure(os.path.join(d, "tank_b.txt"), h=h)
+    ref = read_ac(os.path.join(d, "ac_ref.txt"))
+    run = read_ac(os.path.join(d, "ac_run.txt"))
+    share, loss = parts_at(ref, run, b["f"])
+    out = [("f_a_mhz", a["f"] / 1e6), ("f_b_mhz", b["f"] / 1e6),
+           ("ferr_a_ppm", (a["f"] - F_TARGET) / F_TARGET * 1e6), ("ferr_b_ppm", (b["f"] - F_TARGET) / F_TARGET * 1e6),
+           ("amp_a_v", a["amp"]), ("amp_b_v", b["amp"]),
+           ("cm_a_v", a["cm"]), ("agree_a_ppm", a["agree"]), ("agree_b_ppm", b["agree"])]
+    out += [(f"{p}_ppm", share[p]) for p in PARTS]
+    out += [("parts_ppm", sum(share.values()))]
+    out += list(loss.items())
+    return out + step_figures(h)
+
+
+def read_figures(folder):
+    """The 'name = number' lines of a run folder's run.log and post.log."""
+    fig = {}
+    for name in ("run.log", "post.log"):
+        p = os.path.join(folder, name)
+        if os.path.exists(p):
+            for m in re.finditer(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$", open(p).read(), re.M):
+                fig[m.group(1)] = float(m.group(2))
+    return fig
+
+
+def run_points(root, bench):
+    """{corner: {temp: figures}} of every run folder of bench under root (spec/BENCH/C_temp_T...)."""
+    pts = {}
+    for f in sorted(glob.glob(os.path.join(root, "**", "spec", bench, "*_temp_*"), recursive=True)):
+        m = re.match(r"(.+)_temp_(-?[0-9.]+)(_vdd_([0-9.]+))?$", os.path.basename(f))
+        if not m or (m.group(4) and abs(float(m.group(4)) - 3.3) > 1e-6):
+            continue
+        fig = read_figures(f)
+        fig["_dir"] = f
+        pts.setdefault(m.group(1), {})[round(float(m.group(2)))] = fig
+    return pts
+
+
+TEMPS = [-40, 0, 27, 85, 105]
+
+
+def fit_k(ts, ys):
+    """Curvature k (per K^2) of the least-squares quadratic y = c0 + c1 x + k x^2, x = T - 27."""
+    n = 3
+    xs = [t - 27.0 for t in ts]
+    a = [[sum(x ** (i + j) for x in xs) for j in range(n)] for i in range(n)]
+    v = [sum(y * x ** i for x, y in zip(xs, ys)) for i in range(n)]
+    for c in range(n):  # Gauss-Jordan
+        p = max(range(c, n), key=lambda r: abs(a[r][c]))
+        a[c], a[p], v[c], v[p] = a[p], a[c], v[p], v[c]
+        for r in range(n):
+            if r != c:
+                k = a[r][c] / a[c][c]
+                a[r] = [x - k * y for x, y in zip(a[r], a[c])]
+                v[r] -= k * v[c]
+    return v[2] / a[2][2]
+
+
+def chord_bow_k(y):
+    """y: {T: ppm}. Chord (ppm/K, -40..105), bow (ppm at 27 C about the chord), k (ppm/K^2)."""
+    chord = (y[105] - y[-40]) / 145.0
+    bow = y[27] - (y[-40] + chord * 67)
+    return chord, bow, fit_k(TEMPS, [y[t] for t in TEMPS])
+
+
+def mode_drift_table(d):
+    parts = run_points(d, "drift_parts")
+    acc = run_points(d, "accuracy")
+    bq = run_points(d, "branch_q")
+    if not parts:
+        raise MeasureError(f"{d}: no drift_parts run folders (spec/drift_parts/CORNER_temp_T)")
+    corners = [c for c in ("tt", "ss_cold", "ff_hot") if c in parts] + sorted(set(parts) - {"tt", "ss_cold", "ff_hot"})
+    figs, rows, pts = [], [], []
+    for c in corners:
+        p = parts[c]
+        missing = [t for t in TEMPS if t not in p or "ferr_b_ppm" not in p[t]]
+        if missing:
+            raise MeasureError(f"{d}: drift_parts at {c} lacks the points {missing} (or their figures)")
+        ppm = {}
+        for v in ("a", "b"):
+            # from the ppm figures (0.1 ppm printed), not the MHz ones (1 kHz printed)
+            f27 = 1 + p[27][f"ferr_{v}_ppm"] * 1e-6
+            ppm[v] = {t: ((1 + p[t][f"ferr_{v}_ppm"] * 1e-6) / f27 - 1) * 1e6 for t in TEMPS}
+        ppm["pairs"] = {t: ppm["a"][t] - ppm["b"][t] for t in TEMPS}
+        for q in PARTS:
+            ppm[q] = {t: p[t][f"{q}_ppm"] for t in TEMPS}
+        ppm["rest"] = {t: ppm["b"][t] - sum(ppm[q][t] for q in PARTS) for t in TEMPS}
+        names = [("a", "as built (a)"), ("pairs", "pairs: (a) - (b)"), ("b", "limiter core (b)"),
+                 ("coil", "  coil loss"), ("array", "  array"), ("squarer", "  squarer"),
+                 ("branch", "  varactor branch loss"), ("rest", "  rest of (b): swing, harmonics, large signal")]
+        for key, label in names:
+            ch, bw, k = chord_bow_k(ppm[key])
+            rows.append(f"| {c} | {label} | " + " | ".join(f"{round(ppm[key][t]):+d}" for t in TEMPS)
+                        + f" | {ch:+.1f} | {bw:+.0f} | {k:+.3f} |")
+            figs += [(f"{c}_{key}_chord_ppm_k", ch), (f"{c}_{key}_bow_ppm", bw), (f"{c}_{key}_k_ppm_k2", k)]
+        for t in TEMPS:
+            pt = p[t]
+            line = (f"| {c} | {t} | {pt['f_a_mhz']:.3f} | {pt['f_b_mhz']:.3f} | {pt['amp_a_v']:.3f} | "
+                    f"{pt['amp_b_v']:.3f} | {pt.get('limiter_scale', float('nan')):.3f} | "
+                    f"{pt.get('q_branch', float('nan')):.2f} | {pt.get('branch_loss_pct', float('nan')):.1f} |")
+            a, q = acc.get(c, {}).get(t), bq.get(c, {}).get(t)
+            if a and "ferr_ppm" in a:
+                qa = float("nan")
+                if q and "vgw_mv" in a:
+                    qa = q_at(q["_dir"], a["vgw_mv"] / 1e3)
+                line += (f" {a['ferr_ppm']:+.1f} | {a['amp_v']:.3f} | {a['vgw_mv']:.1f} | {qa:.2f} |")
+            else:
+                line += " | | | |"
+            pts.append(line)
+    print("Parts of the native drift (ppm from each variant's own 27 C frequency; parts: the shift each")
+    print("part's change from 27 C gives (b)), chord over -40..105 C, bow at 27 C about the chord, and")
+    print("the curvature k of a quadratic fit over the five points:\n")
+    print("| corner | part | " + " | ".join(f"{t} C" for t in TEMPS) + " | chord (ppm/K) | bow (ppm) | k (ppm/K²) |")
+    print("|---|---|" + "---|" * (len(TEMPS) + 3))
+    print("\n".join(rows))
+    print("\nEach point (drift_parts: vctrl, vg, va held; accuracy at 3.3 V and branch_q: the compensation"
+          " acting):\n")
+    print("| corner | T (°C) | f (a) (MHz) | f (b) (MHz) | swing (a) (V) | swing (b) (V) | limiter / tail "
+          "| branch Q, held | branch loss (% of tank) | accuracy (ppm) | swing (V) | vg − vctrl (mV) | branch Q |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+    print("\n".join(pts))
+    print()
+    return figs
+
+
+def q_at(folder, vgw):
+    """The branch's Q at bias vgw (V) from branch_q's q_vgw.txt (linear interpolation)."""
+    rows = [r.split() for r in open(os.path.join(folder, "q_vgw.txt")).read().splitlines()[1:] if r.strip()]
+    xs, qs = [float(r[0]) for r in rows], [float(r[2]) for r in rows]
+    return interp(xs, qs, vgw)
+
+
+MODES = {"accuracy": mode_accuracy, "supply": mode_supply, "trim": mode_trim, "drift": mode_drift,
+         "drift_parts": mode_drift_parts, "drift_table": mode_drift_table}
 
 
 def main(argv):

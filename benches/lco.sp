@@ -28,18 +28,17 @@ TEXLO lco bench: the oscillator (core + tank + coil) with its real bias on an id
 * Prints fmax_mhz (code 0), fmin_mhz (1023), step_min_ppm, step_max_ppm (step k =
 * (f(k) - f(k+1))/f(k), the seven pairs), unit_lsb (coarse unit over fine LSB from 1/f^2 at
 * codes 0, 1, 32), f_mid_mhz (512), amp_v (differential peak at 512), cm_v, itail_ma (mean
-* rail current of the lco at 512: tail and cascode-gate bias; the bias block is fed through its
+* rail current of the lco at 512: the tail; the bias block is fed through its
 * own meter), kvco_ppm_mv (512, vctrl 0.9 -+ 0.05 V), q_array (the array's Q at full swing, from
 * the code-1023 oscillation: the tank's differential current i (lco's meters) against
 * v = v(tankp)-v(tankn) and its quadrature vq = (dv/dt)/w over the second window:
 * Q = mean(i*vq)/mean(i*v)), ilimit (d ln(amp)/d ln(itail) from the +10 % point: 1 when the
 * swing is set by the tail current, 0 when the rail limits it), and at code 512 for each
 * temperature T in m40 0 27 55 85 105: amp_<T>_v, headroom_<T>_mv (the LEAST over the second
-* window of Vds - Vdsat of the tail MT and of its cascode MCT, whichever is smaller: the part
-* of a cycle in triode counts), itail_<T>_ma, margin_<T> (start-up), agree_<T>_ppm; then
-* amp_spread_pct (half the range of the six amplitudes over their mean, in %), headroom_mv (the
-* least of all), headroom_tail_mv and headroom_cascode_mv (MT's and MCT's least over the six),
-* margin_min. Also step_<k>_ppm for each of the seven pairs.
+* window of Vds - Vdsat of the tail MT, whose drain is the pairs' source ns: the core has no tail
+* cascode; the part of a cycle in triode counts), itail_<T>_ma, margin_<T> (start-up),
+* agree_<T>_ppm; then amp_spread_pct (half the range of the six amplitudes over their mean, in
+* %), headroom_mv (the least of all; also as headroom_tail_mv), margin_min. Also step_<k>_ppm for each of the seven pairs.
 * The headroom reads the tail devices' vdsat by their schematic names (signoff --schematic once
 * the core is drawn).
 .include ../spice/core.spice
@@ -102,10 +101,9 @@ let fa = vector(23)*0
 * code-512 figures at the corner's temperature: amp, cm, itail
 let res = vector(6)*0
 let ilim = vector(2)*0
-* per temperature (points 17-22): amplitude, headroom of MT and MCT, tail current, margin, agreement
+* per temperature (points 17-22): amplitude, headroom of MT, tail current, margin, agreement
 let tamp = vector(6)*0
 let thmt = vector(6)*0
-let thmc = vector(6)*0
 let titl = vector(6)*0
 let tmar = vector(6)*0
 let tagr = vector(6)*0
@@ -143,7 +141,7 @@ while i < np
     let tmar[j] = -gc/(gl - gc)
     destroy all
   end
-  save tankp tankn xlco.xcore.ntx xlco.xcore.ns i(vdd) i(vdb) i(vdc2) i(v.xlco.vmtp) i(v.xlco.vmtn) @m.xlco.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xlco.xcore.xmct.msky130_fd_pr__nfet_01v8[vdsat]
+  save tankp tankn xlco.xcore.ns i(vdd) i(vdb) i(vdc2) i(v.xlco.vmtp) i(v.xlco.vmtn) @m.xlco.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
   tran $&fm_h $&tsp $&fm_td $&fm_h
   let fm_vd = v(tankp)-v(tankn)
   let fm_a = -1
@@ -173,17 +171,14 @@ while i < np
     let cmv = -1
     let itl = -1
     let hmt = -1
-    let hmc = -1
     meas tran pk max fm_vd from=$&fm_b to=$&fm_c
     meas tran vl min fm_vd from=$&fm_b to=$&fm_c
     meas tran cmv avg fm_vs from=$&fm_b to=$&fm_c
     let idd = -i(vdd) - i(vdb) - i(vdc2)
     meas tran itl avg idd from=$&fm_b to=$&fm_c
-    let dmt = v(xlco.xcore.ntx) - @m.xlco.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-    let dmc = v(xlco.xcore.ns) - v(xlco.xcore.ntx) - @m.xlco.xcore.xmct.msky130_fd_pr__nfet_01v8[vdsat]
+    let dmt = v(xlco.xcore.ns) - @m.xlco.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 * least over the window, not the mean: the part of each cycle in triode counts
     meas tran hmt min dmt from=$&fm_b to=$&fm_c
-    meas tran hmc min dmc from=$&fm_b to=$&fm_c
     if itl <= 0 or cmv <= 0 or pk <= 0
       echo "lco: ERROR code 512: a measure of amplitude, common mode or current failed"
       quit 1
@@ -201,12 +196,11 @@ while i < np
       let tamp[j] = (pk - vl)/2
       let titl[j] = itl*1e3
       let thmt[j] = hmt*1e3
-      let thmc[j] = hmc*1e3
       let tagr[j] = fm_agree
       let ta_v = tamp[j]
       let ti_ma = titl[j]
       let tm = tmar[j]
-      echo "lco: temp $&tk C amp $&ta_v V headroom MT $&hmt MCT $&hmc V itail $&ti_ma mA margin $&tm agree $&fm_agree ppm"
+      echo "lco: temp $&tk C amp $&ta_v V headroom MT $&hmt V itail $&ti_ma mA margin $&tm agree $&fm_agree ppm"
     end
   end
   if i = 13
@@ -254,11 +248,7 @@ let itail_ma = res[2]
 let q_array = res[5]
 let ilimit = ln(ilim[0]/res[0])/ln(ilim[1]/res[2])
 let headroom_tail_mv = vecmin(thmt)
-let headroom_cascode_mv = vecmin(thmc)
 let headroom_mv = headroom_tail_mv
-if headroom_cascode_mv < headroom_mv
-  let headroom_mv = headroom_cascode_mv
-end
 let amp_spread_pct = (vecmax(tamp) - vecmin(tamp))/2/mean(tamp)*100
 let margin_min = vecmin(tmar)
 let agree_max_ppm = vecmax(fa)
@@ -276,9 +266,6 @@ echo "q_array = $&q_array"
 echo "ilimit = $&ilimit"
 let a = tamp[0]
 let h = thmt[0]
-if thmc[0] < h
-  let h = thmc[0]
-end
 let it = titl[0]
 let mg = tmar[0]
 let ag = tagr[0]
@@ -289,9 +276,6 @@ echo "margin_m40 = $&mg"
 echo "agree_m40_ppm = $&ag"
 let a = tamp[1]
 let h = thmt[1]
-if thmc[1] < h
-  let h = thmc[1]
-end
 let it = titl[1]
 let mg = tmar[1]
 let ag = tagr[1]
@@ -302,9 +286,6 @@ echo "margin_0 = $&mg"
 echo "agree_0_ppm = $&ag"
 let a = tamp[2]
 let h = thmt[2]
-if thmc[2] < h
-  let h = thmc[2]
-end
 let it = titl[2]
 let mg = tmar[2]
 let ag = tagr[2]
@@ -315,9 +296,6 @@ echo "margin_27 = $&mg"
 echo "agree_27_ppm = $&ag"
 let a = tamp[3]
 let h = thmt[3]
-if thmc[3] < h
-  let h = thmc[3]
-end
 let it = titl[3]
 let mg = tmar[3]
 let ag = tagr[3]
@@ -328,9 +306,6 @@ echo "margin_55 = $&mg"
 echo "agree_55_ppm = $&ag"
 let a = tamp[4]
 let h = thmt[4]
-if thmc[4] < h
-  let h = thmc[4]
-end
 let it = titl[4]
 let mg = tmar[4]
 let ag = tagr[4]
@@ -341,9 +316,6 @@ echo "margin_85 = $&mg"
 echo "agree_85_ppm = $&ag"
 let a = tamp[5]
 let h = thmt[5]
-if thmc[5] < h
-  let h = thmc[5]
-end
 let it = titl[5]
 let mg = tmar[5]
 let ag = tagr[5]
@@ -355,7 +327,6 @@ echo "agree_105_ppm = $&ag"
 echo "amp_spread_pct = $&amp_spread_pct"
 echo "headroom_mv = $&headroom_mv"
 echo "headroom_tail_mv = $&headroom_tail_mv"
-echo "headroom_cascode_mv = $&headroom_cascode_mv"
 echo "margin_min = $&margin_min"
 echo "agree_max_ppm = $&agree_max_ppm"
 let s0 = st[0]

@@ -19,7 +19,10 @@ The values are written as this script reads them from that op, except:
   - the ldo's nodes above VDD18 follow the supply: VDD33 - (3.3 V - value), as {vsup - d};
   - the coarse trim nodes (a, b and the off-pulls' u of bit k) follow the code: 0 V when the bit
     is on, va (0.9 V) when it is off, as expressions of the bench's code parameter fc;
-  - the bias block's nodes get none (its start-up finds them; a start there slowed ss_cold);
+  - the vctrl block's inverted slope bits (scb0..4) follow the slope code sc, likewise;
+  - the bias block's nodes get the tt values too: with its comparator start-up (review C7) the
+    direct op at ss_cold, code 0, 3.3 V needed gmin stepping from the default guess, on whose
+    way a varactor's cosh overflowed; from tt's values it converges directly;
   - code drivers and supplies get none (sources set them).
 The ldo's values go to benches/opstart_ldo.inc (only the decks with the ldo include it), the rest
 to benches/opstart.inc. Run it again whenever a cell changes (`make opstart`).
@@ -36,7 +39,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "trim"))
 import standin  # noqa: E402  (kit header, corners, fixture inlining)
 
-SKIP = re.compile(r"^(fc\d|sc\d|fcode_v|scode_v|vdd33|vref|xbias\..*)$")
+SKIP = re.compile(r"^(fc\d|sc\d|fcode_v|scode_v|vdd33|vref|xvctrl\.scb\d)$")
 COARSE = re.compile(r"^xlco\.xtank\.(a|b|u)\d[ab]?$")
 OUT = os.path.join(ROOT, "benches/opstart.inc")
 OUT_LDO = os.path.join(ROOT, "benches/opstart_ldo.inc")
@@ -52,6 +55,18 @@ def coarse_nodesets():
     return out
 
 
+def slope_nodesets():
+    """The vctrl block's inverted slope bits scb0..4 (its string switches' gates) follow the
+    bench's slope code sc: 1.8 V when the bit is 0. Read from the tt op they would hold die 0's
+    code, and at the stand-in's slope code 16 every switch would start the other way: the direct
+    Newton iterate then ran away at ff_hot, code 0 (a varactor's cosh overflowed)."""
+    out = []
+    for k in range(5):
+        bit = f"(floor(sc/{2 ** k})-2*floor(sc/{2 ** (k + 1)}))"
+        out.append(f"v(xvctrl.scb{k})={{1.8*(1-{bit})}}")
+    return out
+
+
 def deck(header, start=()):
     fixture = standin.inline(os.path.join(ROOT, "benches/macro800.inc"), skip=("opstart",))
     fixture += "\n" + standin.inline(os.path.join(ROOT, "benches/codes.inc"))
@@ -60,6 +75,7 @@ def deck(header, start=()):
         "opstart: the macro's operating point at tt, 27 C, 3.3 V, die 0", header, ".temp 27",
         ".param vdd=3.3 vref=1.2 vdd18=1.8 die=0", codes, fixture,
         ".nodeset v(vdd18)={1.5*vref}", ".nodeset " + " ".join(coarse_nodesets()),
+        ".nodeset " + " ".join(slope_nodesets()),
         *lines_of(list(start)),
         ".control", "set num_threads=1", "op", "print all", ".endc", ".end", ""])
 
@@ -105,8 +121,9 @@ def main():
         sys.exit("opstart: the tt operating point did not converge directly from its own start "
                  "values:\n" + log[-3000:])
     with open(OUT, "w") as f:
-        f.write("\n".join([HEAD, "* bias, vctrl, lco and squarer nodes; coarse trim nodes by the code"]
-                          + lines_of(rest) + lines_of(coarse_nodesets())) + "\n")
+        f.write("\n".join([HEAD, "* bias, vctrl, lco and squarer nodes; coarse trim and slope-bit nodes by the codes"]
+                          + lines_of(rest) + lines_of(coarse_nodesets())
+                          + lines_of(slope_nodesets())) + "\n")
     with open(OUT_LDO, "w") as f:
         f.write("\n".join([HEAD, "* the ldo's nodes; those above VDD18 follow VDD33 (vsup)"]
                           + lines_of(ldo)) + "\n")

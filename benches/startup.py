@@ -12,6 +12,11 @@ by benches/startup.sp, and prints
              out: review C7), stays within 5 % of its final value (the mean over the last 0.2 µs)
   fout_mhz   CLK25 frequency over the last 20 periods
   periods    output periods seen after the ramp, and the last period's error (ppm)
+  fss_mhz    the steady state that the start-up must reach: the same die at the same corner,
+             temperature and VDD33, read as the accuracy bench reads it (its circuit and method,
+             trim/standin.py's steady_frequency), as CLK25 (the tank over 32)
+  tail_ppm   fout_mhz against fss_mhz (review D3: a slow tail can pass the 1000 ppm band while
+             the output is still moving; the own row asks 100 ppm)
 
 Rising edges of CLK25 are taken at half the 1.8 V rail, linearly interpolated. Each output period
 spans 32 tank periods, so it carries the trapezoidal rule's error on the tank at step h (the rule
@@ -22,12 +27,16 @@ five output periods more, so that any settle time within the limit is followed b
 good periods; a shorter run stops with an error. An output that has not settled (fewer than five
 good periods at the end of the run, or no output) gives settle_us as the time from the ramp's end
 to the end of the run, a lower bound past the limit that fails the row, and says so; the run's
-other figures stand. A missing or unparsed file stops with an error.
+other figures stand. A missing or unparsed file stops with an error. The steady-state reading
+needs the run's corner, temperature and VDD33 from signoff (SIGNOFF_CORNER, SIGNOFF_TEMP,
+SIGNOFF_VDD); without them, or when that reading fails, fss_mhz and tail_ppm are not printed and
+the script says so and exits 1, after the other figures.
 """
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "trim"))
 from freq import MeasureError, read_step, read_wrdata, trap_correct  # noqa: E402
 
 T_RAMP = 1e-6
@@ -132,6 +141,19 @@ def main():
         last = (edges[-1] - edges[-2] - T_OUT) / T_OUT * 1e6
         print(f"last_period_ppm = {last:.6g}")
     print(f"periods = {max(0, sum(1 for x in edges if x > T_RAMP) - 1)}")
+    if len(edges) < 21:
+        sys.exit("startup.py: ERROR fewer than 21 output edges: no last-periods frequency to "
+                 "hold against the steady state")
+    fout = 20 / (edges[-1] - edges[-21])
+    env = [os.environ.get(k) for k in ("SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD")]
+    if None in env:
+        sys.exit("startup.py: ERROR SIGNOFF_CORNER, SIGNOFF_TEMP or SIGNOFF_VDD is not set: no "
+                 "steady-state reading, so no tail_ppm")
+    import standin  # noqa: E402  (only here: it reads the kit and runs ngspice)
+    fss = standin.steady_frequency(env[0], float(env[1]), float(env[2]),
+                                   os.path.join(d, "steady")) / 32
+    print(f"fss_mhz = {fss / 1e6:.6g}")
+    print(f"tail_ppm = {(fout - fss) / fss * 1e6:.6g}")
 
 
 if __name__ == "__main__":

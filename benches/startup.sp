@@ -20,7 +20,7 @@ TEXLO startup bench: the whole macro from the VDD33 ramp to a settled 25 MHz out
 * ngspice prints vdd18_peak_v (review R1: <= 1.95 V) and idd_ma (mean VDD33 current over the last
 * 0.6 us, 15 output periods); startup.py prints settle_us from the written output and bias_us from
 * the core's reference current averaged over each 1.25 ns (one tank period: the meter also
-* carries the 2f0 charging current of the tail cascode's gate, review C7), from its integral
+* carried the 2f0 charging current of the first core's tail-cascode gate, review C7), from its integral
 * written on a 1.25 ns grid.
 .include $ROOT/spice/ldo.spice
 .include $ROOT/spice/bias.spice

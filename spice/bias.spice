@@ -13,10 +13,8 @@
 * ib_core leaves through a 10 kohm series resistor (rser). It bounds the mirror's Newton
 * iterate: without it the op of bias + core threw ib_core to 17-42 V (the output PMOS, at its
 * start-guess gate, pushes mA into a node whose only path is the core's reference) and failed
-* direct Newton. ib_core now lands on the gate of the core's tail mirror (its diode M1 under a
-* cascode), about 0.72 V (0.74 V at ss_cold), no longer on the cascode gate (1.0-1.2 V): the
-* core makes its cascode gate itself (review C4, third cut), so no charge of a cascode-gate
-* capacitor flows through this line after start-up. xmc2 keeps >= 0.17 V of VDS (ss_cold,
+* direct Newton. ib_core lands on the gate of the core's tail mirror (its diode M1; the tail has
+* no cascode since the pairs were resized), about 0.72 V (0.74 V at ss_cold). xmc2 keeps >= 0.17 V of VDS (ss_cold,
 * weak inversion: saturated above ~0.1 V); xmoc >= 0.75 V of VSD.
 * Sizes from build/gmid/nfet_01v8.csv and pfet_01v8.csv (tt, 27 C). Diffusion 0.29 um each
 * side of a finger: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
@@ -33,15 +31,38 @@ xrs ns vss vss sky130_fd_pr__res_high_po w=1.41 l=61.7
 xmp1 n1 n2 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=12 l=2 m=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmp2 n2 n2 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=12 l=2 m=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* --- start-up -----------------------------------------------------------------------------------
-* With the core off (n1 = 0), xms3 holds sx high and xms1 pulls n2 down, so xmp1 feeds xmn1.
-* Running, xms2 (gate n1, 20 um: several uA) beats xms3 (0.5/20, under 1 uA) and sx falls to
-* about 10 mV: xms1 is off. (A 2 um xms2 lost to xms3 and left 7 uA of start-up current in.)
-xms1 n2 sx vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xms2 sx n1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* w 0.5, not the minimum 0.42: at ss the kit's bin for 0.42/20 has a negative Pclm, which
-* ngspice rejects as fatal; 0.5/20 is as weak (0.57 uA at ss, 27 C, VSD 1.8 V).
-xms3 sx vss vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* --- start-up: a replica of the multiplier's own balance, read on n1 (review C7, D3) ----------
+* At n1's voltage xmn2 (8x, on rs) passes f and xmn1 passes g: f/g = 8 at low current (no drop
+* on rs) and 1 at the operating point, at every corner (f*rs = n*Vt*ln(8*g/f)). xmsn is xmn2 in
+* 1/4 (10 fingers on 4*rs) and sinks f/4 from se; xmsc (30 um against xmn1's 50) takes 0.6*g,
+* which xmsd/xmsm mirror 1:1 into se. se is low, and the inverter holds su at vdd18 (start-up
+* on), while f/g > 0.6/0.25 = 2.4: from any current down to leakage (the ratio 8 holds in weak
+* inversion) up to g ~ 0.25*I_P in a slow start; at the operating point the mirror wins 2.4:1,
+* so se sits at the rail whatever the mismatch, and xmsu is off at VGS = 0.
+* Both sides read n1 alone. The first cut compared a copy of xmp2's current with f(n1): n1 (580
+* um2 of gate, fed only by xmp1) lags the pull on n2, so it let go with n1 at a quarter of its
+* voltage and the loop's own regeneration at a few uA then took 0.5 us.
+* Power-up from 0 V: se starts at 0, so su follows vdd18 and xmsu pulls as soon as the rail
+* can run the loop (about 1.3 V); in practice the pull ends while VDD18 still ramps, and what
+* remains is the gate line following the rail (C*dV/dt through xmp2) and VDD18's own settling.
+* Cost: 4.2 uA from vdd18 at tt, 27 C (3.0 uA mirror, 1.3 uA replica); 3.1 uA at ss_cold, -40 C
+* and 5.9 uA at ff_hot, 105 C.
+xmsn se n1 nr vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* rsr 4*rs = 58 kOhm: l = (4*14.5k - 221)/230.5 - 0.247 = 250.5 (same 1.41 width as rs).
+xrsr nr vss vss sky130_fd_pr__res_high_po w=1.41 l=250.5
+* xmsc: 2 x 15/1, xmn1's length and finger density (0.6*g = 3.0 uA at tt, 27 C).
+xmsc sd n1 vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 m=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* xmsd/xmsm: 3 uA in w 4 l 2 (16 um2 of gate on sd, against 580 on n1).
+xmsd sd sd vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsm se sd vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* inverter se -> su, 1/1 each: it drives xmsu's gate only.
+xmsin su se vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsip su se vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* xmsu pulls the gate line n2 down (about 6.6 pF to take to a VSG of about 1.1 V). 1/2: 54 / 64 /
+* 77 uA at VGS 1.8 V, VDS 0.9 V at ff_hot / tt / ss_cold. On the bias_start bench a 1/8 pull
+* settled 0.13-0.15 us later at every corner and overshot as much; 1/1 gained under 0.03 us.
+* Off (VGS = 0) it leaks 4.7 pA at ff_hot, 105 C (36 fA at tt, 27 C): no residual current.
+xmsu n2 su vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * --- CTAT: I_C = VGS(xmc1)/rc, taken straight off ib_core -----------------------------------
 * xmp3 feeds xmc1 with I_P; xmc2 closes the loop, forces VGS(xmc1) onto rc and sinks I_C from

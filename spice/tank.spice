@@ -8,7 +8,7 @@
 *             geometry) in series with a cap_var_lvt whose n-well is switched between 1.8 V
 *             (depletion, least C) and 0 V (accumulation) by the bit's inverter.
 *   varactor branch: tank_var a side, a MIM in series with a cap_var_lvt, gate biased at vg,
-*             n-well on vctrl (R5), biased at its C-V centre (vg - vctrl = +0.25 V, C2): C falls
+*             n-well on vctrl (R5), biased near its C-V centre (vg - vctrl = +0.287 V, C2, D1): C falls
 *             as vctrl rises, 156 / 119 / 135 ppm of frequency per mV at tt / ss_cold / ff_hot.
 *   fixed MIM: the rest of the 3.92 pF.
 * Sizes at tt (AC at 800 MHz, tank alone, tank nodes at 1.15 V): LSB 1.57 fF, coarse unit
@@ -249,18 +249,22 @@ XMu9b u9b fc9 va vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.
 Xvbp tankp vctrl vg vss tank_var
 Xvbn tankn vctrl vg vss tank_var
 * --- fixed MIM: two plates in antiparallel (each bottom plate on one tank node, for symmetry),
-* --- 2 x 2 fF/um2 x 23.22^2 = 2 x 1.078 pF: the first circuit's 2 x 1.350 pF less the varactor
+* --- 2 x 2 fF/um2 x 23.97^2 = 2 x 1.149 pF: the first circuit's 2 x 1.350 pF less the varactor
 * --- branch's growth at its new bias (+0.60 pF differential at Vgw = +0.25 V, tt), plus 55 fF
-* --- (1.4 % of the tank) for the trim range at ff_hot, 105 C (review C5).
-XCf0 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=23.07 l=23.07
-XCf1 tankn tankp sky130_fd_pr__cap_mim_m3_1 w=23.07 l=23.07
+* --- (1.4 % of the tank) for the trim range at ff_hot, 105 C (review C5), plus 0.14 pF
+* --- differential for the gate the resized PMOS pair no longer puts on the tank (the tank rose
+* --- 1.8 % at the die's code at tt; with it the stand-in's codes stay near the array's middle).
+XCf0 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=23.82 l=23.82
+XCf1 tankn tankp sky130_fd_pr__cap_mim_m3_1 w=23.82 l=23.82
 .ends tank
 *
 * --- varactor branch, one side (C2): tank node t -> MIM -> gate node v; cap_var_lvt gate v, n-well
-* --- on vctrl; v biased at vg through res_high_po. Biased at the centre of its C-V transition at
-* --- 27 C (vg - vctrl = +0.25 V at tt, set in vctrl), where dC/dV peaks, so the compensation's gain
-* --- moves least with corner; the slope range comes from the branch's share of the tank, not from
-* --- a large swing (code 31 moves vg - vctrl by about +-0.06 V over -40..105 C).
+* --- on vctrl; v biased at vg through res_high_po. First biased at the centre of its C-V
+* --- transition at 27 C (vg - vctrl = +0.25 V at tt), where dC/dV peaks, so the compensation's gain
+* --- moves least with corner; now +0.287 V, placed for the residual's curvature once the pairs were
+* --- resized (spice/vctrl.spice, reference divider). The slope range comes from the branch's share
+* --- of the tank, not from a large swing (vg - vctrl moves about 30..40 mV either way over
+* --- -40..105 C at the dies' slope codes).
 * --- cap_var_lvt w 5 l 0.5 x 188 (470 um2, 4 x the first circuit's): AC at 800 MHz, tt, Vgw
 * --- +0.25 V: branch 1.38 pF, dC/dV 3.8 pF/V a side (benches/varactor.sp).
 * --- MIM 42.56 x 42.56 um (2 fF/um2 x 42.71^2 = 3.65 pF): 4 x C_var at Vgw = 0 (R5), 1.6 x at the

@@ -71,14 +71,18 @@ def run_main(folder):
     import sys
     import os
     here = os.path.dirname(os.path.abspath(__file__))
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
     return subprocess.run([sys.executable, os.path.join(here, "..", "benches", "startup.py"), str(folder)],
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, env=env)
 
 
 def test_main_settled(tmp_path):
     write_run(tmp_path, 25e6)
     r = run_main(tmp_path)
-    assert r.returncode == 0
+    # outside signoff there is no corner for the steady-state reading: the figures of the run
+    # are printed, tail_ppm is not, and the script fails
+    assert r.returncode == 1
+    assert "SIGNOFF_CORNER" in r.stderr and "tail_ppm =" not in r.stdout
     fig = dict(l.split(" = ") for l in r.stdout.splitlines() if " = " in l)
     assert float(fig["settle_us"]) == pytest.approx(0.11, abs=0.005)  # the first rising edge, a quarter period after 1.1 us
     assert float(fig["fout_mhz"]) == pytest.approx(25.0, rel=1e-5)
@@ -96,7 +100,7 @@ def test_main_without_the_step_is_an_error(tmp_path):
 def test_main_not_settled_gives_a_failing_lower_bound(tmp_path):
     write_run(tmp_path, 25.2e6)  # 8000 ppm off: never within 1000 ppm
     r = run_main(tmp_path)
-    assert r.returncode == 0
+    assert r.returncode == 1  # no steady-state reading outside signoff (test_main_settled)
     fig = dict(l.split(" = ") for l in r.stdout.splitlines() if " = " in l)
     assert float(fig["settle_us"]) == pytest.approx(2.2, abs=1e-6)
     assert "not settled" in r.stdout

@@ -26,66 +26,62 @@ driven by a PTAT/CTAT voltage v_ctrl(T) whose slope a 5-bit code sets.
 
 ## Results
 
-Figures of `signoff sim` runs of the benches of this commit (2026-12-21, 8 cores shared with other
-simulations; one bench at its three corners a run: accuracy, trim, supply, startup, vctrl with its
-20 samples at tt, array, varactor, ldo), each frequency corrected for the integration step (How a
-frequency is measured). Where the new method moved a figure, the figure of the circuit's earlier
-runs (the clean-clone run of 2e23f99: 3.5 ps, 32-period windows from 110 ns, uncorrected) stands
-beside it in brackets; the circuit is that of 2e23f99. The clean-clone CI run of 6874123 (Run
-times) gave the same figures for every row. Schematic netlists throughout (the core is not drawn yet). Die codes: the
-stand-in trim's three rounds, re-read with the new method (README, Trim).
+Figures of `signoff sim` runs of the benches of this commit (2026-12-22, 8 cores; one bench at its
+three corners a run: accuracy, trim, supply, startup, vctrl with its 20 samples at each corner,
+array, varactor, ldo; the tt accuracy, supply and startup runs again after the stand-in's last
+round moved die 0 from fcode 338 to 337), each frequency corrected for the integration step (How a
+frequency is measured). The figures of the previous circuit (the clean-clone run of 167a031) stand
+in brackets. Schematic netlists throughout (the core is not drawn yet). Die codes: the stand-in
+trim's three rounds with the tester's counts and the frozen 27 °C target offset (Trim).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| accuracy (ppm) | ±1000 | −160.6…+398.5 (−190…+372) over −40…105 °C | −332…+254 from 27 to 105 °C (−361…+226); −1013.7 at 0 °C (−1040), −3911.5 at −40 °C (−3939) | −241…+541 from 27 to 105 °C (−272…+510); +733 at 0 °C (+702), +2795.5 at −40 °C (+2766) | pending: ss_cold and ff_hot |
-| trim_above, fmax (MHz) | ≥ 824 | 861.41 (861.38) | 847.20 (847.18) | 870.46 (870.43) | met |
-| trim_below, fmin (MHz) | ≤ 776 | 713.35 (713.33) | 678.02 (678.00) | 742.18 (742.16) | met |
-| trim steps (ppm) | 0 … 300 | 85.7–217.9 (85.8–217.9) | 134.7–272.1 (134.6–272.0) | 128.1–174.2 (127.9–174.8) | met |
+| accuracy (ppm) | ±1000 | −400.6…+737.6 (−160.6…+398.5) | −485.4…−423.1 (−3911.5…+254) | −450.8…+852.6 (−241…+2795.5) | met |
+| accuracy_stretch (ppm, stretch) | ±500 | missed: +737.6 at −40 °C | −485.4 | missed: +852.6 at −40 °C | a stretch row: gates nothing |
+| trim_above, fmax (MHz) | ≥ 824 | 858.33 (861.41) | 839.92 (847.20) | 879.60 (870.46) | met |
+| trim_below, fmin (MHz) | ≤ 776 | 708.08 (713.35) | 674.03 (678.02) | 744.34 (742.18) | met |
+| trim steps (ppm) | 0 … 300 | 111.9–225.5 | 114.7–269.6 | 137.3–270.0 | met |
 | vctrl_monotonic | 0 | 0 in 20 samples | | | met |
-| supply_shift (ppm) | ±150 | −0.5 (−40 °C), −1.5 (105 °C) (−0.5, −1.4) | −0.5, −1.1 (−0.5, −1.1) | −0.3, −1.5 (−0.3, −1.5) | met |
-| startup (µs) | ≤ 2 | 1.70 | not settled by the run's end (2.2 = 3.2 µs; the last period −682 ppm) | 1.06 | pending: ss_cold |
-| supply_current (mA) | ≤ 5 | 3.31 | (2.16) | (4.78) | met |
+| supply_shift (ppm) | ±150 | −0.7 (−40 °C), −2.7 (105 °C) | −0.6, −2.4 | −0.7, −2.3 | met |
+| startup (µs) | ≤ 2 | 0.49 (1.70) | 1.18 (not settled) | 0.14 (1.06) | met |
+| own: startup_tail (ppm) | ±100 | +6.4 | −10.3 | +6.5 | met |
+| supply_current (mA) | ≤ 5 | 3.41 (3.31) | 2.37 (2.16), not judged | 4.72 (4.78), not judged | met (judged at tt) |
 | model_error (ppm) | ±400 | no bench | | | pending: the model is not built |
 | ldo_phase_margin (°, stretch) | ≥ 45 | 66.4 | 64.8 | 65.0 | met |
-| bias_startup (µs, stretch) | ≤ 2 | 1.45 | 2.12 | 1.03 | missed at ss_cold (a stretch row: gates nothing) |
-| own: vdd18_peak (V) | ≤ 1.95 | 1.881 | 1.905 | 1.806 | met |
+| bias_startup (µs, stretch) | ≤ 2 | 1.42 (1.45) | 2.11 (2.12) | 1.01 (1.03) | missed at ss_cold (a stretch row: VDD18 reaches 1.75 V only at 1.88 µs there) |
+| own: vdd18_peak (V) | ≤ 1.95 | 1.877 | 1.888 | 1.858 | met |
 | own: ldo_ramp_peak (V) | ≤ 1.95 | 1.876 | 1.885 | 1.889 | met |
 | own: ldo_pm_light / heavy (°) | ≥ 45 | 61.3 / 65.3 | 63.5 / 60.7 | 59.3 / 65.1 | met |
-| own: tail_headroom (mV, least over a cycle) | ≥ 50 | 117–155 | 118–164 | 106–164 | met |
-| own: vctrl_pivot (mV) | ≤ 3 | 0.45 (1.8–34 in 20 samples) | 9.8 | 8.8 | pending |
-| own: vctrl / vg / va settle (ns) | ≤ 10 | 38 / 56 / 143 | 36 / 58 / 157 | 39 / 52 / 124 | pending |
-| own: vctrl / vg / va phase margin (°) | ≥ 45 | 81 / 111 / 118 | 80 / 112 / 117 | 83 / 111 / 117 | met |
+| own: tail_headroom (mV, least over a cycle) | ≥ 50 | 232.8–370.3 (117–155) | 164.5–246.7 (118–164) | 205.0–406.1 (106–164) | met (the tail MT alone: no cascode) |
+| own: vctrl_pivot (mV) | ≤ 3 | 0.05; 0.25–10.0 in 20 samples (σ 3.0) | 1.25; 0.26–11.4 (σ 3.1) | 0.90; 0.67–9.0 (σ 2.9) | pending: the samples |
+| own: vctrl / vg / va settle (ns) | ≤ 10 | 42 / 60 / 142 | 31 / 55 / 155 | 46 / 64 / 124 | pending |
+| own: vctrl / vg / va phase margin (°) | ≥ 45 | 81 / 115 / 117 | 81 / 117 / 116 | 80 / 115 / 116 | met |
 | own: unit_lsb_tt / _ss_cold / _ff_hot (array bench, AC) | 31 … 32.38 / 32.09 / 32.75 | 31.62 | 31.55 | 32.62 | met |
 
-The old figures in brackets are the uncorrected ones at 3.5 ps; the step's correction there was
-+26 ppm, and the accuracy figures moved +26.3…+31 ppm: that correction plus the step check's and
-the windows' own allowances (within 3 ppm each; How a frequency is measured). The trim bench of 2f52760, corrected for it, gave fmax 861.4067 / 847.1969 / 870.4531
-MHz and steps within 0.8 ppm of today's (docs/failures.md, item 59). The startup figures are
-those of the same 5 ps run as before, its periods now corrected (+53 ppm a period): settle_us
-1.701 / 1.056 µs at tt / ff_hot against 1.70 / 1.06 before.
-
-Every accuracy, supply and trim point printed a figure (16-period windows within 4.6 ppm of each
-other), and no run printed an ngspice error. At tt the accuracy row holds over −40…105 °C, and VDD33 now moves
-every accuracy point by under 3 ppm. At ss_cold and ff_hot the residual bends on the cold side, in
-opposite directions: the varactor's bias point sits under its C–V centre at ss_cold and over it at
-ff_hot (varactor bench, signoff sim run of this circuit: +0.026 / −0.090 / +0.142 V from the
-centre at tt / ss_cold / ff_hot; C 1347 / 896 / 1659 fF, dC/dV 3861 / 2861 / 1830 fF/V at the
-bias point), so as vg − vctrl rises on the cold side
-its gain grows at ss_cold (over-compensation) and falls at ff_hot; the stand-in chose its slope
-code from 27 and 85 °C and has no model to centre this (review R10). A bias that follows the corner
-was studied (docs/failures.md, item 56): ss_cold would need an offset near 0.45 V against tt's 0.25
-V, and ff_hot's cold end stays near +2000 ppm at any offset, so it was not put in. Start-up got
-slower with the vctrl follower (tt 0.92 → 1.70 µs, ff_hot 0.40 → 1.06 µs; still within the row):
-the vctrl block's amplifier tails now hang 900 µm of gate on ib_vctrl's 10 µA diode, which settles
-in about 0.27 µs at start-up (item 57); ss_cold does not settle by the run's end. The supply current
-rose with the follower (0.3 mA) and the ldo's load-tracking tail and divider (0.4 mA): 3.31 mA at
-tt, 4.78 mA at ff_hot (limit 5 mA, judged at tt), over the architecture's blocks budgets (vctrl
-0.94 mA, ldo 0.45 mA against 0.12 and 0.05). Supply: VDD18 moves 0.014–0.139 mV and vg − vctrl
-0.002–0.015 mV over 2.7–3.6 V. vctrl block: slope 0.71–1.36 mV/K over the codes at every corner, largest step 0.021 mV/K, linear in the code within 0.001 mV (vctrl bench); vctrl's phase margin is the smaller of its amplifier's (80–83°) and its follower's (83–84°). Native drift (drift block bench, before this
-change, vctrl held at its 27 °C value): −146 / −151 / −111 ppm/K over −40…105 °C at tt / ss_cold /
-ff_hot, bowing −825 / +352 / −1407 ppm about the chord at 27 °C. Oscillator (lco bench, block-bench
-run before the vctrl changes, code 512, real bias, ideal rail): swing within ±2.4 / ±3.7 / ±2.5 %
-over −40…105 °C, start-up margin 2.96–4.06 / 2.16–2.95 / 4.43–6.24.
+What moved them (docs/failures.md, items 61–67). The pairs carried most of the oscillator's native
+drift and more than its whole bow (Native drift, apportioned); the PMOS pair went from 2 × 160 to
+2 × 48 µm, which lowers the tank's common mode by about 0.2 V, so the tail lost its cascode (the
+tail MT keeps ≥ 164 mV of Vds − Vdsat at every accuracy point). Native drift with vctrl held: −70
+/ −85 / −52 ppm/K at tt / ss_cold / ff_hot (−146 / −151 / −111), bow −634 / −188 / −578 ppm
+(scratch drift-bench runs of this core). The vctrl block's slope span follows it (S 0.22–0.69
+mV/K over the codes at every corner, 0.015 mV/K a code, linear within 0.0001 mV), from 20 µA
+slope currents into a string about 1/20 of the old (R(31)·cf about 25 ns); the varactor sits at
+vg − vctrl = +0.287 V at 27 °C (306 → 247 mV over −40…105 °C at tt); the stand-in aims 369.8 ppm
+under 800 MHz (Trim). The swing holds within ±2.5 / ±2.2 / ±1.7 % over −40…105 °C with the
+compensation acting (0.804–0.846 / 0.540–0.564 / 1.169–1.209 V). What is left of the curvature
+is a cold-side lift at tt and ff_hot (+1010 and +1180 ppm at −40 °C over the 27 °C point, runs
+aimed at 800 MHz before the target offset), which the offset centres: the stretch row (±500)
+misses there. Start-up:
+vctrl's string no longer holds the output for R·cf, its amplifiers' tails start with VDD18, and
+the bias settles 0.21–0.23 µs after VDD18 reaches 1.75 V; ss_cold now settles 1.18 µs after the
+ramp, and the last 20 periods lie within 11 ppm of the steady state read as the accuracy bench
+reads it at every corner (own row startup_tail). bias_startup stays 2.11 µs at ss_cold, where the
+ldo brings VDD18 to 1.75 V only 0.88 µs after the ramp's end (ldo bench ramp_t175_us 1.880 / 1.212
+/ 0.787 µs). vctrl_pivot holds for the nominal dies at every corner now, but not in its 20 samples
+(the bias block's ib_vctrl spread: pending). Mismatch dies (`make mismatch`, tt, seeds 1, 2, 3,
+trimmed by the stand-in from their own readings, accuracy at 3.3 V): fcode/scode 339/16, 338/17, 335/17, worst errors −498.5, +616.7 and +538.3 ppm over −40…105 °C (seed 1: −498.5…−236.9; seeds 2 and 3 keep the cold-side lift: +616.7 and +538.3 at −40 °C), all three within the row. Supply
+current: 3.41 mA at tt (limit 5 mA, judged at tt), 4.72 mA at ff_hot; the vctrl block draws
+about 1.14 mA and the ldo 0.45 mA, over the architecture's block budgets (0.12 and 0.05 mA).
 
 ## Set-up
 
@@ -95,7 +91,7 @@ make test    # pytest of the scripts, then the whole sign-off run (signoff run s
 ```
 
 Other targets: `make corners` (every bench at tt, ss_cold, ff_hot, and the block benches),
-`make mismatch` (the vctrl bench, 20 fixed-seed samples), `make gmid` (gm/ID tables into
+`make mismatch` (the vctrl bench, 20 fixed-seed samples, then three fixed-seed tt dies trimmed by the stand-in and read at six temperatures), `make drift` (the native drift apportioned at each corner and the tables of README, Native drift, apportioned), `make gmid` (gm/ID tables into
 build/gmid), `make opstart` (rewrites the frequency benches' operating-point start values after a
 cell changes), `make trim-standin` (rewrites trim/codes.spice from transistor runs). Each target
 stops with a message naming PDK_ROOT, ngspice or signoff when one is missing.
@@ -158,12 +154,116 @@ check (the output at tt still climbs about 1500 ppm a microsecond at the run's e
 docs/failures.md, item 60). The lco block bench (signoff/blocks.toml) measures inside ngspice at
 3.5 ps with 32-period windows and no correction (about −26 ppm); no row rests on it.
 
+## Native drift, apportioned
+
+Review D2. Runs (`make drift` on this circuit: schematic netlists, die codes, vctrl, vg and va
+held at the vctrl block's 27 °C values): `signoff sim signoff/blocks.toml drift_parts --corner C
+--at temp=-40,0,27,85,105` at tt, ss_cold and ff_hot (benches/drift_parts.sp, one deck a
+temperature; 307–334 CPU-seconds a corner on the first circuit), then `python3 benches/freq.py
+drift_table build/drift` over their folders. Each deck runs two oscillators in one transient, read as every
+frequency bench reads the tank: (a) as built (lco with its bias, the squarer and the divider's
+load) and (b) the same tank, coil and squarer with the core replaced by an ideal limiter of no
+capacitance, i = Imax·tanh(v/V0): Imax is (a)'s operating-point supply current at that
+temperature, V0 = Imax/G with G the core's own small-signal negative conductance, and a loop
+holds (b)'s swing equal to (a)'s (mean |v| over 5 ns). So (a) − (b) is the pairs' share
+(their capacitance swept across threshold, the common mode they set, their limiting), at
+equal swing. The parts of (b) are each part's change of susceptance from 27 °C, by AC at the
+operating point (small signal, same held biases), over w·dB/dw of (b)'s passive tank; the
+kit's MIM and the varactor's C carry no temperature term, so the array is the tank cell less the
+two varactor branches, and the branch's share is its loss (gate resistor and the varactor's
+series R). The rest of (b) is what the AC parts leave: the swing's change, the harmonic work
+(Groszkowski) as the tank's Q changes, the parts' large-signal behaviour. A transient check of
+the largest part at tt on the first circuit (the coil's resistance held at its 27 °C value by its
+instance temperature, in (b), scratch copies of the decks at −40 and 105 °C) moved (b) by +2288 /
+−3135 ppm against the AC share's +1926 / −2855 (chord −37.4 against −33.0 ppm/K): the coil's loss
+also changes the harmonic work, which the table counts in the rest.
+
+Parts (ppm from each variant's own 27 °C frequency; a part's figure is the shift its change from
+27 °C gives (b)); chord over −40…105 °C, bow at 27 °C about the chord, curvature k of a quadratic
+fit over the five points. The rows add up: (a) = pairs + (b), (b) = coil + array + squarer +
+branch + rest.
+
+| corner | part | -40 C | 0 C | 27 C | 85 C | 105 C | chord (ppm/K) | bow (ppm) | k (ppm/K²) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | as built (a) | +5121 | +1993 | +0 | -3838 | -5099 | -70.5 | -398 | +0.075 |
+| tt | pairs: (a) - (b) | +3076 | +1090 | +0 | -1621 | -2045 | -35.3 | -710 | +0.135 |
+| tt | limiter core (b) | +2045 | +903 | +0 | -2217 | -3055 | -35.2 | +312 | -0.060 |
+| tt |   coil loss | +1996 | +866 | +0 | -2138 | -2962 | -34.2 | +295 | -0.056 |
+| tt |   array | +52 | +19 | +0 | -30 | -37 | -0.6 | -11 | +0.002 |
+| tt |   squarer | +8 | +5 | +0 | -13 | -18 | -0.2 | +4 | -0.001 |
+| tt |   varactor branch loss | -95 | -43 | +0 | +114 | +160 | +1.8 | -23 | +0.004 |
+| tt |   rest of (b): swing, harmonics, large signal | +84 | +56 | +0 | -150 | -198 | -1.9 | +47 | -0.010 |
+| ss_cold | as built (a) | +5874 | +2340 | +0 | -4960 | -6702 | -86.7 | -63 | +0.013 |
+| ss_cold | pairs: (a) - (b) | +2356 | +923 | +0 | -1809 | -2399 | -32.8 | -159 | +0.030 |
+| ss_cold | limiter core (b) | +3518 | +1416 | +0 | -3151 | -4303 | -53.9 | +96 | -0.017 |
+| ss_cold |   coil loss | +3271 | +1425 | +0 | -3536 | -4905 | -56.4 | +507 | -0.097 |
+| ss_cold |   array | +68 | +26 | +0 | -43 | -52 | -0.8 | -13 | +0.002 |
+| ss_cold |   squarer | -36 | -9 | +0 | +3 | +1 | +0.3 | +19 | -0.004 |
+| ss_cold |   varactor branch loss | -35 | -16 | +0 | +44 | +62 | +0.7 | -10 | +0.002 |
+| ss_cold |   rest of (b): swing, harmonics, large signal | +249 | -9 | +0 | +381 | +590 | +2.4 | -407 | +0.079 |
+| ff_hot | as built (a) | +3880 | +1449 | +0 | -2671 | -3487 | -50.8 | -476 | +0.092 |
+| ff_hot | pairs: (a) - (b) | +2990 | +985 | +0 | -1324 | -1587 | -31.6 | -875 | +0.170 |
+| ff_hot | limiter core (b) | +890 | +464 | +0 | -1347 | -1900 | -19.2 | +399 | -0.078 |
+| ff_hot |   coil loss | +1062 | +460 | +0 | -1128 | -1561 | -18.1 | +150 | -0.029 |
+| ff_hot |   array | +23 | +4 | +0 | -6 | -7 | -0.2 | -9 | +0.002 |
+| ff_hot |   squarer | +19 | +6 | +0 | -8 | -10 | -0.2 | -6 | +0.001 |
+| ff_hot |   varactor branch loss | -43 | -20 | +0 | +57 | +82 | +0.9 | -15 | +0.003 |
+| ff_hot |   rest of (b): swing, harmonics, large signal | -171 | +15 | +0 | -263 | -405 | -1.6 | +279 | -0.055 |
+
+- The first circuit (PMOS pair 2 × 160 µm, cascoded tail; the same runs on it): as built −146.4 /
+  −151.7 / −111.7 ppm/K at tt / ss_cold / ff_hot, bow −816 / +359 / −1412 ppm (k +0.149 / −0.075 /
+  +0.271); the pairs −112.7 / −91.6 / −95.7 ppm/K (77 / 60 / 86 % of the chord) and more than the
+  whole bow (−984 / +521 / −1729 ppm, k +0.18 / −0.11 / +0.33); the limiter core (b) −33.7 / −60.0
+  / −16.0 ppm/K. That is why the PMOS pair was cut to 2 × 48 µm (docs/failures.md, item 62).
+- Now the pairs carry −35 / −33 / −32 ppm/K, about half of the chord, and the bow −710 / −159 /
+  −875 ppm (k +0.135 / +0.030 / +0.170): what curvature is left is still mostly theirs, and it
+  differs by corner, so no fixed term cancels it at every corner (items 64 and 67).
+- The coil's loss is nearly all of (b): −34 / −56 / −18 ppm/K, as the res corner moves its R
+  (the share goes as R², so as 1/Q²). The array (−0.2…−0.8), the squarer (−0.2…+0.3) and the
+  varactor branch's loss (+0.7…+1.8 ppm/K) are small.
+- At ss_cold the rest of (b) bows −407 ppm (k +0.08): the swing falls 2.3 % from 27 to −40 °C and
+  6.8 % to 105 °C with vctrl held, and the limiter needs 1.11 × the tail current at −40 °C; not
+  apportioned further.
+
+Each point (drift_parts: held biases; f (a), f (b) and swings from its transient; limiter / tail:
+the current the limiter needs for (a)'s swing over (a)'s operating-point tail current; branch Q,
+held: one branch by AC at the held bias and (b)'s frequency; branch loss: its share of the
+passive tank's conductance). With the compensation acting: the accuracy bench at the die's codes
+and 3.3 V (`signoff sim signoff/texlo.toml accuracy --corner C --at temp=-40,0,27,85,105 --at
+vdd=3.3`: frequency error, swing, vg − vctrl over the windows) and the branch's Q at that
+vg − vctrl and temperature, by AC at 800 MHz (`signoff sim signoff/blocks.toml branch_q --corner
+C --at temp=-40,0,27,85,105`, benches/branch_q.sp; Q read from its 10 mV grid):
+
+| corner | T (°C) | f (a) (MHz) | f (b) (MHz) | swing (a) (V) | swing (b) (V) | limiter / tail | branch Q, held | branch loss (% of tank) | accuracy (ppm) | swing (V) | vg − vctrl (mV) | branch Q |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 803.567 | 816.929 | 0.825 | 0.826 | 1.153 | 11.59 | 17.4 | +737.7 | 0.822 | 306.4 | 12.22 |
+| tt | 0 | 801.067 | 815.998 | 0.846 | 0.848 | 1.077 | 10.70 | 16.2 | +59.2 | 0.845 | 291.1 | 10.95 |
+| tt | 27 | 799.473 | 815.262 | 0.844 | 0.846 | 1.027 | 10.19 | 15.5 | -271.9 | 0.846 | 280.2 | 10.25 |
+| tt | 85 | 796.405 | 813.454 | 0.808 | 0.810 | 0.929 | 9.25 | 14.5 | -304.2 | 0.819 | 255.7 | 9.07 |
+| tt | 105 | 795.397 | 812.772 | 0.790 | 0.792 | 0.901 | 8.97 | 14.2 | -138.2 | 0.804 | 247.0 | 8.76 |
+| ss_cold | -40 | 804.120 | 817.147 | 0.548 | 0.546 | 1.106 | 9.04 | 13.0 | -423.0 | 0.540 | 314.1 | 9.36 |
+| ss_cold | 0 | 801.294 | 815.436 | 0.563 | 0.562 | 1.033 | 8.68 | 11.6 | -423.1 | 0.562 | 295.7 | 8.73 |
+| ss_cold | 27 | 799.423 | 814.282 | 0.561 | 0.559 | 0.986 | 8.46 | 10.9 | -438.5 | 0.564 | 282.7 | 8.43 |
+| ss_cold | 85 | 795.458 | 811.717 | 0.535 | 0.533 | 0.905 | 8.04 | 9.7 | -441.5 | 0.549 | 253.9 | 8.26 |
+| ss_cold | 105 | 794.065 | 810.778 | 0.523 | 0.521 | 0.885 | 7.91 | 9.3 | -483.0 | 0.541 | 243.7 | 8.27 |
+| ff_hot | -40 | 802.639 | 822.431 | 1.175 | 1.187 | 1.014 | 17.07 | 18.4 | +852.7 | 1.168 | 302.2 | 18.15 |
+| ff_hot | 0 | 800.695 | 822.081 | 1.207 | 1.220 | 0.957 | 15.69 | 17.2 | -9.0 | 1.201 | 287.3 | 16.19 |
+| ff_hot | 27 | 799.537 | 821.699 | 1.213 | 1.226 | 0.924 | 14.89 | 16.5 | -328.3 | 1.209 | 276.7 | 15.04 |
+| ff_hot | 85 | 797.401 | 820.593 | 1.193 | 1.205 | 0.858 | 13.45 | 15.5 | -349.8 | 1.195 | 252.8 | 12.94 |
+| ff_hot | 105 | 796.748 | 820.138 | 1.178 | 1.190 | 0.837 | 13.02 | 15.2 | -167.4 | 1.182 | 244.1 | 12.31 |
+
+With the compensation acting the branch's Q falls with temperature as vg − vctrl falls through
+the varactor's transition (12.2 → 8.8 at tt, 9.4 → 8.3 at ss_cold, 18.2 → 12.3 at ff_hot), and
+the swing holds within −5.0…0 % of its 27 °C value (the accuracy bench's swing; ±2.5 % about
+its mean at every corner). The branch is 9–18 % of the tank's loss: the start-up margin it costs
+was not won back in this round (review D2).
+
 ## Layout of the project
 
 | folder | what |
 |---|---|
 | spice/ | one block a file: ldo, bias, vctrl, core, tank, coil, squarer, div32; levels lco and texlo |
-| benches/ | plain ngspice decks (startup, accuracy, trim, supply, vctrl, varactor, array, ldo, and the block benches bias, lco, clock, drift), the fixtures macro800.inc (ldo + oscillator) and osc800.inc (bias, vctrl, lco, squarer), the code drivers codes.inc, the operating-point start values opstart.inc and opstart_ldo.inc with their generator opstart.py, and the post scripts freq.py and startup.py |
+| benches/ | plain ngspice decks (startup, accuracy, trim, supply, vctrl, varactor, array, ldo, and the block benches bias, bias_start, lco, clock, drift, drift_parts, branch_q), the fixtures macro800.inc (ldo + oscillator) and osc800.inc (bias, vctrl, lco, squarer), the code drivers codes.inc, the operating-point start values opstart.inc and opstart_ldo.inc with their generator opstart.py, and the post scripts freq.py and startup.py |
 | gmid/ | sweep.py: gm/ID tables of nfet_01v8, pfet_01v8, their lvt flavours and g5v0d10v5 |
 | trim/ | codes.spice (the dies' codes) and standin.py, its generator until the model's `make trim` exists |
 | signoff/ | texlo.limits.toml (locked copy), texlo.toml, blocks.toml, pending |
@@ -183,12 +283,20 @@ The committed codes are its three rounds (`python3 trim/standin.py --rounds 3`, 
 the frequency code interpolated at 27 °C from codes 0 and 1023; readings at slope codes 8 and 24 at
 27 and 85 °C give the die's own slope per code and its pivot shift, and the slope code whose 85 °C
 frequency equals its 27 °C one is taken, with the frequency code corrected for it; the nearer of two
-neighbouring codes at 27 °C is kept. Die 0 (tt): fcode 364, scode 15; die 1 (ss_cold): 241, 23;
-die 2 (ff_hot): 503, 7 (readings −26, −52 and +11 ppm from 800 MHz at 27 °C; the die's own slope
-per code, from the readings at codes 8 and 24, is 2.8 ppm/K at tt; re-read with the step
-correction at 7 ps and the 16-period windows: the same codes as the readings at 3.5 ps, which lay
-27–30 ppm lower). The stand-in has no model: it does not offset the 27 °C
-target to centre the coil's one-sided curvature (review R10).
+neighbouring codes at 27 °C is kept. Each reading is a tester's count (review D6): CLK25 edges in
+4096 periods of a 1 MHz reference, whole edges, so a reading moves in steps of 7.8125 kHz of tank
+frequency (9.77 ppm); trim/codes.spice lists count and frequency. The 27 °C target is 800 MHz
+offset by one frozen figure for every die, T27_OFFSET_PPM = −369.8 ppm: the middle of the typical
+die's residual when trimmed to 800 MHz (−198.8…+938.4 ppm at 3.6 V over −40…105 °C, accuracy bench,
+`signoff sim` run of this circuit with codes 336/16), as the architecture's model offsets the
+target (review R10). Die 0 (tt): fcode 338, scode 16; die 1 (ss_cold): 193, 20; die 2 (ff_hot):
+542, 17. The stand-in has no model: it reads the slope from 27 and 85 °C and sets no second-order
+term (review D1).
+
+`make mismatch` also trims three tt dies with the kit's mismatch drawn from fixed seeds 1, 2, 3
+(`python3 trim/standin.py --seeds 1,2,3`: each trimmed from its own readings, as above) and reads
+each at the accuracy row's six temperatures at 3.3 V; build/trim/mismatch/dies.txt lists them, and
+a die outside ±1000 ppm is listed as such (Results).
 
 ## Run times
 

@@ -427,3 +427,88 @@ deck where said).
     end (review D3), and the start from the seeded noise moves a few ns with the step (settle_us
     does not even move monotonically with it). The step stays 5 ps (417–491 CPU-seconds a run);
     once the tail is gone (the curvature issue, its startup item) the check can be run again.
+
+## The compensation over process (issue "The compensation holds over process")
+
+61. **The drift bench's temperatures were right after all.** Review D2 says the drift bench read
+    three temperatures in one deck while the varactor's series resistance, a .param of temper,
+    stays fixed when the deck is read. On this machine's ngspice-45 `option temp` re-evaluates the
+    kit's temper expressions: an AC of the varactor alone follows it (its series resistance moves
+    ×1.55 from −40 to 105 °C, the model's multiplier), and the unchanged drift deck read at −40 °C
+    and at 27 °C gave the same three frequencies to 1 Hz (808.301634 / 799.828087 / 791.371120 MHz
+    at tt). The old drift figures stand; the apportioning bench (benches/drift_parts.sp) still
+    reads each temperature in its own deck.
+62. **Less PMOS gate took the tail cascode's headroom (fixed: no cascode).** The apportioned drift
+    (README, Native drift, apportioned) put −113 / −92 / −96 ppm/K of the −146 / −152 / −112 on
+    the pairs. Scratch drift-bench runs (vctrl held, die codes, three temperatures) with the PMOS
+    pair at 160 / 80 / 48 / 32 µm and the NMOS at 100 µm: −146 / −95 / −69 / −52 ppm/K at tt
+    (−151 / −106 / −78 / −70 at ss_cold, −111 / −71 / −57 / −48 at ff_hot); the NMOS pair halved
+    alone moved tt 4 ppm/K. But each step down in PMOS width adds VSG, which comes off the tank's
+    common mode, and with the cascoded tail the accuracy bench's least Vds − Vdsat of the cascode
+    at ff_hot / ss_cold, 105 °C went −158 / −177 mV (PMOS 32), −89 / −88 (48), −45 / −34 (64),
+    +22 / +42 (NMOS 200, PMOS 80) and +55 / +77 (NMOS 200, PMOS 96, which kept −114 ppm/K at tt
+    and bowed more: −1012 ppm against −813). Without the cascode (the tail MT's drain on the
+    pairs' source) and the PMOS at 48 µm: −70 / −85 / −52 ppm/K, bows −634 / −188 / −578 ppm
+    (quadratic k +0.12 / +0.04 / +0.11 ppm/K², against +0.16 / −0.07 / +0.27), the tail's least
+    Vds − Vdsat 164 mV or more at every accuracy point, start-up margin 2.09 at ss_cold, 105 °C
+    (2.43 with the old pairs; PMOS 32 gave 1.96).
+63. **Attempt 1 at the residual's curvature: the pairs resized (kept).** The core above, the fixed
+    MIM +0.14 pF to keep the array's middle at 800 MHz, the vctrl string scaled to S(0) 0.30 and
+    a step of 0.0147 mV/K (vctrl bench at tt), trimmed by the stand-in from its own readings
+    (codes 362/8, 213/17, 562/7), accuracy bench at 3.6 V (2.7 V at ss_cold) over the row's six
+    temperatures: tt −173…+816 ppm, ss_cold −368…+34, ff_hot +9…+1048 (worst at −40 °C at every
+    corner), against −161…+399, −3912…+254 and −241…+2796 before. The swing holds within ±2.4 %
+    over −40…105 °C at every corner with the compensation acting. ff_hot's cold end still misses
+    by 48 ppm, and the corners' cold ends spread 1400 ppm (ss_cold low, ff_hot high): the
+    varactor's C–V centre moves with the corner (review C2).
+64. **Attempt 2: the varactor's bias placed for the curvature (kept at +0.287 V).** Same circuit
+    and procedure, scratch copies: vg − vctrl at 27 °C lowered to 0.21 V gave tt −99…+1062, ss_cold
+    −352…+174 (ff_hot not read); two half-size varactor branches a side biased 0.1 V either side of
+    vg (ideal offsets) gave tt −6…+1036, ss_cold −196…+115; raised to 0.29 V (vg − vctrl 284 mV at
+    27 °C at tt) gave tt −147…+802, ss_cold −160…−27, ff_hot −101…+1085. Above the C–V centre the
+    corners' cold ends draw together (ss_cold from −368 to −160), and the divider now sets +0.287 V;
+    what is left is a cold-side lift of about +800 / +1100 ppm at tt / ff_hot that the 27/85 trim
+    does not see (quadratic k about +0.10 / +0.13 ppm/K²).
+65. **The vctrl block's string, mirrors and start-up (review D3, D4, item 57).** I_P and I_C went to
+    20 µA and the string to about 1/20 (R(31)·cf about 25 ns). PMOS string switches at a 3 %
+    on-resistance fraction put about 7 pF on the virtual ground x: the amplifier's loop fell to
+    11 MHz with 57–71° of margin and vctrl settled in 50–66 ns (block bench runs); fix: NMOS lvt
+    switches (3.05 kΩ·µm against the PMOS's 11.5, measured; the old comment's 17.7 did not add up)
+    driven by inverted bits, loop 46–59 MHz, 81°. The two amplifiers' systematic offsets drift
+    −0.045 mV/K, which moved S(0) off target; it is a term of R0's formula now. Larger amplifier
+    pairs for offset cost margin and settling (xoc 128/2 with 104/2 loads: 68°, 39.8 ns; xov
+    192/2: 66 ns), so they stay near the first cut's sizes (xov's pair doubled). The tails now
+    mirror a resistor-fed reference of their own (59 µA: at 50 µA they ran 12 % under the old
+    tails' real currents and vctrl settled 3.5 ns slower); ib_vctrl's line carries ~1 pF instead of
+    ~30 pF. The CTAT loop's PMOS diode (80/10, for σ 0.38 %) slews its 9 pF gate line on I_C:
+    the block alone starts in 0.42–0.53 µs (40/3 would give 0.17 µs but 0.9 % of spread); the
+    pivot has priority. Pivot over 20 fixed-seed samples at tt: σ 3.67 mV (was 8.41), the block
+    alone on an ideal ib_vctrl 1.7 / 2.1 mV at codes 0 / 31; the rest is the bias block's ib_vctrl,
+    which spreads 3.7 % (about 8 mV at code 31 of the old string; its matched devices are m=
+    copies, one finger's draw each). The opstart values then held die 0's slope bits on the new
+    inverters' outputs, and at the stand-in's slope code 16 every switch started the other way:
+    the direct op at ff_hot, code 0 ran a varactor's cosh out of range (fixed: opstart.py writes
+    the slope bits as expressions of the bench's slope code, as it does the coarse trim nodes).
+66. **The bias start-up (review C7, D3).** A start-up that compared a copy of xmp2's current with
+    n1 let go too early: n1 (580 µm² of gate, fed by xmp1 alone) lagged the pull on n2 and the loop
+    then regenerated on a few µA for about 0.5 µs; fix: both sides of the comparison read on n1.
+    The bias block alone now settles 0.21–0.23 µs after VDD18 reaches 1.75 V at every corner
+    (0.26–0.30 before; benches/bias_start.sp, the ldo's own ramp), with no current left in the
+    start-up (5 pA at ff_hot, 105 °C). bias_us at ss_cold stays near 2.1 µs: VDD18 reaches 1.75 V
+    only at 1.86–1.88 µs there (ldo bench ramp_t175_us 1.880 against 1.212 at tt), 0.67 µs after
+    tt, not the 0.16 µs that item 57 says. Gear integration in the block deck: with the
+    trapezoidal rule the reference current into the core's diode rings ±2.3 µA from step to step at
+    2 ns, which the 5 % test read as a bias that never settled.
+67. **Attempt 3: the 27 °C target offset for the curvature left (kept).** With attempts 1 and 2 in
+    the circuit, the vctrl block of item 65 (S(0) 0.22 mV/K, 0.015 mV/K a code, so the three dies'
+    slope codes 16 / 20 / 17 sit near the middle) and the stand-in aiming at 800 MHz (codes 336/16,
+    191/20, 540/17; `signoff sim` accuracy runs of the whole row): tt −200.9…+938.4 ppm, ss_cold
+    −87.7…−44.9, ff_hot −135.8…+1167.3. ss_cold is flat; tt and ff_hot keep a cold-side lift
+    (quadratic k about +0.12 / +0.14 ppm/K² from the −40 °C point against the 27/85 line), which no
+    fixed term can take without bending ss_cold the other way, and which a tester's 27 and 85 °C
+    readings do not show per die (the second-order term of review D1 is not built). The
+    architecture's model offsets the 27 °C target to centre the residual; the stand-in now does so
+    with one frozen figure for every die, the middle of the typical die's residual (−369.8 ppm),
+    and its final comparison reads the neighbour toward the target (it read c2 + 1 always, and
+    kept tt's code 109 ppm under the target where c2 − 1 lay 96 ppm over it). With codes 337/16,
+    193/20, 542/17: see README, Results (accuracy holds at the three corners).
