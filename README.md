@@ -26,18 +26,20 @@ driven by a PTAT/CTAT voltage v_ctrl(T) whose slope a 5-bit code sets.
 
 ## Results
 
-Figures of `signoff sim` runs of the benches of this commit (2026-12-22, 8 cores; one bench at its
-three corners a run: accuracy, trim, supply, startup, vctrl with its 20 samples at each corner,
-array, varactor, ldo; the tt accuracy, supply and startup runs again after the stand-in's last
-round moved die 0 from fcode 338 to 337), each frequency corrected for the integration step (How a
-frequency is measured). The figures of the previous circuit (the clean-clone run of 167a031) stand
-in brackets. Schematic netlists throughout (the core is not drawn yet). Die codes: the stand-in
+Figures of the clean-clone CI run of 8c10796 (`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh
+clone with the shared folder beside it, nothing else running, 8 cores: SIGNOFF OPEN, 21 of 26
+spec items passed, every failing row on the pending list, both planted faults caught; Run times),
+each frequency corrected for the integration step (How a frequency is measured). The `signoff sim`
+runs of the same circuit made while working (one bench at its three corners a run) gave the same
+figures, the tt accuracy points within 0.4 ppm (the operating-point start values were re-written
+in between). The figures of the previous circuit (the clean-clone run of 167a031) stand in
+brackets. Schematic netlists throughout (the core is not drawn yet). Die codes: the stand-in
 trim's three rounds with the tester's counts and the frozen 27 °C target offset (Trim).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| accuracy (ppm) | ±1000 | −400.6…+737.6 (−160.6…+398.5) | −485.4…−423.1 (−3911.5…+254) | −450.8…+852.6 (−241…+2795.5) | met |
-| accuracy_stretch (ppm, stretch) | ±500 | missed: +737.6 at −40 °C | −485.4 | missed: +852.6 at −40 °C | a stretch row: gates nothing |
+| accuracy (ppm) | ±1000 | −400.6…+737.3 (−160.6…+398.5) | −485.4…−423.1 (−3911.5…+254) | −450.8…+852.6 (−241…+2795.5) | met |
+| accuracy_stretch (ppm, stretch) | ±500 | missed: +737.3 at −40 °C | −485.4 | missed: +852.6 at −40 °C | a stretch row: gates nothing |
 | trim_above, fmax (MHz) | ≥ 824 | 858.33 (861.41) | 839.92 (847.20) | 879.60 (870.46) | met |
 | trim_below, fmin (MHz) | ≤ 776 | 708.08 (713.35) | 674.03 (678.02) | 744.34 (742.18) | met |
 | trim steps (ppm) | 0 … 300 | 111.9–225.5 | 114.7–269.6 | 137.3–270.0 | met |
@@ -300,33 +302,34 @@ a die outside ±1000 ppm is listed as such (Results).
 
 ## Run times
 
-CPU-minutes of each bench in the clean-clone CI run of 6874123 (`HOME=$(mktemp -d) bash .ci/run`
-in a fresh clone with the shared folder beside it, nothing else running, 8 cores: SIGNOFF OPEN, 18
-of 25 items passed, every failing row on the pending list, both planted faults caught; `make
-test` 732 s; user time of the whole run 3525 s = 58.7 CPU-minutes, `/usr/bin/time` around
-`.ci/run`). A bench's figure is the sum of its runs' times from their folders (run.sp to
-run.log, one ngspice thread a run, 8 runs at once on 8 cores; they add up to the same 58.7). Beside
-it, the clean-clone run of 2e23f99, the same circuit before this method (338 CPU-minutes added up
-from its runs' wall times on a busier day; the review of the corners measured 235 CPU-minutes of
-user time in the clean-clone run of 2f52760, the same circuit again), and the architecture's
-budgets.
+CPU-minutes of each bench in the clean-clone CI run of 8c10796 (`HOME=$(mktemp -d) CI=true bash
+.ci/run` in a fresh clone with the shared folder beside it, nothing else running, 8 cores: `make
+test` 1996 s; user time of the whole run 9142 s = 152.4 CPU-minutes, `/usr/bin/time` around
+`.ci/run`). A bench's figure is the sum of its runs' times from their folders (run.sp to run.log,
+one ngspice thread a run, 8 runs at once on 8 cores; they add up to 150.5). Beside it, the
+clean-clone run of 6874123 (the previous circuit, same method), made on the machine of
+2026-12-21. This machine is slower: the previous circuit's accuracy point at tt, 27 °C, 3.3 V
+(a scratch copy of 167a031, `signoff sim`, machine idle) took 45.7 CPU-seconds here against 16
+there, and the new circuit's takes the same here (35.8 against 36.8 for the old, both with the
+machine loaded), so the new circuit costs about what the old one did, and the run's 152.4
+CPU-minutes here stand for about 53 on the machine of 6874123 (×16/45.7).
 
-| bench | runs | 6874123: minutes a run (median, max) | 6874123: CPU-minutes | 2e23f99: CPU-minutes | budget |
+| bench | runs | 8c10796: minutes a run (mean) | 8c10796: CPU-minutes | 6874123: CPU-minutes (other machine) | budget |
 |---|---|---|---|---|---|
-| accuracy | 36 (3 corners × 12 points) | 0.27, 0.31 | 10.0 | 68.6 | ≤ 1.5 a point |
-| supply | 6 (3 corners × 2 temperatures, 4 points each) | 1.04, 1.11 | 6.3 | 48.8 | ≤ 1.5 a point |
-| trim | 3 (14 codes each) | 3.86, 3.95 | 11.7 | 94.1 | ≤ 10 a corner |
-| startup | 3 (3.2 µs at 5 ps) | 7.39, 8.08 | 22.3 | 91.9 | ≤ 20 a run |
-| vctrl | 23 (20 mismatch samples at tt, 3 corners) | 0.26, 0.71 | 8.2 | 34.8 | |
-| array, ldo | 6 | under 0.1 | 0.0 | 0.1 | |
-| planted faults (R1 on ldo, R6 on array) | 6 | under 0.1 | 0.1 | | |
-| whole run | | 12.2 minutes (`make test`) | 58.7 | 338 | ≤ 150 CPU-minutes, ≤ 30 minutes on 8 cores |
+| accuracy | 36 (3 corners × 12 points) | 0.70 | 25.1 | 10.0 | ≤ 1.5 a point |
+| supply | 6 (3 corners × 2 temperatures, 4 points each) | 2.48 | 14.9 | 6.3 | ≤ 1.5 a point |
+| trim | 3 (14 codes each) | 9.38 | 28.1 | 11.7 | ≤ 10 a corner |
+| startup | 3 (3.2 µs at 5 ps, and its steady-state reading) | 21.8 | 65.5 | 22.3 | ≤ 20 a run |
+| vctrl | 23 (20 mismatch samples at tt, 3 corners) | 0.73 | 16.8 | 8.2 | |
+| array, ldo | 6 | under 0.1 | 0.1 | 0.1 | |
+| planted faults (R1 on ldo, R6 on array) | 6 | under 0.1 | 0.0 | 0.1 | |
+| whole run | | 33.3 minutes (`make test`) | 152.4 | 58.7 | ≤ 150 CPU-minutes, ≤ 30 minutes on 8 cores |
 
-What moved it (docs/failures.md, items 58–60): every frequency figure is corrected for the
-trapezoidal rule's error, so the frequency benches run at 7 ps instead of 3.5; two 16-period
-windows from 120 ns (163 ns a point, 170 on the trim bench) instead of 32-period windows from
-110 ns (195 and 210 ns); the vctrl bench's temperature continuation at 13.4 / 15.6 K and its
-settling transient at 100 ps (its figures unchanged). The trim bench keeps an operating point a
-code (item 59) and the startup run its 5 ps (item 60). On a 2-core machine the run's 58.7
-CPU-minutes take about half an hour (the three startup runs, 7–8 minutes each, set its end).
-The varactor bench is not run by `signoff run` (no row uses it); `make corners` runs it.
+On this machine the run is 2.4 CPU-minutes over the budget's 150 and 3.3 minutes over its 30 on
+8 cores (pending: run-time-budget): on
+a 2-core machine like this one it would take about 80 minutes (the three startup runs, 22 minutes
+each, set its end), inside CI's 120. The startup runs exceed their 20-minute budget here (about 8
+minutes a run on the machine of 6874123). The frequency benches keep the method of the run-cost
+issue (docs/failures.md, items 58–60): every figure corrected for the trapezoidal rule's error at
+7 ps, two 16-period windows from 120 ns; the trim bench an operating point a code, the startup run
+5 ps. The varactor bench is not run by `signoff run` (no row uses it); `make corners` runs it.

@@ -512,3 +512,11 @@ deck where said).
     and its final comparison reads the neighbour toward the target (it read c2 + 1 always, and
     kept tt's code 109 ppm under the target where c2 − 1 lay 96 ppm over it). With codes 337/16,
     193/20, 542/17: see README, Results (accuracy holds at the three corners).
+68. **The run's cost over the budget on this machine (open).** The clean-clone CI run of 8c10796
+    took 152.4 CPU-minutes (budget 150) and 33.3 minutes on 8 cores (30). The circuit is not the
+    cause: one accuracy point of the previous circuit (a scratch copy of 167a031) takes 45.7
+    CPU-seconds on this machine, idle, against 16 on the machine of 6874123, and the new circuit's
+    point costs the same as the old one's here (35.8 against 36.8 s, machine loaded). The three
+    startup runs are 65.5 of the 152.4. Their step stays 5 ps (item 60), where 7 ps failed only on
+    tt's slow tail, which is now gone (startup_tail within 11 ppm at every corner); the step check
+    at 3.5 / 7 ps was not run again in this round (about 3 CPU-hours here).
