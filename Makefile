@@ -8,7 +8,10 @@ JOBS    ?= $(shell nproc)
 BENCHES := startup accuracy trim supply vctrl varactor array ldo
 BLOCKS  := bias lco clock drift
 
-.PHONY: help tools typ corners mismatch drift gmid opstart trim-standin test pytest signoff clean
+# every sign-off configuration in signoff/ (the locked limits file is included, not run)
+RUNS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: help tools typ corners mismatch drift gmid opstart trim-standin pex layout test pytest signoff clean
 
 help:
 	@echo "make typ        the startup bench at tt: output frequency, VDD33 current, settle time"
@@ -18,7 +21,9 @@ help:
 	@echo "make drift      the native drift apportioned (drift_parts) and the varactor branch's Q at"
 	@echo "                five temperatures, each corner, and the README's tables from them"
 	@echo "make gmid       gm/ID tables of the kit's devices into build/gmid"
-	@echo "make test       pytest of the scripts, then the whole sign-off run"
+	@echo "make layout     draw core and tank (layout/draw_core.py, GDS in build/layout), check DRC"
+	@echo "                and LVS in Magic, KLayout and netgen, and extract them into build/extracted"
+	@echo "make test       pytest of the scripts, the layout, then every sign-off configuration"
 	@echo "make opstart    rewrite the frequency benches' operating-point start values (after a cell changes)"
 	@echo "make trim-standin  rewrite trim/codes.spice from transistor runs (stand-in for make trim)"
 
@@ -28,21 +33,21 @@ tools:
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH: it runs every bench"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH: the project's sign-off tool is needed"; exit 1; }
 
-typ: tools
+typ: pex
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt
 
 # each bench and corner into its own folder (a sim empties its --out first), its printed
 # figures and rows into build/corners/BENCH-CORNER.txt
-corners: tools
+corners: pex
 	@mkdir -p build/corners
 	@set -e; for b in $(BENCHES); do for c in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c -j $(JOBS) --out build/signoff/corners/$$b-$$c \
 	    | tee build/corners/$$b-$$c.txt; done; done
 	@set -e; for b in $(BLOCKS); do for c in $(CORNERS); do \
-	  $(SIGNOFF) sim signoff/blocks.toml $$b --corner $$c -j $(JOBS) --out build/signoff/corners/$$b-$$c \
+	  $(SIGNOFF) sim benches/blocks.toml $$b --corner $$c -j $(JOBS) --out build/signoff/corners/$$b-$$c \
 	    | tee build/corners/$$b-$$c.txt; done; done
 
-mismatch: tools
+mismatch: pex
 	@mkdir -p build/corners
 	$(SIGNOFF) sim $(CONFIG) vctrl --corner tt --samples 20 -j $(JOBS) --out build/signoff/mismatch \
 	  | tee build/corners/mismatch-vctrl-tt.txt
@@ -51,12 +56,12 @@ mismatch: tools
 # the drift apportioned (review D2): drift_parts, branch_q and the accuracy bench at 3.3 V at five
 # temperatures, each corner into its own folder; freq.py drift_table prints the README's tables
 DRIFT_T := -40,0,27,85,105
-drift: tools
+drift: pex
 	@mkdir -p build/drift
 	@set -e; for c in $(CORNERS); do \
-	  $(SIGNOFF) sim signoff/blocks.toml drift_parts --corner $$c --at temp=$(DRIFT_T) -j $(JOBS) \
+	  $(SIGNOFF) sim benches/blocks.toml drift_parts --corner $$c --at temp=$(DRIFT_T) -j $(JOBS) \
 	    --out build/drift/drift_parts-$$c > build/drift/drift_parts-$$c.txt; \
-	  $(SIGNOFF) sim signoff/blocks.toml branch_q --corner $$c --at temp=$(DRIFT_T) -j $(JOBS) \
+	  $(SIGNOFF) sim benches/blocks.toml branch_q --corner $$c --at temp=$(DRIFT_T) -j $(JOBS) \
 	    --out build/drift/branch_q-$$c > build/drift/branch_q-$$c.txt; \
 	  $(SIGNOFF) sim $(CONFIG) accuracy --corner $$c --at temp=$(DRIFT_T) --at vdd=3.3 -j $(JOBS) \
 	    --out build/drift/accuracy-$$c > build/drift/accuracy-$$c.txt; done
@@ -65,17 +70,29 @@ drift: tools
 gmid: tools
 	$(PYTHON) gmid/sweep.py
 
-opstart: tools
+opstart: pex
 	$(PYTHON) benches/opstart.py
 
-trim-standin: tools
+trim-standin: pex
 	$(PYTHON) trim/standin.py
 
-pytest:
-	$(PYTHON) -m pytest -q tests
+# the drawn cells: GDS (build/layout), Magic's extraction (build/extracted, by the extraction-only
+# configuration layout/extract.toml), and the netlists that signoff simulates, parallel fingers
+# merged (build/pex); `make layout` then runs signoff's drawn checks on each cell's configuration
+DRAWN := core tank
+pex: tools
+	$(PYTHON) layout/draw_core.py $(DRAWN)
+	$(SIGNOFF) extract layout/extract.toml $(DRAWN)
+	@mkdir -p build/pex
+	@set -e; for c in $(DRAWN); do \
+	  $(PYTHON) layout/merge_parallel.py build/extracted/$$c.spice build/pex/$$c.spice; done
 
-signoff: tools
-	$(SIGNOFF) run $(CONFIG)
+layout: pex
+	@set -e; for c in $(DRAWN); do $(SIGNOFF) run signoff/$$c.toml --only drc,lvs,pex; done
+
+# each configuration runs whatever the others give; the target fails if any run failed
+signoff: pex
+	@rc=0; for c in $(RUNS); do $(SIGNOFF) run $$c || rc=1; done; exit $$rc
 
 test: pytest signoff
 

@@ -12,18 +12,23 @@ TEXLO accuracy bench: tank frequency at the die's trimmed codes
 * reference current, vctrl, vg, va and vg - vctrl (the varactor's bias), VDD18, and the tail
 * headroom: the least Vds - Vdsat over the measured cycles of the tail MT (review C4: the least
 * over a cycle, not the mean; the core has no tail cascode since the pairs were resized, so MT's
-* drain is the pairs' source ns). The device probes need the schematic core: once the core is
-* drawn, headroom is read from its labelled nets.
+* drain is the pairs' source ns). The core is the drawn cell, extracted, whose devices signoff
+* renumbers: MT's Vdsat is read on a replica of one of its fingers (w 6.4 l 0.5, the same device
+* and size) held by unit VCVSs at MT's own gate (ib_core) and drain (the core's net ns), source
+* and body at 0 V, as MT's are; the replica draws its current from its sources and loads nothing.
 .include $ROOT/trim/codes.spice
 .include $ROOT/benches/macro800.inc
 .include $ROOT/benches/codes.inc
+Ermg mrg 0 ib_core 0 1
+Ermd mrd 0 xlco.xcore.ns 0 1
+XMTr mrd mrg 0 0 sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
 .control
 option method=trap
 set wr_singlescale
 let tw0 = 120e-9
 let tw1 = 163e-9
 echo "$&tstep" > tstep.txt
-save tankp tankn vctrl vg va vdd18 i(vmlco) i(vmib) xlco.xcore.ns @m.xlco.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+save tankp tankn vctrl vg va vdd18 i(vmlco) i(vmib) xlco.xcore.ns @m.xmtr.msky130_fd_pr__nfet_01v8[vdsat]
 tran $&tstep $&tw1 $&tw0 $&tstep
 wrdata tank_acc.txt v(tankp)-v(tankn) v(tankp)+v(tankn)
 meas tran ilco avg i(vmlco) from=$&tw0 to=$&tw1
@@ -32,7 +37,7 @@ meas tran vgg avg v(vg) from=$&tw0 to=$&tw1
 meas tran vaa avg v(va) from=$&tw0 to=$&tw1
 meas tran v18 avg v(vdd18) from=$&tw0 to=$&tw1
 meas tran ibc avg i(vmib) from=$&tw0 to=$&tw1
-let dmt = v(xlco.xcore.ns) - @m.xlco.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let dmt = v(xlco.xcore.ns) - @m.xmtr.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran hmt min dmt from=$&tw0 to=$&tw1
 let headroom_mv = hmt*1e3
 let ilco_ma = ilco*1e3

@@ -68,7 +68,9 @@ def slope_nodesets():
 
 
 def deck(header, start=()):
-    fixture = standin.inline(os.path.join(ROOT, "benches/macro800.inc"), skip=("opstart",))
+    cells, skip = standin.cell_netlists()
+    fixture = cells + "\n" + standin.inline(os.path.join(ROOT, "benches/macro800.inc"),
+                                            skip=("opstart",) + skip)
     fixture += "\n" + standin.inline(os.path.join(ROOT, "benches/codes.inc"))
     codes = open(os.path.join(ROOT, "trim/codes.spice")).read()
     return "\n".join([

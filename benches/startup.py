@@ -151,7 +151,7 @@ def main():
                  "steady-state reading, so no tail_ppm")
     import standin  # noqa: E402  (only here: it reads the kit and runs ngspice)
     fss = standin.steady_frequency(env[0], float(env[1]), float(env[2]),
-                                   os.path.join(d, "steady")) / 32
+                                   os.path.join(d, "steady"), os.path.join(d, "cells.spice")) / 32
     print(f"fss_mhz = {fss / 1e6:.6g}")
     print(f"tail_ppm = {(fout - fss) / fss * 1e6:.6g}")
 

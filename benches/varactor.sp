@@ -1,13 +1,18 @@
-* TEXLO varactor bench: AC of one side's varactor branch (tank_var of spice/tank.spice: MIM, cap_var_lvt,
-* gate resistor) against Vgw = vg - vctrl at the corner, and the bias point that the vctrl block sets.
-* The branch's tank node carries a 1 V AC source at 800 MHz; the well sits at 0.9 V and the gate
-* resistor's end at 0.9 V + Vgw, Vgw from -0.4 to +1.0 V in 10 mV steps (one op + one AC point each).
-* C = -Im(I)/(w*V) seen from the tank node (fF); dC/dV by central differences. The bias point is
-* the vctrl block's vg - Vmid, with the bias block on the ldo's rail from the corner's {vdd}: vctrl
-* crosses Vmid at 27 C (pivot), so vg - Vmid is the bias at 27 C; Vmid is read on va, the block's
-* Vmid follower, at the corner's own temperature (vg and va do not move with the slope code).
-* Prints c_ff and dcdv_ff_per_v at the bias point, vgw_centre_v (where dC/dV peaks, parabola
-* through the three highest points), vgw_bias_v and bias_off_centre_v (bias less centre).
+* TEXLO varactor bench: the varactor branch's C-V against Vgw = vg - vctrl at the corner, read on the
+* whole tank (spice/tank.spice, the drawn cell extracted: its branch is no cell of its own), and the
+* bias point that the vctrl block sets.
+* The tank at frequency code 0 with tankp under a 1 V AC source at 800 MHz and tankn held (AC
+* ground), both at 0.9 V DC; the wells (vctrl) and va at 0.9 V and the gate resistors' end (vg) at
+* 0.9 V + Vgw, Vgw from -0.4 to +1.0 V in 10 mV steps (one op + one AC point each).
+* C = -Im(I)/(w*V) seen from tankp (fF): the p side's varactor branch and the rest of the tank from
+* tankp to its AC ground (array, fixed MIM, wiring), which Vgw does not move; so dC/dV (central
+* differences) is the branch's own. The bias point is the vctrl block's vg - Vmid, with the bias
+* block on the ldo's rail from the corner's {vdd}: vctrl crosses Vmid at 27 C (pivot), so vg - Vmid
+* is the bias at 27 C; Vmid is read on va, the block's Vmid follower, at the corner's own
+* temperature (vg and va do not move with the slope code).
+* Prints c_tankp_ff (C seen from tankp, branch and rest) and dcdv_ff_per_v at the bias point,
+* vgw_centre_v (where dC/dV peaks, parabola through the three highest points), vgw_bias_v and
+* bias_off_centre_v (bias less centre).
 .include ../spice/ldo.spice
 .include ../spice/bias.spice
 .include ../spice/vctrl.spice
@@ -23,11 +28,14 @@ xv vdd18 0 ibv sc4 0 0 0 0 vctrl vg va vctrl
 vs4 sc4 0 {vdd18}
 cvl vctrl 0 3p
 cvg vg 0 3p
-* the branch
+* the tank: code 0, tankp driven, tankn held
 vw bw 0 0.9
 vgb bg 0 0.9
+vaa ba 0 0.9
 vt bt 0 0.9 ac 1
-xbr bt bw bg 0 tank_var
+vtn btn 0 0.9
+vk0 bk 0 0
+xt vdd18 0 bt btn bw bg ba bk bk bk bk bk bk bk bk bk bk tank
 .nodeset v(vdd18)=1.8 v(vctrl)=0.9 v(vg)=1.15 v(va)=0.9
 
 .control
@@ -79,10 +87,10 @@ let vgw_bias_v = vgwb
 * linear interpolation at the bias point
 let kb = floor((vgw_bias_v + 0.4)/0.01)
 let fr = (vgw_bias_v + 0.4)/0.01 - kb
-let c_ff = cc[kb] + fr*(cc[kb+1] - cc[kb])
+let c_tankp_ff = cc[kb] + fr*(cc[kb+1] - cc[kb])
 let dcdv_ff_per_v = dd[kb] + fr*(dd[kb+1] - dd[kb])
 let bias_off_centre_v = vgw_bias_v - vgw_centre_v
-echo "c_ff = $&c_ff"
+echo "c_tankp_ff = $&c_tankp_ff"
 echo "dcdv_ff_per_v = $&dcdv_ff_per_v"
 echo "vgw_centre_v = $&vgw_centre_v"
 echo "vgw_bias_v = $&vgw_bias_v"

@@ -23,37 +23,40 @@
 * codes). The mirror's ratio then carries MT's channel-length modulation: Vds(M1) = VGS ~0.72 V
 * against Vds(MT) = ns ~0.3-0.6 V, a few % low, and ns moves with the temperature; both are part
 * of the tail's measured temperature slope, which the compensation takes with the rest.
-* Device junctions (ad as pd ps) as drawn: finger width Wf = W/nf, 0.29 um diffusions,
-* drains on the inner strips (ad = int((nf+1)/2)*Wf*0.29, as = int((nf+2)/2)*Wf*0.29, pd/ps
-* the matching perimeters 2*(Wf + 0.29) a strip).
+* Drawn in layout/draw_core.py (cell core): the tail in three rows of 28 MT fingers (two blocks
+* a row, vss dummies at the block ends), M1 the middle row's centre finger; the NMOS pair one row
+* aabbbbaa x 5 and the PMOS pair one row abbaabbaab | baabbaabba (both common centroid), with
+* dummies as islands at the row ends (vss; vdd18 in the PMOS's ntap ring); a ptap ring round
+* the NMOS devices; tankp and tankn as mirrored met3+met4 straps to ports on met4 at the top.
+* Device junctions (ad as pd ps) as drawn: finger width Wf = W/nf, 0.29 um strips, 2*(Wf + 0.29)
+* of perimeter a strip, a strip shared by two fingers split between them: NMOS pair drains on
+* 10 inner strips each, 21 shared source strips; PMOS pair drains on 6 strips each (the row's
+* and the blocks' ends), 10 shared source strips; MT drains on 42 strips, sources on 42; M1's
+* drain the end strip of its block.
 * Ports: vdd18 vss ib_core tankp tankn
 .subckt core vdd18 vss ib_core tankp tankn
 * --- tail reference: ib_core into the diode M1, the tail's finger at the tail's density.
 * M1: gm/ID 15 at L 0.5 (nfet_01v8 table): 3.13 uA/um -> 20 uA in W 6.4 (one finger, the
 * tail's finger width); Vdsat ~0.07-0.16 V over -40..105 C.
-XM1 ib_core ib_core vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+XM1 ib_core ib_core vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 nf=1 ad=1.856 as=0.928 pd=13.38 ps=6.69
 * --- tail: 84 fingers of M1 = 1.68 mA at equal Vds (1:75 left ss_cold's start-up margin at
 * 1.83 at 105 C; 1:84 with the wider NMOS pair gives >= 2).
 * MT: 84 x (6.4/0.5) fingers, same density as M1: gm/ID 15 at L 0.5, 3.13 uA/um.
-XMT ns ib_core vss vss sky130_fd_pr__nfet_01v8 w=537.6 l=0.5 nf=84 ad=77.95 as=79.81 pd=561.96 ps=575.34
+XMT ns ib_core vss vss sky130_fd_pr__nfet_01v8 w=537.6 l=0.5 nf=84 ad=77.95 as=77.95 pd=561.96 ps=561.96
 * --- NMOS cross-coupled pair, halves as separate instances (they draw apart)
 * gm/ID 12 at L 0.15 (nfet_01v8_lvt table): 25.2 uA/um -> 0.84 mA (DC, each) in W 33;
 * W 100 (8.4 uA/um, gm/ID ~17): the start-up margin at ss_cold, 105 C (coil loss highest,
 * tail lowest for its temperature) rose 1.83 -> 2.08 from W 60 to 120 at the same current;
 * the lower VGS also lifts ns (the tail's headroom). Costs ~60 fF a side against W 60 (the
 * frequency falls ~0.5 %), little of the drift (above). 20 fingers of 5 um.
-XMN1 tankp tankn ns vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-XMN2 tankn tankp ns vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+XMN1 tankp tankn ns vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.225 pd=105.8 ps=111.09
+XMN2 tankn tankp ns vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.225 pd=105.8 ps=111.09
 * --- PMOS cross-coupled pair (lvt: standard pfet_01v8 needs VSG ~1.1 V at L >= 0.25)
 * W 48 at L 0.35 (pfet_01v8_lvt table: ~17 uA/um at 0.8 mA, gm/ID ~4.5, strong inversion,
 * VSG ~0.75 V): the least gate that keeps the start-up margin >= 2 at ss_cold, 105 C (2.09
 * with the real bias, ideal rail, die's codes, scratch drift-bench run; 2.43 at W 160; W 32 gave
 * 1.96). The tank's common mode falls to about 0.97-1.15 V (1.13-1.25 V at W 160).
 * 10 fingers of 4.8 um.
-XMP1 tankp tankn vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=10 ad=6.96 as=8.352 pd=50.9 ps=61.08
-XMP2 tankn tankp vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=10 ad=6.96 as=8.352 pd=50.9 ps=61.08
-* --- schematic wire load: tank routes from the pairs to the coil and the array, about
-* 150 um of wide top metal each at ~0.13 fF/um -> 20 fF a node (goes once drawn).
-Cwp tankp vss 20f
-Cwn tankn vss 20f
+XMP1 tankp tankn vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=10 ad=8.352 as=6.96 pd=61.08 ps=50.9
+XMP2 tankn tankp vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=10 ad=8.352 as=6.96 pd=61.08 ps=50.9
 .ends core

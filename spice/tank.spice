@@ -1,7 +1,7 @@
 * tank: TEXLO tank capacitance between tankp and tankn (differential), 10-bit trim array.
 * Code 0 = least capacitance (highest frequency). All capacitors are cap_mim_m3_1 or
 * accumulation-mode MOS varactors (cap_var_lvt); 01v8 MOS only as switches and drivers.
-*   fc9..fc5  coarse, binary: 16/8/4/2/1 unit cells. A unit cell is 10 copies a side of ONE
+*   fc9..fc5  coarse, binary: 16/8/4/2/1 unit cells. A unit cell is 12 copies a side of ONE
 *             MIM geometry (2.18 x 2.18 um: 2 fF/um2 x 2.33^2 = 10.86 fF), each a separate
 *             instance, in series with an NMOS switch between the two sides.
 *   fc4..fc0  fine, binary: 16/8/4/2/1 fine cells a side. A fine cell is ONE MIM unit (the same
@@ -39,8 +39,9 @@
 * instances (independent mismatch draws).
 * Ports: vdd18 vss tankp tankn vctrl vg va fc9 fc8 fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0
 *
-* --- coarse unit cell: 10 MIM units a side, tankp -> a, tankn -> b (c0, the bottom plate, on
-* --- the tank node, so its extracted substrate capacitance loads the tank, not the switch node)
+* --- coarse unit cell: 12 MIM units a side (10 until the drawn tank: docs/failures.md, item 75), tankp -> a, tankn -> b (c0, the top plate: capm,
+* --- via3 to met4, on the tank node; the met3 bottom plate, with its extracted substrate
+* --- capacitance, on the switch node a / b, as drawn in layout/draw_core.py)
 .subckt tank_cu tankp tankn a b
 XCp0 tankp a sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XCp1 tankp a sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
@@ -52,6 +53,8 @@ XCp6 tankp a sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XCp7 tankp a sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XCp8 tankp a sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XCp9 tankp a sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
+XCp10 tankp a sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
+XCp11 tankp a sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XCn0 tankn b sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XCn1 tankn b sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XCn2 tankn b sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
@@ -62,10 +65,13 @@ XCn6 tankn b sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XCn7 tankn b sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XCn8 tankn b sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 XCn9 tankn b sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
+XCn10 tankn b sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
+XCn11 tankn b sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.18
 .ends tank_cu
 *
 .subckt tank vdd18 vss tankp tankn vctrl vg va fc9 fc8 fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0
-* --- fine bits. Cell: MIM unit tank -> f (bridge), cap_var_lvt gate f, n-well w (bit's inverter
+* --- fine bits. Cell: MIM unit tank -> f (bridge; top plate on the tank node, met3 bottom plate
+* --- on f), cap_var_lvt gate f, n-well w (bit's inverter
 * --- output: 1.8 V when the bit is 0 = depletion, least C), substrate vss. The p and n halves share
 * --- the well, a differential virtual ground, so the minimum inverter does not load the tank.
 * --- cap_var_lvt w 6.83 l 1.0: about 58 fF accumulated / 7.9 fF depleted (model card).
@@ -173,7 +179,11 @@ XRf4n f4n va vss sky130_fd_pr__res_high_po w=0.35 l=352 m=16
 * ---   its drain junctions, about 4 fF a side, are most of the off-state residue);
 * --- pull-downs nfet_01v8 w 0.5 to vss (DC level 0 V when on, switch VGS = 1.8 V);
 * --- off-state pulls: res_high_po 0.35 x 215 um (~200 kOhm; 20 ns with the node's 110 fF, loss
-* ---   < 1 % of the tank's) then pfet_01v8_lvt w 1.0 l 0.35 (gate = bit: on when off) to vg.
+* ---   < 1 % of the tank's) then pfet_01v8_lvt w 1.0 l 0.35 (gate = bit: on when off) to va.
+* --- Drawn (layout/draw_core.py, coarse_slices) as 31 identical slices, each one tank_cu with
+* --- its own XMs, XMd, XRu and XMu; a bit's slices stand side by side and its nets run in strips
+* --- that every slice draws, so each bit's switch-node wiring grows with its unit count (the
+* --- extracted a_k / b_k wiring a unit cell is equal across bits 5..9 within 0.05 fF).
 * coarse bit 5: 1 unit cell(s)
 XU5_0 tankp tankn a5 b5 tank_cu
 XMs5 a5 fc5 b5 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
@@ -248,14 +258,17 @@ XMu9b u9b fc9 va vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.
 * --- varactor branch (C2): one tank_var (below) a side; wells on vctrl, gates on vg.
 Xvbp tankp vctrl vg vss tank_var
 Xvbn tankn vctrl vg vss tank_var
-* --- fixed MIM: two plates in antiparallel (each bottom plate on one tank node, for symmetry),
+* --- fixed MIM: two plates in antiparallel (XCf0's top plate on tankp, XCf1's on tankn, each
+* --- bottom plate on the other tank node, for symmetry),
 * --- 2 x 2 fF/um2 x 23.97^2 = 2 x 1.149 pF: the first circuit's 2 x 1.350 pF less the varactor
 * --- branch's growth at its new bias (+0.60 pF differential at Vgw = +0.25 V, tt), plus 55 fF
 * --- (1.4 % of the tank) for the trim range at ff_hot, 105 C (review C5), plus 0.14 pF
 * --- differential for the gate the resized PMOS pair no longer puts on the tank (the tank rose
 * --- 1.8 % at the die's code at tt; with it the stand-in's codes stay near the array's middle).
-XCf0 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=23.82 l=23.82
-XCf1 tankn tankp sky130_fd_pr__cap_mim_m3_1 w=23.82 l=23.82
+* --- Drawn: 2 x 2 fF/um2 x 19.29^2 = 2 x 0.744 pF: the drawn tank's wiring adds about 0.42 pF
+* --- differential (docs/failures.md, item 73), so the plates shrank from 23.82 um.
+XCf0 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=19.14 l=19.14
+XCf1 tankn tankp sky130_fd_pr__cap_mim_m3_1 w=19.14 l=19.14
 .ends tank
 *
 * --- varactor branch, one side (C2): tank node t -> MIM -> gate node v; cap_var_lvt gate v, n-well
@@ -274,6 +287,9 @@ XCf1 tankn tankp sky130_fd_pr__cap_mim_m3_1 w=23.82 l=23.82
 * --- settling after a charge step, whatever drives vg).
 .subckt tank_var t vctrl vg vss
 XCc t v sky130_fd_pr__cap_mim_m3_1 w=42.56 l=42.56
-XV v vctrl vss sky130_fd_pr__cap_var_lvt w=5.0 l=0.5 vm=188
+* 188 drawn fingers; each finger carries the model's fixed gate and well capacitance (about
+* 0.15 fF each), so against the one-device vm form C is +0.67 / +1.6 / +0.36 % and dC/dV
+* -0.92 / -1.0 / -0.80 % at tt / ss_cold / ff_hot (varactor bench, branch alone, signoff sim runs).
+XV v vctrl vss sky130_fd_pr__cap_var_lvt w=5.0 l=0.5 m=188
 XR v vg vss sky130_fd_pr__res_high_po w=4 l=15
 .ends tank_var

@@ -50,10 +50,11 @@ from freq import MeasureError, measure  # noqa: E402
 F_TARGET = 800e6
 # The 27 C target, offset to centre the residual over -40..105 C (architecture, Trim, model and
 # logic: the model offsets the 27 C target; review R10). One frozen figure for every die: the
-# middle of the typical (tt) die's residual when trimmed to 800 MHz, -198.8..+938.4 ppm at 3.6 V
-# over the row's six temperatures (accuracy bench, signoff sim run of the circuit of the issue
-# "The compensation holds over process", codes 336/16; README, Trim).
-T27_OFFSET_PPM = -369.8
+# middle of the typical (tt) die's residual when trimmed to 800 MHz, -54.5..+766.6 ppm over the
+# row's six temperatures at 2.7 and 3.6 V (accuracy bench, signoff sim run on the drawn core and
+# tank of the issue "The drawn core", codes 272/17 from this script with the offset at 0; README,
+# Trim). On the schematic it was -369.8 (-198.8..+938.4 at 3.6 V, codes 336/16).
+T27_OFFSET_PPM = -356.0
 F_TRIM = F_TARGET * (1 + T27_OFFSET_PPM * 1e-6)
 SCODE_MID = 16
 SCODE_PROBES = (8, 24)
@@ -110,6 +111,35 @@ def kit_header(corner, pdk_root, seed=None):
     return "\n".join(lines)
 
 
+def cell_netlists(cells_file=None):
+    """The leaf cells as the sign-off run simulates them, and the `.include` paths of the decks
+    that they replace. From `cells_file` when given (a run folder's cells.spice: the netlist that
+    signoff simulated in that run); otherwise each [[cell]] of signoff/texlo.toml: for a cell
+    that has a layout, the netlist that signoff simulates for it (its `extracted` key:
+    build/pex/NAME.spice, which `make layout` writes), else Magic's build/extracted/NAME.spice;
+    its schematic for a cell that has none. A drawn cell with no extracted netlist stops the run:
+    the schematic never stands in for it."""
+    with open(os.path.join(ROOT, "signoff/texlo.toml"), "rb") as f:
+        cfg = tomllib.load(f)
+    skip = tuple(f"$ROOT/{c['schematic']}" for c in cfg["cell"])
+    if cells_file is not None:
+        if not os.path.exists(cells_file):
+            raise SystemExit(f"standin: {cells_file} is missing: no cells to simulate")
+        return open(cells_file).read(), skip
+    parts = []
+    for c in cfg["cell"]:
+        if c.get("layout"):
+            path = os.path.join(ROOT, c.get("extracted")
+                                or os.path.join("build/extracted", c["name"] + ".spice"))
+            if not os.path.exists(path):
+                raise SystemExit(f"standin: {path} is missing: the cell {c['name']} is drawn; "
+                                 "run `make layout` (it extracts the drawn cells) first")
+        else:
+            path = os.path.join(ROOT, c["schematic"])
+        parts.append(f"* {c['name']}: {os.path.relpath(path, ROOT)}\n" + open(path).read())
+    return "\n".join(parts), skip
+
+
 def inline(path, skip=()):
     """A fixture's text with its `.include $ROOT/...` lines replaced by the files they name, as
     signoff flattens a deck (ngspice itself does not read $ROOT); includes whose path holds one
@@ -138,10 +168,12 @@ def spiceinit(pdk_root):
     return "\n".join(["set num_threads=1"] + lines) + "\n"
 
 
-def deck(corner, header, temp, vdd, fcode=None, scode=None):
+def deck(corner, header, temp, vdd, fcode=None, scode=None, cells_file=None):
     """The accuracy bench's circuit (benches/macro800.inc and the code drivers) at one point, with
-    the codes given, or with the die's trimmed codes (trim/codes.spice) when fcode is None."""
-    fixture = inline(os.path.join(ROOT, "benches/macro800.inc"))
+    the codes given, or with the die's trimmed codes (trim/codes.spice) when fcode is None; the
+    leaf cells as cell_netlists() gives them (extracted where drawn)."""
+    cells, skip = cell_netlists(cells_file)
+    fixture = cells + "\n" + inline(os.path.join(ROOT, "benches/macro800.inc"), skip)
     codes = inline(os.path.join(ROOT, "benches/codes.inc"))
     p = corner["params"]
     if fcode is None:
@@ -175,17 +207,18 @@ def run_deck(run, text):
         raise SystemExit(f"standin: ngspice failed in {run} (see run.log)")
 
 
-def steady_frequency(corner_name, temp, vdd, run):
+def steady_frequency(corner_name, temp, vdd, run, cells_file):
     """The tank frequency (Hz) of the die of corner `corner_name` at its trimmed codes, read as
     the accuracy bench reads it (the same circuit, operating point, kick, windows and step
-    correction), in the folder `run`. For the startup bench's post script: the steady state
-    that the start-up must reach."""
+    correction), in the folder `run`, on the cells of `cells_file` (the startup run's own
+    cells.spice). For the startup bench's post script: the steady state that the start-up must
+    reach."""
     pdk = os.environ.get("PDK_ROOT") or sys.exit("standin: PDK_ROOT is not set")
     byname = {c["name"]: c for c in corners().values()}
     if corner_name not in byname:
         raise SystemExit(f"standin: no corner {corner_name} in signoff/texlo.limits.toml")
     c = byname[corner_name]
-    run_deck(run, deck(c, kit_header(c, pdk), temp, vdd))
+    run_deck(run, deck(c, kit_header(c, pdk), temp, vdd, cells_file=cells_file))
     try:
         return measure(os.path.join(run, "tank_acc.txt"), agree_ppm=READ_AGREE_PPM)["f"]
     except MeasureError as e:

@@ -26,7 +26,7 @@ driven by a PTAT/CTAT voltage v_ctrl(T) whose slope a 5-bit code sets.
 
 ## Results
 
-Figures of the clean-clone CI run of 8c10796 (`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh
+Figures of the clean-clone CI run of 8c10796, on schematic netlists (the drawn core's figures: The drawn core) (`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh
 clone with the shared folder beside it, nothing else running, 8 cores: SIGNOFF OPEN, 21 of 26
 spec items passed, every failing row on the pending list, both planted faults caught; Run times),
 each frequency corrected for the integration step (How a frequency is measured). The `signoff sim`
@@ -85,27 +85,75 @@ trimmed by the stand-in from their own readings, accuracy at 3.3 V): fcode/scode
 current: 3.41 mA at tt (limit 5 mA, judged at tt), 4.72 mA at ff_hot; the vctrl block draws
 about 1.14 mA and the ldo 0.45 mA, over the architecture's block budgets (0.12 and 0.05 mA).
 
+## The drawn core
+
+`make layout` draws the cells core and tank with layout/draw_core.py (gdstk), checks them in
+signoff/core.toml and signoff/tank.toml (Magic and KLayout DRC, Magic extraction and netgen LVS,
+capacitance extraction), and writes the netlists that every bench now simulates (build/pex:
+Magic's extraction, parallel fingers merged by layout/merge_parallel.py). Pictures:
+docs/layout_core.png, docs/layout_tank.png (`$PYTHON_EXE layout/plot.py`).
+
+- core (29.67 × 44.01 µm, 1305.8 µm²): the NMOS pair in one row `aabbbbaa` × 5 and the PMOS pair
+  `abbaabbaab | baabbaabba` (exact common centroids, dummies at the ends), the tail MT in three
+  rows of fingers with M1 in the middle finger and dummies, a p-tap ring round the NMOS devices
+  and an n-tap ring round the PMOS well, tankp / tankn as mirrored met3+met4 straps to ports on
+  met4. Wiring 320 fF, 52 fF on each tank node (the schematic's stand-in was 20 fF).
+- tank (191,180 µm²): the fine bits' MIM units in columns mirrored about the axis above the fine
+  bank (one n-well per bit, p and n varactors mirrored, the bridge resistors' parallel chains
+  with their joints tied); the coarse bits as 31 identical slices, each a unit cell of 12 MIM
+  units a side with its own switch, pull-downs, poly and PMOS pulls below its two columns, a
+  bit's slices side by side so that its switch-node wiring grows with its weight (22.8 fF a
+  cell on every bit within 0.05 fF); the fixed MIMs (19.14 µm, re-centred for the wiring) and
+  the two varactor branches (188 fingers each) beside them; dummy MIMs round the arrays tied to
+  vss, a p-tap guard ring. Blocks other than core and tank are not drawn.
+- DRC: core clean in both decks; tank clean in KLayout's deck, and in Magic's full rules but
+  for licon.16 on every varactor gate, which the kit's rule gives any cap_var_lvt (a 'tool:' row;
+  tests/test_layout_drc.py stands in). LVS matches both cells. Planted layout fault:
+  tests/faults/core_m1_drain_open.patch (M1's diode link left out) fails the core's LVS.
+- One row on each block alone: core_gneg (core_g bench: 15.6 / 17.1 / 13.4 mS at tt / ss_cold /
+  ff_hot, at least 4.5) and tank_span (tank_c bench: C(1023)/C(0) 1.552 / 1.682 / 1.456, at least
+  1.128) (`signoff run` of core.toml and tank.toml on this tree).
+- What moved (docs/failures.md, items 69–78): the wiring moved the centre 5.5 % down (fixed MIM
+  re-centred); the routed switch nodes broke the binary weights (the slices); the coarse unit cell
+  went from 10 to 12 units; the stand-in's frozen 27 °C offset is −356.0 ppm (was −369.8) and the
+  dies' codes are 274/17, 192/21, 386/17. On the drawn tank the trim bench's carries hold at tt
+  and ss_cold and miss at ff_hot (414 ppm at 31→32; pending), and the array bench's AC unit_lsb
+  no longer reads the oscillator's (R6 rows pending). Scratch accuracy points with the new codes
+  (`signoff sim`): tt +352.7 / −162.4 ppm at −40 / 105 °C, 3.6 V; ss_cold −624.6 / −305.3 /
+  −389.2 at −40 / 27 / 105 °C, 2.7 V; ff_hot +880.0 / −243.9 at −40 / 105 °C, 3.6 V. The whole
+  row set of this tree comes from the clean-clone CI run named in the closing note of the issue;
+  the Results table below is still the schematic run of 8c10796.
+
 ## Set-up
 
 ```
 make typ     # the startup bench at tt: output frequency, VDD33 current, settle time
-make test    # pytest of the scripts, then the whole sign-off run (signoff run signoff/texlo.toml)
+make layout  # draw core and tank, DRC and LVS in Magic, KLayout and netgen, extract them
+make test    # pytest, the drawn cells, then every sign-off configuration in signoff/
 ```
 
 Other targets: `make corners` (every bench at tt, ss_cold, ff_hot, and the block benches),
 `make mismatch` (the vctrl bench, 20 fixed-seed samples, then three fixed-seed tt dies trimmed by the stand-in and read at six temperatures), `make drift` (the native drift apportioned at each corner and the tables of README, Native drift, apportioned), `make gmid` (gm/ID tables into
 build/gmid), `make opstart` (rewrites the frequency benches' operating-point start values after a
-cell changes), `make trim-standin` (rewrites trim/codes.spice from transistor runs). Each target
-stops with a message naming PDK_ROOT, ngspice or signoff when one is missing.
+cell changes), `make trim-standin` (rewrites trim/codes.spice from transistor runs), `make pex`
+(the drawn cells' GDS and the extracted netlists that every bench simulates, which the simulating
+targets make first). Each target stops with a message naming PDK_ROOT, ngspice or signoff when one
+is missing. The layout needs Magic, netgen and KLayout (through signoff) and the gdstk module
+(`.ci/run` installs what is missing); the PNGs in docs/ come from `$PYTHON_EXE layout/plot.py`,
+a Python with the klayout module.
 
 The project needs **signoff**, its sign-off tool (on PATH; `signoff help`). `make test` ends with its
 verdict line; **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that everything that failed is
 on the pending list, signoff/pending, which CI prints; it is not a sign-off. The limits are the
 specification's, in the locked signoff/texlo.limits.toml; the project's own rows (the design review's
-guards) are in signoff/texlo.toml. Block benches for design work (bias, lco, clock, drift) are in
-signoff/blocks.toml, run by `signoff sim signoff/blocks.toml BENCH --corner C`; no row rests on them.
-blocks.toml has no rows, so `.ci/run` does not run it (a run of it would check nothing; `make
-corners` runs its benches); every configuration with rows, signoff/texlo.toml, runs in CI.
+guards) are in signoff/texlo.toml. The drawn cells have a configuration each, signoff/core.toml and
+signoff/tank.toml (kind analog: Magic and KLayout DRC, netgen LVS, capacitance extraction, a planted
+layout fault, and one row on the block alone); `make test` and CI run every configuration in
+signoff/. Block benches for design work (bias, lco, clock, drift, drift_parts, branch_q) are in
+benches/blocks.toml, run by `signoff sim benches/blocks.toml BENCH --corner C`; no row rests on
+them, and they simulate the schematics (the drift and branch benches take the varactor branch
+alone, which the drawn tank has no cell for). layout/extract.toml only extracts the drawn cells for
+`make pex`.
 
 ## How a frequency is measured
 
@@ -153,13 +201,13 @@ startup.py corrects every output period (32 tank periods) the same way. A longer
 against the step halved: 7 against 3.5 ps and 10 against 5 ps kept settle_us within 0.025 µs at
 every corner, but the last 20 periods' frequency at tt moved 58 and 30 ppm, over the 20 ppm of the
 check (the output at tt still climbs about 1500 ppm a microsecond at the run's end, review D3;
-docs/failures.md, item 60). The lco block bench (signoff/blocks.toml) measures inside ngspice at
+docs/failures.md, item 60). The lco block bench (benches/blocks.toml) measures inside ngspice at
 3.5 ps with 32-period windows and no correction (about −26 ppm); no row rests on it.
 
 ## Native drift, apportioned
 
 Review D2. Runs (`make drift` on this circuit: schematic netlists, die codes, vctrl, vg and va
-held at the vctrl block's 27 °C values): `signoff sim signoff/blocks.toml drift_parts --corner C
+held at the vctrl block's 27 °C values): `signoff sim benches/blocks.toml drift_parts --corner C
 --at temp=-40,0,27,85,105` at tt, ss_cold and ff_hot (benches/drift_parts.sp, one deck a
 temperature; 307–334 CPU-seconds a corner on the first circuit), then `python3 benches/freq.py
 drift_table build/drift` over their folders. Each deck runs two oscillators in one transient, read as every
@@ -233,7 +281,7 @@ held: one branch by AC at the held bias and (b)'s frequency; branch loss: its sh
 passive tank's conductance). With the compensation acting: the accuracy bench at the die's codes
 and 3.3 V (`signoff sim signoff/texlo.toml accuracy --corner C --at temp=-40,0,27,85,105 --at
 vdd=3.3`: frequency error, swing, vg − vctrl over the windows) and the branch's Q at that
-vg − vctrl and temperature, by AC at 800 MHz (`signoff sim signoff/blocks.toml branch_q --corner
+vg − vctrl and temperature, by AC at 800 MHz (`signoff sim benches/blocks.toml branch_q --corner
 C --at temp=-40,0,27,85,105`, benches/branch_q.sp; Q read from its 10 mV grid):
 
 | corner | T (°C) | f (a) (MHz) | f (b) (MHz) | swing (a) (V) | swing (b) (V) | limiter / tail | branch Q, held | branch loss (% of tank) | accuracy (ppm) | swing (V) | vg − vctrl (mV) | branch Q |
@@ -265,12 +313,13 @@ was not won back in this round (review D2).
 | folder | what |
 |---|---|
 | spice/ | one block a file: ldo, bias, vctrl, core, tank, coil, squarer, div32; levels lco and texlo |
-| benches/ | plain ngspice decks (startup, accuracy, trim, supply, vctrl, varactor, array, ldo, and the block benches bias, bias_start, lco, clock, drift, drift_parts, branch_q), the fixtures macro800.inc (ldo + oscillator) and osc800.inc (bias, vctrl, lco, squarer), the code drivers codes.inc, the operating-point start values opstart.inc and opstart_ldo.inc with their generator opstart.py, and the post scripts freq.py and startup.py |
+| benches/ | plain ngspice decks (startup, accuracy, trim, supply, vctrl, varactor, array, ldo; core_g and tank_c for the drawn cells' own rows; and, in blocks.toml, the block benches bias, bias_start, lco, clock, drift, drift_parts, branch_q), the fixtures macro800.inc (ldo + oscillator) and osc800.inc (bias, vctrl, lco, squarer), the code drivers codes.inc, the operating-point start values opstart.inc and opstart_ldo.inc with their generator opstart.py, and the post scripts freq.py and startup.py |
+| layout/ | draw_core.py (gdstk: the cells core and tank), merge_parallel.py (parallel fingers of an extraction as one instance), extract.toml (the extraction-only configuration of `make pex`), plot.py (docs/layout_*.png) |
 | gmid/ | sweep.py: gm/ID tables of nfet_01v8, pfet_01v8, their lvt flavours and g5v0d10v5 |
 | trim/ | codes.spice (the dies' codes) and standin.py, its generator until the model's `make trim` exists |
-| signoff/ | texlo.limits.toml (locked copy), texlo.toml, blocks.toml, pending |
-| tests/ | pytest of the scripts; faults/ holds planted bugs |
-| docs/ | review.md (review findings and their guards), failures.md (design failures) |
+| signoff/ | texlo.limits.toml (locked copy), texlo.toml, core.toml, tank.toml, pending |
+| tests/ | pytest of the scripts and of the tank's Magic DRC (test_layout_drc.py); faults/ holds planted bugs |
+| docs/ | review.md (review findings and their guards), failures.md (design failures), layout_core.png and layout_tank.png |
 
 ## Trim
 

@@ -60,7 +60,7 @@ deck where said).
 11. **Negative rise time** (tr90 < tr10): the 10 % search started at the 50 % crossing and found the
     next period's edge. Fix: start it 2 ns before.
 
-## core, tank, coil (lco bench: `signoff sim signoff/blocks.toml lco --corner C`)
+## core, tank, coil (lco bench: `signoff sim benches/blocks.toml lco --corner C`)
 
 12. **Transient stall from the start at amplitude.** `.ic` at ±A/2 across the tank put V/R of the
     coil (about 160 mA through 5 Ω) into the operating point; the time step collapsed to 1e-16 s.
@@ -520,3 +520,96 @@ deck where said).
     startup runs are 65.5 of the 152.4. Their step stays 5 ps (item 60), where 7 ps failed only on
     tt's slow tail, which is now gone (startup_tail within 11 ppm at every corner); the step check
     at 3.5 / 7 ps was not run again in this round (about 3 CPU-hours here).
+
+## The drawn core (issue "The drawn core")
+
+69. **The core's wiring.** The drawn core (layout/draw_core.py, core) puts 52.6 / 52.1 fF of wiring
+    on tankp / tankn (19.5 to vdd18, 26 to ns, 18.2 between them; most of the coupling is the
+    pairs' own contact-to-gate fringe) where the schematic carried 20 fF a node: one accuracy point
+    (tt, 27 °C, 3.6 V, die 0's codes, tank still the schematic) moved to −3379 ppm. Its first cut
+    put the NMOS pair's dummies on ns: Magic gives a dummy whose source and drain are one net the
+    whole node's junction area (as = 111 µm²), which doubled ns's junction capacitance; the dummies
+    are now islands wholly on vss. The pair's PMOS units sit in an exact common centroid with
+    drains at the block ends, so each tank node has six PMOS drain strips, not five (ad 8.352
+    against 6.96 µm² a side, equal on both sides; spice/core.spice follows the drawing).
+70. **The varactor branch's one-device form could not be drawn.** The schematic's cap_var_lvt w 5
+    l 0.5 vm 188 is one device of 188 fingers; Magic extracts 188 devices of w 5 l 0.5, which
+    netgen does not match to vm (only m multiplies). The schematic now has m = 188, the drawn form:
+    each finger carries the model's fixed gate and well capacitance (about 0.15 fF each), so C is
+    +0.67 / +1.6 / +0.36 % and dC/dV −0.92 / −1.0 / −0.80 % against the vm form at tt / ss_cold /
+    ff_hot (varactor bench on the branch alone, `signoff sim` runs before and after).
+71. **Magic's licon.16 on every varactor gate (tool).** Magic's full rules flag "All taps must be
+    contacted (licon.16)" on the gate of every cap_var_lvt (the 438 gates of the tank), and on a
+    varactor from Magic's own device generator checked alone: the rule takes the varactor's gate
+    area (poly over n+ tap in an n-well) for a tap. KLayout's deck is clean. Not fixable in the
+    drawing; a 'tool:' row in signoff/pending, and tests/test_layout_drc.py stands in (no other
+    Magic error in the tank, every licon.16 box on a varactor gate, every gate flagged).
+72. **The extraction cost three times the schematic's device evaluations.** Magic extracts each
+    finger as a device: the core came out as 160 devices (84 tail fingers), the first tank as 1905
+    (its poly pulls as 3-body chains, each chain's joints its own nets). layout/merge_parallel.py
+    merges devices with the same nets, model and sizes into one with m (exact: a MOS's drain and
+    source exchanged where that makes fingers equal), and res_hpo ties the joints of a group's
+    parallel chains (equal chains: the joints sit at one potential), so the chains merge too:
+    core 160 → 15 devices, tank 1905 → 461 → 149 (now 2129 → 134). One accuracy point (tt, 27 °C,
+    3.6 V), three copies run side by side: 54.2 CPU-s on the extracted core and tank, 47.5 with
+    the tank's wiring capacitors left out, 42.3 with the schematic tank: the wiring (605
+    capacitors, 4.3 pF in all) and the resistor chains' nodes cost the rest.
+73. **The tank's wiring moved the centre 5.5 % down.** With the first drawn tank (helpers B and C:
+    MIM columns mirrored about the axis, their switch nodes routed down to a separate switch bank)
+    die 0's codes read 756.3 MHz (−54636 ppm; accuracy bench, tt, 27 °C, 3.6 V) and the trim
+    bench fmax 810.35 MHz at tt (row ≥ 824): the tank's wiring is about 0.42 pF differential
+    (array bench: code 0 at 3.62 pF against 3.29 on the schematic). The fixed MIM is re-centred,
+    XCf0 / XCf1 23.82 → 19.14 µm (with item 75's 12 units a cell).
+74. **Binary weights broke on the routed switch nodes.** That first tank's carries, trim bench at
+    tt: 178 / −72 / 705 / 1813 / 2669 / 1493 / 107 ppm at 0-1 / 31-32 / 63-64 / 127-128 /
+    255-256 / 511-512 / 1022-1023 (rows 0…300). Cause: the wiring on a_k / b_k did not grow with
+    the bit's weight (a5 81 fF for one unit cell, a9 25 fF a unit cell, from the routes down
+    through the channels), and a unit cell's off-state capacitance is its MIM in series with that
+    node's parasitic. A carry needs bit 9 right within 0.1 % of its weight (about 0.1 fF a cell).
+    Fix (helper D): the coarse bits as 31 identical slices, each one tank_cu with its own switch,
+    pull-downs, poly pulls and PMOS pulls directly under its two MIM columns, a bit's slices side
+    by side, its nets in strips that every slice draws over its pitch: 22.8 fF a cell on every
+    bit, equal within 0.05 fF (extracted). The bits are contiguous in x (no x-centroid; every slice
+    spans the same rows); interleaving them would put different bits' strips side by side in
+    different numbers per bit.
+75. **The coarse unit after extraction (three attempts; ff_hot open).** With the slices the
+    carries all sat at −820…−1050 ppm: the extracted coarse unit was 26.2 fine LSBs in the
+    oscillator where 31…32 is needed (trim bench, tt; the fine LSB grew 25 % with the units'
+    parallel wiring, about 0.85 fF a unit from each tank node to its bottom plate, and the unit
+    lost the routes' same-phase couplings). Trim bench runs of candidates, each at tt / ss_cold /
+    ff_hot (carries 31-32 … 511-512, ppm):
+    - 12 units a side a cell, fine varactors w 6.83 (kept): 76–261 / 99–230 / 274–414 (unit_lsb
+      31.81 / 31.75 / 33.13);
+    - 12 units, fine varactors w 6.0: 56–249 / 184–317 / 199–331;
+    - 11 units, w 8.0: −544…−304 / −804…−534 / −151…−37;
+    - 12 units with a vss shield between slices (the bit-5 slice and bit 9's end slice see other
+      neighbours than the rest), w 6.83 / 6.4 / 6.0: the carries even out within a corner but
+      rise: 262–333 / 288–315 / 431–498, 245–322 / 318–352 / 392–452, 240–321 / 360–404 /
+      361–415.
+    ff_hot reads the unit 1.3 fine LSBs above tt and ss_cold at every point, and the fine
+    varactor's width trades ss_cold against ff_hot (6.83 → 6.0 µm: ss_cold +62…+87 ppm, ff_hot
+    −83), so no single size holds all three corners: kept the point where tt and ss_cold hold and
+    ff_hot misses at the carry 31-32 (pending: trim_step_max at ff_hot).
+76. **The tank-alone unit_lsb no longer reads the oscillator's.** By AC the extracted tank gives
+    unit_lsb 28.86 / 27.99 / 30.46 at tt / ss_cold / ff_hot where the trim bench (the oscillator)
+    gives 31.81 / 31.75 / 33.13 (the kept point of item 75). From the trim bench's frequencies at
+    tt, C(31) − C(0) is 54.0 fF against 60.6 by AC, C(32) − C(0) 55.5 against 56.5: the fine bits
+    act about 11 % weaker in the oscillator. Not the swing: the tank alone driven by sine sources
+    at the oscillator's amplitude (0.75 / 0.55 / 1.19 V between the nodes, fundamental of the
+    current, a scratch copy of the array bench) read 28.866 / 27.998 / 30.467, as AC. Cause not
+    found in this round. The own rows unit_lsb_* (R6) judge the AC figure and miss (pending); the
+    locked carry rows judge the oscillator.
+77. **Drawing fixes along the way** (each found by signoff's DRC or LVS on a test cell): implant
+    and lvtn slivers between blocks of one row (one implant over each row); li ends 0.08 past a
+    licon; via2 spacing where straps overhung a bus; via4 on via3 in a MIM (Magic refuses it:
+    via4 moved into the gap beside the unit); the fixed plates' last via3 row outside capm; a
+    met1 stub across other nets' drops; tap contacts under a wide vss pin; a p-tap under every
+    switch row (LU.2: n-diffusion within 15 µm of a p-tap); the n-well 0.18 past an n-tap row's
+    ends; an fc lane 1.34 µm clear of the dummy row's capm.
+78. **The startup step checked again on the drawn core (kept at 5 ps).** Startup bench at every
+    corner with the dies' new codes, copies of the deck at 3.5 and 7 ps (`signoff sim`, scratch):
+    settle_us 0.491 / 1.185 / 0.116 µs and bias_us 1.415 / 2.108 / 1.005 µs at both steps at tt /
+    ss_cold / ff_hot; the last 20 periods against the steady state (tail_ppm) +6.2 / −9.2 / +3.9
+    ppm at 3.5 ps and +8.9 / −7.1 / +7.4 at 7 ps: the output frequency moves 2.7 / 2.1 / 3.6 ppm
+    with the step, where the step check allows 3. ff_hot misses by 0.6 ppm, so the step stays 5
+    ps (runs of 1279–1404 CPU-s at 7 ps, 2182–2444 at 3.5 ps here).

@@ -13,7 +13,7 @@ its reason. Statuses name the run that set them (see README, "Results").
 | R3 | supply shift through the bias | bias and vctrl on VDD18; only the ldo on VDD33 | supply row (locked); supply bench prints `dib_core_pct` and `dvctrl_mv` | built: supply_shift +0.5…+2.8 ppm at −40 and 105 °C at every corner (met); over 2.7–3.6 V ib_core moves at most 0.008 %, vctrl 0.026 mV and vg − vctrl 0.010 mV (supply bench, clean-clone run of b3d2b91) |
 | R4 | tail current and headroom | ib_core a PTAT/CTAT mix (+0.35 %/K); 1.5 mA tail | accuracy bench prints tail current, headroom and amplitude at every point; own row `tail_headroom` ≥ 50 mV | built: the tail MT alone since the pairs were resized (no cascode: docs/failures.md, item 62); least Vds − Vdsat over the measured cycles 164.5–406.1 mV over every accuracy point of tt, ss_cold and ff_hot (accuracy bench, signoff sim runs of this circuit; row tail_headroom met); amplitude printed at every point (0.54–1.21 V) |
 | R5 | varactors biased by the tank common mode | varactors AC-coupled through MIM, gates at vg | accuracy bench prints tank common mode; model_error row (locked; the model is not built) | built in the circuit (varactors on MIM, gates at vg); tank CM printed by the accuracy bench; model_error pending (model not built) |
-| R6 | coarse/fine tracking over the cap corners | fine steps through a series MIM; coarse units from one MIM geometry; the fine varactor sized 2.6× above the geometric mean because the bridge's DC-path poly moves with the MIM (design failures, item 18), accepted while every carry step holds 0…300 ppm at every corner | trim rows (locked) at all corners (trim bench prints `unit_lsb` too); the array bench (AC) prints `unit_lsb` and own rows unit_lsb_tt / _ss_cold / _ff_hot hold it in each corner's window for carry steps of 0…300 ppm; planted patch tests/faults/r6_fine_varactor_geomean.patch (the fine varactors back at the geometric-mean point) must fail unit_lsb_ss_cold | built: unit_lsb 31.62 / 31.55 / 32.62 by AC at tt / ss_cold / ff_hot, windows 31…32.38 / 32.09 / 32.75; with the patch 36.5 / 40.3 / 34.0 (array bench, `signoff sim` before the commit, on the tree and on a patched copy); trim steps 88–274 ppm, carries 88–177 ppm (trim bench, clean-clone run of b3d2b91) |
+| R6 | coarse/fine tracking over the cap corners | fine steps through a series MIM; coarse units from one MIM geometry; the fine varactor sized 2.6× above the geometric mean because the bridge's DC-path poly moves with the MIM (design failures, item 18), accepted while every carry step holds 0…300 ppm at every corner | trim rows (locked) at all corners (trim bench prints `unit_lsb` too); the array bench (AC) prints `unit_lsb` and own rows unit_lsb_tt / _ss_cold / _ff_hot hold it in each corner's window for carry steps of 0…300 ppm; planted patch tests/faults/r6_fine_varactor_geomean.patch (the fine varactors back at the geometric-mean point) must fail unit_lsb_ss_cold | pending on the drawn tank: the array bench (AC, tank alone) reads unit_lsb 28.86 / 27.99 / 30.46 at tt / ss_cold / ff_hot where the oscillator (trim bench) reads 31.81 / 31.75 / 33.13, so the AC proxy no longer reads the carries (docs/failures.md, item 76); the planted patch, now in the schematic and the drawing alike (build `make pex`), moves ss_cold to 33.10, but the row misses without it too (texlo:faults:r6_fine_varactor_geomean pending). The locked carries on the drawn tank: 76–261 / 99–230 / 274–414 ppm (trim bench, scratch runs; ff_hot's 31→32 over 300, pending; items 74, 75). On the schematic: unit_lsb 31.62 / 31.55 / 32.62 by AC (clean-clone run of 8c10796) |
 | R7 | capacitor-only nodes in the array | DC path for every inner node | every bench's operating point converges without rshunt (no bench sets rshunt); the lco bench prints the array Q | built: no bench sets rshunt; every frequency bench's op converges directly from benches/opstart.inc (C6) |
 | R8 | slope code moves the 27 °C frequency | PTAT and CTAT both V/R on res_high_po | vctrl bench prints `pivot_mv`; own row `vctrl_pivot` ≤ 3 mV. The cocotb case with a 15 K pivot offset needs the search logic: not built | open: pivot 0.05 / 1.25 / 0.90 mV for the nominal dies at tt / ss_cold / ff_hot (met), 0.25–10.0 mV over 20 mismatch samples at tt (vctrl bench, signoff sim runs of this circuit); row vctrl_pivot, now over its samples, pending; the stand-in trim corrects fcode from 27 °C readings at two slope codes |
 | R9 | trim quantization and the 85 °C lever | nearest-of-two final comparison | cocotb cases (85 °C reading ±2 counts and ±1 K, model slope ±3 ppm/K): the search logic is not built | pending (`trim-search-logic`) |
