@@ -379,7 +379,7 @@ NCOL = len(COLS)  # the dummy ring's side column is column NCOL, its top row is 
 BUSES = {}
 EXIT_COL = {}
 CHAN_Y = -12.0    # the array's bottom edge: every bottom-plate net's exit ends here
-FIXED = 19.14     # XCf0 / XCf1, cap_mim_m3_1 w = l = 19.14 (spice/tank.spice)
+FIXED = 17.31     # XCf0 / XCf1, cap_mim_m3_1 w = l = 17.31 (spice/tank.spice)
 FIXED_GAP = 4.0   # half gap between the two fixed MIMs: room for their crossing tails
 
 

@@ -10,7 +10,7 @@
 *   varactor branch: tank_var a side, a MIM in series with a cap_var_lvt, gate biased at vg,
 *             n-well on vctrl (R5), biased near its C-V centre (vg - vctrl = +0.287 V, C2, D1): C falls
 *             as vctrl rises, 156 / 119 / 135 ppm of frequency per mV at tt / ss_cold / ff_hot.
-*   fixed MIM: the rest of the 3.92 pF.
+*   fixed MIM: two plates that set the span's centre (below).
 * Sizes at tt (AC at 800 MHz, tank alone, tank nodes at 1.15 V): LSB 1.57 fF, coarse unit
 * 31.7 LSB (carry 31->32 = 0.6 LSB), span code 0..1023 1.59 pF, tank-alone Q 81 at code 1023
 * (116 at code 0). In the oscillator (benches/lco.sp, tt, first circuit): 880.8 MHz at code 0, 723.5 MHz at
@@ -259,16 +259,15 @@ XMu9b u9b fc9 va vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.
 Xvbp tankp vctrl vg vss tank_var
 Xvbn tankn vctrl vg vss tank_var
 * --- fixed MIM: two plates in antiparallel (XCf0's top plate on tankp, XCf1's on tankn, each
-* --- bottom plate on the other tank node, for symmetry),
-* --- 2 x 2 fF/um2 x 23.97^2 = 2 x 1.149 pF: the first circuit's 2 x 1.350 pF less the varactor
-* --- branch's growth at its new bias (+0.60 pF differential at Vgw = +0.25 V, tt), plus 55 fF
-* --- (1.4 % of the tank) for the trim range at ff_hot, 105 C (review C5), plus 0.14 pF
-* --- differential for the gate the resized PMOS pair no longer puts on the tank (the tank rose
-* --- 1.8 % at the die's code at tt; with it the stand-in's codes stay near the array's middle).
-* --- Drawn: 2 x 2 fF/um2 x 19.29^2 = 2 x 0.744 pF: the drawn tank's wiring adds about 0.42 pF
-* --- differential (docs/failures.md, item 73), so the plates shrank from 23.82 um.
-XCf0 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=19.14 l=19.14
-XCf1 tankn tankp sky130_fd_pr__cap_mim_m3_1 w=19.14 l=19.14
+* --- bottom plate on the other tank node, for symmetry), 2 x 2 fF/um2 x 17.46^2 = 2 x 0.610 pF
+* --- (the model adds dw 0.15 um to the drawn side). It sets the span's centre, the one figure
+* --- that the steps and the compensation leave free: code 0 must reach 824 MHz at the die with
+* --- the most capacitance (ff transistors with res and cap high: the MIM +12.7 %, the
+* --- transistors' capacitance up) and code 1023 776 MHz at the die with the least (ss with res
+* --- and cap low), and the side is chosen for about equal margins at those two crossed corners
+* --- (signoff/crossed.toml; README, Trim range).
+XCf0 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=17.31 l=17.31
+XCf1 tankn tankp sky130_fd_pr__cap_mim_m3_1 w=17.31 l=17.31
 .ends tank
 *
 * --- varactor branch, one side (C2): tank node t -> MIM -> gate node v; cap_var_lvt gate v, n-well

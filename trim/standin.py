@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Stand-in trim: writes trim/codes.spice from transistor runs until the model's `make trim` exists.
 
-For each die (the corner whose `die` parameter selects it: tt -> 0, ss_cold -> 1, ff_hot -> 2)
+For each die (the corner whose `die` parameter selects it: tt -> 0, ss_cold -> 1, ff_hot -> 2,
+and the crossed corners of signoff/crossed.toml: ss_cold_rclow -> 3, ff_hot_rchigh -> 4)
 it does what a production tester can do with frequency readings alone, in three rounds of
 readings that run in parallel (one ngspice thread each):
 
@@ -32,7 +33,7 @@ Each reading is one ngspice run of benches/macro800.inc at the corner's process,
 with the kit header built here; the frequency comes from benches/freq.py. Runs of one die are
 sequential; the dies run in parallel (one ngspice thread each).
 
-    python3 trim/standin.py [--dies 0,1,2] [--out trim/codes.spice] [--work build/trim]
+    python3 trim/standin.py [--dies 0,1,2,3,4] [--out trim/codes.spice] [--work build/trim]
 """
 import argparse
 import concurrent.futures as cf
@@ -79,10 +80,22 @@ def count_freq(count):
     return count * DIVIDE / T_COUNT
 
 
+# The dies: one a corner, the locked corners' (tt, ss_cold, ff_hot: dies 0..2) and the crossed
+# corners' of signoff/crossed.toml (transistors against passives: dies 3 and 4).
+CORNER_FILES = ("signoff/texlo.limits.toml", "signoff/crossed.toml")
+
+
 def corners():
-    with open(os.path.join(ROOT, "signoff/texlo.limits.toml"), "rb") as f:
-        lim = tomllib.load(f)
-    return {int(c["params"]["die"]): c for c in lim["corner"]}
+    out = {}
+    for name in CORNER_FILES:
+        with open(os.path.join(ROOT, name), "rb") as f:
+            cfg = tomllib.load(f)
+        for c in cfg["corner"]:
+            k = int(c["params"]["die"])
+            if k in out and out[k]["name"] != c["name"]:
+                raise SystemExit(f"standin: die {k} is both {out[k]['name']} and {c['name']} ({name})")
+            out.setdefault(k, c)
+    return out
 
 
 def kit_header(corner, pdk_root, seed=None):
@@ -114,12 +127,12 @@ def kit_header(corner, pdk_root, seed=None):
 def cell_netlists(cells_file=None):
     """The leaf cells as the sign-off run simulates them, and the `.include` paths of the decks
     that they replace. From `cells_file` when given (a run folder's cells.spice: the netlist that
-    signoff simulated in that run); otherwise each [[cell]] of signoff/texlo.toml: for a cell
+    signoff simulated in that run); otherwise each [[cell]] of signoff/parts/macro.toml: for a cell
     that has a layout, the netlist that signoff simulates for it (its `extracted` key:
     build/pex/NAME.spice, which `make layout` writes), else Magic's build/extracted/NAME.spice;
     its schematic for a cell that has none. A drawn cell with no extracted netlist stops the run:
     the schematic never stands in for it."""
-    with open(os.path.join(ROOT, "signoff/texlo.toml"), "rb") as f:
+    with open(os.path.join(ROOT, "signoff/parts/macro.toml"), "rb") as f:
         cfg = tomllib.load(f)
     skip = tuple(f"$ROOT/{c['schematic']}" for c in cfg["cell"])
     if cells_file is not None:
@@ -187,7 +200,8 @@ def deck(corner, header, temp, vdd, fcode=None, scode=None, cells_file=None):
         pcodes,
         fixture, codes,
         ".control", "option method=trap", "set wr_singlescale", 'echo "$&tstep" > tstep.txt',
-        "save tankp tankn", "tran $&tstep 170n 120n $&tstep",
+        # 180 ns, as the trim bench: a reading at code 1023 needs 51 ns at 649 MHz (die 4)
+        "save tankp tankn", "tran $&tstep 180n 120n $&tstep",
         "wrdata tank_acc.txt v(tankp)-v(tankn) v(tankp)+v(tankn)",
         ".endc", ".end", ""])
 
@@ -216,7 +230,7 @@ def steady_frequency(corner_name, temp, vdd, run, cells_file):
     pdk = os.environ.get("PDK_ROOT") or sys.exit("standin: PDK_ROOT is not set")
     byname = {c["name"]: c for c in corners().values()}
     if corner_name not in byname:
-        raise SystemExit(f"standin: no corner {corner_name} in signoff/texlo.limits.toml")
+        raise SystemExit(f"standin: no corner {corner_name} in {' or '.join(CORNER_FILES)}")
     c = byname[corner_name]
     run_deck(run, deck(c, kit_header(c, pdk), temp, vdd, cells_file=cells_file))
     try:
@@ -371,7 +385,7 @@ def write_codes(path, results, logs, last=3):
 
 def main():
     ap = argparse.ArgumentParser(description="stand-in trim codes from transistor runs")
-    ap.add_argument("--dies", default="0,1,2")
+    ap.add_argument("--dies", default="0,1,2,3,4")
     ap.add_argument("--out", default=os.path.join(ROOT, "trim/codes.spice"))
     ap.add_argument("--work", default=os.path.join(ROOT, "build/trim"))
     ap.add_argument("--jobs", type=int, default=8, help="ngspice runs at once")

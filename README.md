@@ -103,7 +103,7 @@ docs/layout_core.png, docs/layout_tank.png (`$PYTHON_EXE layout/plot.py`).
   with their joints tied); the coarse bits as 31 identical slices, each a unit cell of 12 MIM
   units a side with its own switch, pull-downs, poly and PMOS pulls below its two columns, a
   bit's slices side by side so that its switch-node wiring grows with its weight (22.8 fF a
-  cell on every bit within 0.05 fF); the fixed MIMs (19.14 µm, re-centred for the wiring) and
+  cell on every bit within 0.05 fF); the fixed MIMs (17.31 µm, centring the span for the crossed dies: Trim) and
   the two varactor branches (188 fingers each) beside them; dummy MIMs round the arrays tied to
   vss, a p-tap guard ring. Blocks other than core and tank are not drawn.
 - DRC: core clean in both decks; tank clean in KLayout's deck, and in Magic's full rules but
@@ -115,14 +115,10 @@ docs/layout_core.png, docs/layout_tank.png (`$PYTHON_EXE layout/plot.py`).
   1.128) (`signoff run` of core.toml and tank.toml on this tree).
 - What moved (docs/failures.md, items 69–78): the wiring moved the centre 5.5 % down (fixed MIM
   re-centred); the routed switch nodes broke the binary weights (the slices); the coarse unit cell
-  went from 10 to 12 units; the stand-in's frozen 27 °C offset is −356.0 ppm (was −369.8) and the
-  dies' codes are 274/17, 192/21, 386/17. On the drawn tank the trim bench's carries hold at tt
-  and ss_cold and miss at ff_hot (414 ppm at 31→32; pending), and the array bench's AC unit_lsb
-  no longer reads the oscillator's (R6 rows pending). Scratch accuracy points with the new codes
-  (`signoff sim`): tt +352.7 / −162.4 ppm at −40 / 105 °C, 3.6 V; ss_cold −624.6 / −305.3 /
-  −389.2 at −40 / 27 / 105 °C, 2.7 V; ff_hot +880.0 / −243.9 at −40 / 105 °C, 3.6 V. The whole
-  row set of this tree comes from the clean-clone CI run named in the closing note of the issue;
-  the Results table below is still the schematic run of 8c10796.
+  went from 10 to 12 units; the stand-in's frozen 27 °C offset is −356.0 ppm (was −369.8). On the
+  drawn tank the trim bench's carries hold at tt and ss_cold and miss at ff_hot (pending), and the
+  array bench's AC unit_lsb no longer reads the oscillator's (R6 rows pending). The fixed MIMs
+  were later re-sized for the crossed corners (Trim).
 
 ## Set-up
 
@@ -161,8 +157,8 @@ Every frequency bench (accuracy, supply, trim, the drift block bench and the sta
 readings) runs the same way: the operating point is solved directly, starting Newton from
 benches/opstart.inc (the macro's own operating point at tt, written by benches/opstart.py; without
 it the iterations run away and the kit's varactor model overflows, an error that voids a run); a
-1 ns current kick starts the tank; the transient runs 163 ns (170 ns on the trim bench and the
-stand-in's readings, whose codes reach down to 678 MHz) at the maxstep of benches/tstep.inc, 7 ps,
+1 ns current kick starts the tank; the transient runs 163 ns (180 ns on the trim bench and the
+stand-in's readings, whose codes reach down to 649 MHz) at the maxstep of benches/tstep.inc, 7 ps,
 with trapezoidal integration, and is saved from 120 ns; freq.py takes the rising zero crossings
 of the differential tank voltage and reads two successive 16-period windows; a figure stands only
 when they agree within 20 ppm.
@@ -317,8 +313,8 @@ was not won back in this round (review D2).
 | layout/ | draw_core.py (gdstk: the cells core and tank), merge_parallel.py (parallel fingers of an extraction as one instance), extract.toml (the extraction-only configuration of `make pex`), plot.py (docs/layout_*.png) |
 | gmid/ | sweep.py: gm/ID tables of nfet_01v8, pfet_01v8, their lvt flavours and g5v0d10v5 |
 | trim/ | codes.spice (the dies' codes) and standin.py, its generator until the model's `make trim` exists |
-| signoff/ | texlo.limits.toml (locked copy), texlo.toml, core.toml, tank.toml, pending |
-| tests/ | pytest of the scripts and of the tank's Magic DRC (test_layout_drc.py); faults/ holds planted bugs |
+| signoff/ | texlo.limits.toml (locked copy), texlo.toml (the locked corners), crossed.toml (the trim rows at the crossed corners), parts/macro.toml (the cells and benches that both include), core.toml, tank.toml, pending |
+| tests/ | pytest of the scripts (freq, gmid, standin, opstart, startup) and of the tank's Magic DRC (test_layout_drc.py); faults/ holds planted bugs |
 | docs/ | review.md (review findings and their guards), failures.md (design failures), layout_core.png and layout_tank.png |
 
 ## Trim
@@ -337,12 +333,36 @@ frequency equals its 27 °C one is taken, with the frequency code corrected for 
 neighbouring codes at 27 °C is kept. Each reading is a tester's count (review D6): CLK25 edges in
 4096 periods of a 1 MHz reference, whole edges, so a reading moves in steps of 7.8125 kHz of tank
 frequency (9.77 ppm); trim/codes.spice lists count and frequency. The 27 °C target is 800 MHz
-offset by one frozen figure for every die, T27_OFFSET_PPM = −369.8 ppm: the middle of the typical
-die's residual when trimmed to 800 MHz (−198.8…+938.4 ppm at 3.6 V over −40…105 °C, accuracy bench,
-`signoff sim` run of this circuit with codes 336/16), as the architecture's model offsets the
-target (review R10). Die 0 (tt): fcode 338, scode 16; die 1 (ss_cold): 193, 20; die 2 (ff_hot):
-542, 17. The stand-in has no model: it reads the slope from 27 and 85 °C and sets no second-order
-term (review D1).
+offset by one frozen figure for every die, T27_OFFSET_PPM = −356.0 ppm: the middle of the typical
+die's residual when trimmed to 800 MHz (−54.5…+766.6 ppm at 2.7 and 3.6 V over −40…105 °C,
+accuracy bench, `signoff sim` run on the drawn core and tank of be71e7d with codes 272/17), as the
+architecture's model offsets the target (review R10). The stand-in trims five dies, one a corner:
+tt, ss_cold and ff_hot (dies 0–2) and the crossed corners of signoff/crossed.toml (dies 3 and 4,
+below). Codes (fcode/scode): 436/16, 339/20, 565/17, 774/29, 150/28. The stand-in has no model:
+it reads the slope from 27 and 85 °C and sets no second-order term (review D1).
+
+**Trim range at the crossed corners.** At the locked corners the transistors' and the passives'
+shifts offset each other (ss with res and cap high, ff with res and cap low); the specification's
+ranges also allow them crossed, where they add. signoff/crossed.toml runs the locked trim rows at
+ss_cold_rclow (ss transistors, −40 °C, 2.7 V, res and cap low) and ff_hot_rchigh (ff, 105 °C,
+3.6 V, res and cap high), each a die trimmed from its own readings. The fixed MIM sets the span's
+centre for those two dies (spice/tank.spice): 17.31 µm plates, so that code 0 reaches 824 MHz at
+ff_hot_rchigh and code 1023 776 MHz at ss_cold_rclow with about equal margins. Trim bench
+(`signoff sim`, one corner a run, this tree; in brackets the tree of be71e7d, fixed plates 19.14 µm):
+
+| corner | fmax (MHz) | fmin (MHz) | steps (ppm) | greatest step |
+|---|---|---|---|---|
+| tt | 889.21 (852.7) | 710.61 (690.7) | 48.1–239.9 | 511→512 |
+| ss_cold | 886.79 (845.9) | 679.52 (660.1) | 78.4–278.6 | 0→1 |
+| ff_hot | 894.01 (860.5) | 741.87 (722.2) | 97.4–432.8 (414 at 31→32) | 31→32; 511→512 362.6 |
+| ss_cold_rclow | 932.89 (stand-in reading 893.9 at 27 °C, slope code 16: the bench's operating point did not converge at −40 °C then; docs/failures.md, item 81) | 768.63 (746.5 at 27 °C) | −175.0…188.7 | 0→1; carries 31→32 … 255→256 negative |
+| ff_hot_rchigh | 837.96 (801.23) | 648.90 (630.99) | 137.8–374.5 (130.7–352.8) | 31→32 |
+
+fmax and fmin hold at all five. The carries do not: a carry step is (unit_lsb − 31) fine LSBs,
+and the coarse unit reads 31.68 / 31.66 / 33.06 / 30.82 / 32.19 fine LSBs at the five corners, so
+ff_hot (31→32) and ff_hot_rchigh (31→32) step over 300 ppm and ss_cold_rclow steps backwards at
+four carries (docs/failures.md, items 75, 79, 80), pending. A smaller fixed MIM raises every step
+in ppm by the tank's lower capacitance at its code (about 8 % at code 0).
 
 `make mismatch` also trims three tt dies with the kit's mismatch drawn from fixed seeds 1, 2, 3
 (`python3 trim/standin.py --seeds 1,2,3`: each trimmed from its own readings, as above) and reads

@@ -613,3 +613,51 @@ deck where said).
     ppm at 3.5 ps and +8.9 / −7.1 / +7.4 at 7 ps: the output frequency moves 2.7 / 2.1 / 3.6 ppm
     with the step, where the step check allows 3. ff_hot misses by 0.6 ppm, so the step stays 5
     ps (runs of 1279–1404 CPU-s at 7 ps, 2182–2444 at 3.5 ps here).
+
+## The crossed corners (issue "Trim range at fast transistors with high passives")
+
+79. **The span's centre missed the crossed dies.** The trim bench ran only at the locked
+    corners, where the transistors' and the passives' shifts offset each other. Crossed (ff with
+    res and cap high, ss with res and cap low) they add: with the fixed plates at 19.14 µm,
+    ff_hot_rchigh's code 0 read 801.23 MHz at 105 °C (slope code 28; 800.81 at 27 °C, slope code
+    16), against at least 824, so its trim landed on fcode 5; ss_cold_rclow's code 1023 read
+    746.5 MHz at 27 °C, inside. Cause: the range above 800 MHz at tt (6.6 %) was half the
+    downward spread of code 0 between the crossed dies (893.9 against 800.8 MHz at 27 °C). Fix:
+    the fixed MIM, the one part that moves the whole span and nothing else, from 19.14 to
+    17.31 µm (2 × 0.744 → 2 × 0.610 pF, sized from the two crossed dies' 27 °C readings for
+    about equal margins, the MIM +12.7 % at cap high and −12.0 % at cap low: estimate 833.9 and
+    766.8 MHz, read 836.7 and 767.7 by the stand-in at 27 °C): trim bench (`signoff sim`, one
+    corner a run) code 0 / 1023 at 837.96 / 648.90 MHz at ff_hot_rchigh and 932.89 / 768.63 at
+    ss_cold_rclow (−40 °C), 889.21 / 710.61, 886.79 / 679.52 and 894.01 / 741.87 at tt /
+    ss_cold / ff_hot. Every step in ppm rises by the tank's lower capacitance at its code: the
+    ff_hot carry 31→32 went 414 → 432.8 ppm, and its 511→512 reads 362.6; tt and ss_cold stay
+    at 48.1–239.9 and 78.4–278.6. The trim bench and the stand-in's readings now run 180 ns
+    (were 170): 33 rising crossings at 634 MHz need 52 ns, and the first reading of
+    ff_hot_rchigh's code 1023 found 31.
+80. **The coarse unit over fine LSB spreads past its window at the crossed corners (pending).**
+    The trim bench's unit_lsb reads 31.68 / 31.66 / 33.06 at tt / ss_cold / ff_hot and 30.82 /
+    32.19 at ss_cold_rclow / ff_hot_rchigh: at ss_cold_rclow the coarse unit is smaller than 32
+    fine LSBs, so the carries step backwards (31→32 −41.1, 63→64 −175.0, 127→128 −163.4, 255→256
+    −138.0 ppm; the frequency rises by one code there), and at ff_hot_rchigh the carry 31→32
+    reads 374.5 ppm (352.8 with the 19.14 µm plates). A carry step is (unit_lsb − 31) fine LSBs,
+    so every carry holds in 0…300 ppm only while the ratio stays within about one LSB over all
+    dies; it spreads 2.2 LSBs over the five. The fixed MIM does not move the ratio; the fine
+    cell's MIM-over-varactor bridge and the coarse unit's MIM with its switch junctions track
+    the cap corner and the transistors differently (item 75: the fine varactor's width trades
+    ss_cold against ff_hot). Not mended here: trim_step_min at ss_cold_rclow and trim_step_max
+    at ff_hot_rchigh and ff_hot stay pending.
+81. **The operating point ran away at ss_cold_rclow.** Every frequency bench starts its Newton
+    iterations from .nodeset values; one set, the macro's op at tt and 27 °C, had served the
+    locked corners at every temperature, but at ss with res low and −40 °C the direct iterate
+    overflowed a varactor branch's cosh ("out of range for cosh" in xvbp's cap_var_lvt, an
+    ngspice error that voids the run) at every code, with tt's or with the die's own 27 °C
+    values; gmin stepping then converged (vctrl 0.854 V, the tank's common mode 0.934 V against
+    tt's 1.03). Nodesets at the solution of that corner for the core's bias, the tank nodes,
+    vctrl and the core's supply alone were enough. A start from each die's own op at its corner
+    was tried for every die: ff_hot's own values (105 °C) then ran away at −40 °C in the
+    accuracy and supply benches (4 of 12 accuracy points), where tt's values had served. Fix:
+    benches/opstart.py keeps tt's op (27 °C, 3.3 V) as every die's start except die 3's, which
+    starts from its own op at its corner (an expression of the bench's die parameter where the
+    two differ by more than 1 mV); from those the op converges directly at −40, 27, 85 and
+    105 °C, codes 0, 588 and 1023 (scratch ngspice runs), and in the trim bench at
+    ss_cold_rclow.

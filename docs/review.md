@@ -18,7 +18,7 @@ its reason. Statuses name the run that set them (see README, "Results").
 | R8 | slope code moves the 27 °C frequency | PTAT and CTAT both V/R on res_high_po | vctrl bench prints `pivot_mv`; own row `vctrl_pivot` ≤ 3 mV. The cocotb case with a 15 K pivot offset needs the search logic: not built | open: pivot 0.05 / 1.25 / 0.90 mV for the nominal dies at tt / ss_cold / ff_hot (met), 0.25–10.0 mV over 20 mismatch samples at tt (vctrl bench, signoff sim runs of this circuit); row vctrl_pivot, now over its samples, pending; the stand-in trim corrects fcode from 27 °C readings at two slope codes |
 | R9 | trim quantization and the 85 °C lever | nearest-of-two final comparison | cocotb cases (85 °C reading ±2 counts and ±1 K, model slope ±3 ppm/K): the search logic is not built | pending (`trim-search-logic`) |
 | R10 | one-sided temperature residual | the model offsets the 27 °C target to centre the residual; slope span +20…+120 ppm/K | accuracy row (locked) at six temperatures; the model bench prints its predicted residual | partly built: the stand-in offsets the 27 °C target by one frozen figure for every die (−369.8 ppm, the middle of the typical die's residual: trim/standin.py, README, Trim); the model is not built (pending `model`); the slope span is measured on the vctrl and varactor benches (see C2, pending slope-span) |
-| R11 | trim range at cap low | array span ≥ 725–875 MHz at tt; fixed MIM set so code 1023 reaches 776 MHz at ff_hot with the compensation's lift at 105 °C (C5) | trim_above and trim_below rows (locked) at every corner, on the oscillator with its real bias and v_ctrl | see README, Results (trim rows) |
+| R11 | trim range at cap low | span ≥ 725–875 MHz at tt; fixed MIM 17.31 µm centres it for the crossed dies | trim rows (locked) at every corner and at the crossed corners (signoff/crossed.toml) | fmax, fmin hold at five corners; steps pending |
 | R12 | sign-off run time | per-bench budgets; direct operating point; 163 ns frequency transients at 7 ps, corrected for the step; window-agreement settling (C8, D5) | README records CPU-minutes per bench and the whole run's time; CI within its limit | see README, Run times |
 | I4.1 | `make trim` would choose codes from the die's own characterised parameters, which a tester never has | the trim procedure may use only a tester's readings (counts at 27 and 85 °C, at a second slope code if needed) and one parameter set frozen for all corners; the corner netlist acts only as the die | the `make trim` rule is written into architecture notes of this project (README, "Trim"); the stand-in trim/standin.py already uses only frequency readings | pending (`trim-frozen-model`): make trim and the model are not built |
 | C1 | v_ctrl and vg too weak for their load | vctrl, vg and va from unity-gain followers into RF bypasses; the array's pulls and bridges return to va, vg carries only the varactor gates | every frequency bench's window agreement (20 ppm over two 32-period windows from 110 ns); the vctrl bench prints settle_vctrl_ns, settle_vg_ns, settle_va_ns (own rows ≤ 10 ns) and each follower's phase margin (own rows ≥ 45°) | built: vctrl (its follower added: design failures, item 54), vg and va from unity-gain followers; every frequency point's windows agree within 7 ppm from 110 ns (signoff sim runs of this circuit); settle_vctrl / vg / va 36–39 / 52–58 / 124–157 ns at the three corners (vctrl bench) (own rows ≤ 10 ns: pending) |
