@@ -26,39 +26,44 @@ driven by a PTAT/CTAT voltage v_ctrl(T) whose slope a 5-bit code sets.
 
 ## Results
 
-Figures of the clean-clone CI run of 8c10796, on schematic netlists (the drawn core's figures: The drawn core) (`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh
-clone with the shared folder beside it, nothing else running, 8 cores: SIGNOFF OPEN, 21 of 26
-spec items passed, every failing row on the pending list, both planted faults caught; Run times),
-each frequency corrected for the integration step (How a frequency is measured). The `signoff sim`
-runs of the same circuit made while working (one bench at its three corners a run) gave the same
-figures, the tt accuracy points within 0.4 ppm (the operating-point start values were re-written
-in between). The figures of the previous circuit (the clean-clone run of 167a031) stand in
-brackets. Schematic netlists throughout (the core is not drawn yet). Die codes: the stand-in
-trim's three rounds with the tester's counts and the frozen 27 °C target offset (Trim).
+Figures of the clean-clone CI run of 6f313da (`HOME=$(mktemp -d) CI=true bash .ci/run` in a
+fresh clone with the shared folder beside it, nothing else running, 8 cores; Run times): SIGNOFF
+PASS core, OPEN tank, crossed and texlo; texlo 17 of 26 spec items passed, every failing row on
+the pending list; the planted R1 fault caught, the R6 fault pending (its row misses without it).
+The core and the tank are drawn and simulated as extracted (The drawn core); the other blocks
+are schematics. Each frequency is corrected for the integration step (How a frequency is
+measured). Die codes: the stand-in trim's three rounds with the tester's counts and the frozen
+27 °C target offset (Trim). In brackets: the clean-clone run of 8c10796, all schematic, before
+the core was drawn.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| accuracy (ppm) | ±1000 | −400.6…+737.3 (−160.6…+398.5) | −485.4…−423.1 (−3911.5…+254) | −450.8…+852.6 (−241…+2795.5) | met |
-| accuracy_stretch (ppm, stretch) | ±500 | missed: +737.3 at −40 °C | −485.4 | missed: +852.6 at −40 °C | a stretch row: gates nothing |
-| trim_above, fmax (MHz) | ≥ 824 | 858.33 (861.41) | 839.92 (847.20) | 879.60 (870.46) | met |
-| trim_below, fmin (MHz) | ≤ 776 | 708.08 (713.35) | 674.03 (678.02) | 744.34 (742.18) | met |
-| trim steps (ppm) | 0 … 300 | 111.9–225.5 | 114.7–269.6 | 137.3–270.0 | met |
+| accuracy (ppm) | ±1000 | −492.2…+364.0 (−400.6…+737.3) | −657.6…−429.1 (−485.4…−423.1) | −391.9…+874.6 (−450.8…+852.6) | met |
+| accuracy_stretch (ppm, stretch) | ±500 | met | missed: −657.6 at −40 °C | missed: +874.6 at −40 °C | a stretch row: gates nothing |
+| trim_above, fmax (MHz) | ≥ 824 | 889.21 (858.33) | 886.79 (839.92) | 894.01 (879.60) | met |
+| trim_below, fmin (MHz) | ≤ 776 | 710.61 (708.08) | 679.52 (674.03) | 741.87 (744.34) | met |
+| trim steps (ppm) | 0 … 300 | 48.1–239.9 | 78.4–278.6 | 97.4–432.8 | missed at ff_hot (carry 31→32; pending) |
 | vctrl_monotonic | 0 | 0 in 20 samples | | | met |
-| supply_shift (ppm) | ±150 | −0.7 (−40 °C), −2.7 (105 °C) | −0.6, −2.4 | −0.7, −2.3 | met |
-| startup (µs) | ≤ 2 | 0.49 (1.70) | 1.18 (not settled) | 0.14 (1.06) | met |
-| own: startup_tail (ppm) | ±100 | +6.4 | −10.3 | +6.5 | met |
-| supply_current (mA) | ≤ 5 | 3.41 (3.31) | 2.37 (2.16), not judged | 4.72 (4.78), not judged | met (judged at tt) |
+| supply_shift (ppm) | ±150 | −0.7 (−40 °C), −2.8 (105 °C) | −0.5, −2.3 | −0.7, −2.4 | met |
+| startup (µs) | ≤ 2 | 0.49 | 1.19 | 0.14 | met |
+| own: startup_tail (ppm) | ±100 | +6.9 | −9.1 | +5.3 | met |
+| supply_current (mA) | ≤ 5 | 3.41 | 2.35, not judged | 4.75, not judged | met (judged at tt) |
 | model_error (ppm) | ±400 | no bench | | | pending: the model is not built |
 | ldo_phase_margin (°, stretch) | ≥ 45 | 66.4 | 64.8 | 65.0 | met |
-| bias_startup (µs, stretch) | ≤ 2 | 1.42 (1.45) | 2.11 (2.12) | 1.01 (1.03) | missed at ss_cold (a stretch row: VDD18 reaches 1.75 V only at 1.88 µs there) |
-| own: vdd18_peak (V) | ≤ 1.95 | 1.877 | 1.888 | 1.858 | met |
+| bias_startup (µs, stretch) | ≤ 2 | 1.42 | 2.11 | 1.01 | missed at ss_cold (a stretch row: VDD18 reaches 1.75 V only at 1.88 µs there) |
+| own: vdd18_peak (V) | ≤ 1.95 | 1.877 | 1.889 | 1.858 | met |
 | own: ldo_ramp_peak (V) | ≤ 1.95 | 1.876 | 1.885 | 1.889 | met |
 | own: ldo_pm_light / heavy (°) | ≥ 45 | 61.3 / 65.3 | 63.5 / 60.7 | 59.3 / 65.1 | met |
-| own: tail_headroom (mV, least over a cycle) | ≥ 50 | 232.8–370.3 (117–155) | 164.5–246.7 (118–164) | 205.0–406.1 (106–164) | met (the tail MT alone: no cascode) |
-| own: vctrl_pivot (mV) | ≤ 3 | 0.05; 0.25–10.0 in 20 samples (σ 3.0) | 1.25; 0.26–11.4 (σ 3.1) | 0.90; 0.67–9.0 (σ 2.9) | pending: the samples |
-| own: vctrl / vg / va settle (ns) | ≤ 10 | 42 / 60 / 142 | 31 / 55 / 155 | 46 / 64 / 124 | pending |
-| own: vctrl / vg / va phase margin (°) | ≥ 45 | 81 / 115 / 117 | 81 / 117 / 116 | 80 / 115 / 116 | met |
-| own: unit_lsb_tt / _ss_cold / _ff_hot (array bench, AC) | 31 … 32.38 / 32.09 / 32.75 | 31.62 | 31.55 | 32.62 | met |
+| own: tail_headroom (mV, least over a cycle) | ≥ 50 | 230.1–370.6 | 157.7–235.4 | 224.8–413.7 | met (the tail MT alone: no cascode) |
+| own: vctrl_pivot (mV) | ≤ 3 | 0.25–10.0 in 20 samples | | | pending: the samples |
+| own: vctrl / vg / va settle (ns) | ≤ 10 | 43.1 / 63.7 / 160.0 | 33.2 / 58.3 / 166.5 | 47.3 / 67.4 / 149.1 | pending |
+| own: vctrl / vg / va phase margin (°) | ≥ 45 | 81.0 / 115.8 / 120.7 | 81.3 / 117.1 / 119.4 | 79.8 / 115.6 / 120.7 | met |
+| own: unit_lsb_tt / _ss_cold / _ff_hot (array bench, AC) | 31 … 32.38 / 32.09 / 32.75 | 28.86 | 27.99 | 30.46 | pending (the tank alone no longer reads the oscillator's ratio: docs/failures.md, item 76) |
+
+At the crossed corners (signoff/crossed.toml, same run; Trim): fmax 932.89 / 837.96 MHz and fmin
+768.63 / 648.90 MHz at ss_cold_rclow / ff_hot_rchigh, met; steps −175.0…188.7 / 137.8…374.5 ppm,
+missed (pending). The drawn cells' own rows (same run): core_gneg 13.4…17.1 mS (at least 4.5),
+tank_span 1.495…1.754 (at least 1.128), met.
 
 What moved them (docs/failures.md, items 61–67). The pairs carried most of the oscillator's native
 drift and more than its whole bow (Native drift, apportioned); the PMOS pair went from 2 × 160 to
@@ -98,7 +103,7 @@ docs/layout_core.png, docs/layout_tank.png (`$PYTHON_EXE layout/plot.py`).
   rows of fingers with M1 in the middle finger and dummies, a p-tap ring round the NMOS devices
   and an n-tap ring round the PMOS well, tankp / tankn as mirrored met3+met4 straps to ports on
   met4. Wiring 320 fF, 52 fF on each tank node (the schematic's stand-in was 20 fF).
-- tank (191,180 µm²): the fine bits' MIM units in columns mirrored about the axis above the fine
+- tank (190,457 µm², the clean-clone CI run of 6f313da): the fine bits' MIM units in columns mirrored about the axis above the fine
   bank (one n-well per bit, p and n varactors mirrored, the bridge resistors' parallel chains
   with their joints tied); the coarse bits as 31 identical slices, each a unit cell of 12 MIM
   units a side with its own switch, pull-downs, poly and PMOS pulls below its two columns, a
@@ -111,8 +116,8 @@ docs/layout_core.png, docs/layout_tank.png (`$PYTHON_EXE layout/plot.py`).
   tests/test_layout_drc.py stands in). LVS matches both cells. Planted layout fault:
   tests/faults/core_m1_drain_open.patch (M1's diode link left out) fails the core's LVS.
 - One row on each block alone: core_gneg (core_g bench: 15.6 / 17.1 / 13.4 mS at tt / ss_cold /
-  ff_hot, at least 4.5) and tank_span (tank_c bench: C(1023)/C(0) 1.552 / 1.682 / 1.456, at least
-  1.128) (`signoff run` of core.toml and tank.toml on this tree).
+  ff_hot, at least 4.5) and tank_span (tank_c bench: C(1023)/C(0) 1.604 / 1.754 / 1.495, at least
+  1.128) (the clean-clone CI run of 6f313da).
 - What moved (docs/failures.md, items 69–78): the wiring moved the centre 5.5 % down (fixed MIM
   re-centred); the routed switch nodes broke the binary weights (the slices); the coarse unit cell
   went from 10 to 12 units; the stand-in's frozen 27 °C offset is −356.0 ppm (was −369.8). On the
@@ -371,34 +376,30 @@ a die outside ±1000 ppm is listed as such (Results).
 
 ## Run times
 
-CPU-minutes of each bench in the clean-clone CI run of 8c10796 (`HOME=$(mktemp -d) CI=true bash
+CPU-minutes of each bench in the clean-clone CI run of 6f313da (`HOME=$(mktemp -d) CI=true bash
 .ci/run` in a fresh clone with the shared folder beside it, nothing else running, 8 cores: `make
-test` 1996 s; user time of the whole run 9142 s = 152.4 CPU-minutes, `/usr/bin/time` around
+test` 2982 s; user time of the whole run 11969 s = 199.5 CPU-minutes, `/usr/bin/time` around
 `.ci/run`). A bench's figure is the sum of its runs' times from their folders (run.sp to run.log,
-one ngspice thread a run, 8 runs at once on 8 cores; they add up to 150.5). Beside it, the
-clean-clone run of 6874123 (the previous circuit, same method), made on the machine of
-2026-12-21. This machine is slower: the previous circuit's accuracy point at tt, 27 °C, 3.3 V
-(a scratch copy of 167a031, `signoff sim`, machine idle) took 45.7 CPU-seconds here against 16
-there, and the new circuit's takes the same here (35.8 against 36.8 for the old, both with the
-machine loaded), so the new circuit costs about what the old one did, and the run's 152.4
-CPU-minutes here stand for about 53 on the machine of 6874123 (×16/45.7).
+one ngspice thread a run; they add up to 198.7). Beside it, the clean-clone run of 8c10796 (the
+schematic circuit before the core was drawn, same method, on the machine of that session).
 
-| bench | runs | 8c10796: minutes a run (mean) | 8c10796: CPU-minutes | 6874123: CPU-minutes (other machine) | budget |
+| bench | runs | 6f313da: minutes a run (mean) | 6f313da: CPU-minutes | 8c10796: CPU-minutes | budget |
 |---|---|---|---|---|---|
-| accuracy | 36 (3 corners × 12 points) | 0.70 | 25.1 | 10.0 | ≤ 1.5 a point |
-| supply | 6 (3 corners × 2 temperatures, 4 points each) | 2.48 | 14.9 | 6.3 | ≤ 1.5 a point |
-| trim | 3 (14 codes each) | 9.38 | 28.1 | 11.7 | ≤ 10 a corner |
-| startup | 3 (3.2 µs at 5 ps, and its steady-state reading) | 21.8 | 65.5 | 22.3 | ≤ 20 a run |
-| vctrl | 23 (20 mismatch samples at tt, 3 corners) | 0.73 | 16.8 | 8.2 | |
-| array, ldo | 6 | under 0.1 | 0.1 | 0.1 | |
-| planted faults (R1 on ldo, R6 on array) | 6 | under 0.1 | 0.0 | 0.1 | |
-| whole run | | 33.3 minutes (`make test`) | 152.4 | 58.7 | ≤ 150 CPU-minutes, ≤ 30 minutes on 8 cores |
+| accuracy | 36 (3 corners × 12 points) | 0.84 | 30.2 | 25.1 | ≤ 1.5 a point |
+| supply | 6 (3 corners × 2 temperatures, 4 points each) | 2.98 | 17.9 | 14.9 | ≤ 1.5 a point |
+| trim | 3 (14 codes each) | 11.42 | 34.3 | 28.1 | ≤ 10 a corner |
+| trim, crossed corners (signoff/crossed.toml) | 2 | 11.49 | 23.0 | | ≤ 10 a corner |
+| startup | 3 runs of 3.2 µs at 5 ps, each with its steady-state reading (6 folders) | 24.9 a run | 74.6 | 65.5 | ≤ 20 a run |
+| vctrl | 23 (20 mismatch samples at tt, 3 corners) | 0.81 | 18.6 | 16.8 | |
+| array, ldo, core_g, tank_c | 12 | under 0.1 | 0.1 | 0.1 | |
+| planted faults (R1 on ldo, R6 on array) | 4 | under 0.1 | 0.1 | 0.0 | |
+| whole run | | 49.7 minutes (`make test`) | 199.5 | 152.4 | ≤ 150 CPU-minutes, ≤ 30 minutes on 8 cores |
 
-On this machine the run is 2.4 CPU-minutes over the budget's 150 and 3.3 minutes over its 30 on
-8 cores (pending: run-time-budget): on
-a 2-core machine like this one it would take about 80 minutes (the three startup runs, 22 minutes
-each, set its end), inside CI's 120. The startup runs exceed their 20-minute budget here (about 8
-minutes a run on the machine of 6874123). The frequency benches keep the method of the run-cost
+The run is 49.5 CPU-minutes over the budget's 150 and 19.7 minutes over its 30 on 8 cores
+(pending: run-time-budget). The extracted core and tank made every oscillator run slower (the
+accuracy point 0.70 → 0.84 minutes, the startup run 21.8 → 24.9), and the crossed corners'
+trim bench adds 23.0. On a 2-core machine the run would take about 100 minutes of simulation; signoff runs the configurations one after another, and the three startup runs (25
+minutes each) set texlo's end. The frequency benches keep the method of the run-cost
 issue (docs/failures.md, items 58–60): every figure corrected for the trapezoidal rule's error at
 7 ps, two 16-period windows from 120 ns; the trim bench an operating point a code, the startup run
 5 ps. The varactor bench is not run by `signoff run` (no row uses it); `make corners` runs it.
