@@ -200,18 +200,14 @@ def guard(cell, tap, x0, y0, x1, y1):
         rect(cell, "tap", a, b, c, d)
         for lay in ("li", "met1"):
             rect(cell, lay, a, b, c, d)
-        lo, hi = (a + 0.12, c - 0.12) if i < 2 else (b + 0.24, d - 0.24)
-        for t in _row(lo, hi, 0.17, 0.17):
-            if i < 2:
-                rect(cell, "licon", t - 0.085, b + 0.12, t + 0.085, d - 0.12)
-            else:
-                rect(cell, "licon", a + 0.12, t - 0.085, c - 0.12, t + 0.085)
-        lo, hi = (a + 0.12, c - 0.12) if i < 2 else (b + 0.3, d - 0.3)
-        for t in _row(lo, hi, 0.17, 0.19):
-            if i < 2:
-                rect(cell, "mcon", t - 0.085, b + 0.12, t + 0.085, d - 0.12)
-            else:
-                rect(cell, "mcon", a + 0.12, t - 0.085, c - 0.12, t + 0.085)
+        # licons and mcons along the side: (cut, inset of the side rows' ends, spacing)
+        for cut, inset, space in (("licon", 0.24, 0.17), ("mcon", 0.3, 0.19)):
+            lo, hi = (a + 0.12, c - 0.12) if i < 2 else (b + inset, d - inset)
+            for t in _row(lo, hi, 0.17, space):
+                if i < 2:
+                    rect(cell, cut, t - 0.085, b + 0.12, t + 0.085, d - 0.12)
+                else:
+                    rect(cell, cut, a + 0.12, t - 0.085, c - 0.12, t + 0.085)
     rect(cell, imp, X0 - 0.125, Y0 - 0.125, X1 + 0.125, y0 + 0.125)
     rect(cell, imp, X0 - 0.125, y1 - 0.125, X1 + 0.125, Y1 + 0.125)
     rect(cell, imp, X0 - 0.125, Y0 - 0.125, x0 + 0.125, Y1 + 0.125)
@@ -784,35 +780,28 @@ def via(cell, x, y, lo, hi):
         rect(cell, nxt, x - h - ehi, y - h - ehi, x + h + ehi, y + h + ehi)
 
 
+def contact_row(cell, layer, x0, y0, x1, y1, pitch):
+    """A column (or row) of 0.17 square cuts of `layer` at the given pitch, centred in the box
+    along its longer side."""
+    vertical = (y1 - y0) >= (x1 - x0)
+    span = (y1 - y0) if vertical else (x1 - x0)
+    n = max(1, int((span - 0.17) / pitch) + 1)
+    first = ((y0 + y1) if vertical else (x0 + x1)) / 2 - (n - 1) * pitch / 2
+    mid = ((x0 + x1) if vertical else (y0 + y1)) / 2
+    for i in range(n):
+        u = first + i * pitch
+        xc, yc = (mid, u) if vertical else (u, mid)
+        rect(cell, layer, xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
+
+
 def licons(cell, x0, y0, x1, y1, pitch=0.34):
     """A column (or row) of licons centred in the box, 0.17 square at the given pitch."""
-    if (y1 - y0) >= (x1 - x0):
-        n = max(1, int((y1 - y0 - 0.17) / pitch) + 1)
-        yc = (y0 + y1) / 2 - (n - 1) * pitch / 2
-        xc = (x0 + x1) / 2
-        for i in range(n):
-            rect(cell, "licon", xc - 0.085, yc + i * pitch - 0.085, xc + 0.085, yc + i * pitch + 0.085)
-    else:
-        n = max(1, int((x1 - x0 - 0.17) / pitch) + 1)
-        xc = (x0 + x1) / 2 - (n - 1) * pitch / 2
-        yc = (y0 + y1) / 2
-        for i in range(n):
-            rect(cell, "licon", xc + i * pitch - 0.085, yc - 0.085, xc + i * pitch + 0.085, yc + 0.085)
+    contact_row(cell, "licon", x0, y0, x1, y1, pitch)
 
 
 def mcons(cell, x0, y0, x1, y1, pitch=0.36):
-    if (y1 - y0) >= (x1 - x0):
-        n = max(1, int((y1 - y0 - 0.17) / pitch) + 1)
-        yc = (y0 + y1) / 2 - (n - 1) * pitch / 2
-        xc = (x0 + x1) / 2
-        for i in range(n):
-            rect(cell, "mcon", xc - 0.085, yc + i * pitch - 0.085, xc + 0.085, yc + i * pitch + 0.085)
-    else:
-        n = max(1, int((x1 - x0 - 0.17) / pitch) + 1)
-        xc = (x0 + x1) / 2 - (n - 1) * pitch / 2
-        yc = (y0 + y1) / 2
-        for i in range(n):
-            rect(cell, "mcon", xc + i * pitch - 0.085, yc - 0.085, xc + i * pitch + 0.085, yc + 0.085)
+    """A column (or row) of mcons centred in the box, 0.17 square at the given pitch."""
+    contact_row(cell, "mcon", x0, y0, x1, y1, pitch)
 
 
 def small_mos(cell, kind, x, y, w, l, nf=1, ext=0.0):
