@@ -6,6 +6,7 @@ CONFIG  := signoff/texlo.toml
 CORNERS := tt ss_cold ff_hot
 # the crossed corners (signoff/crossed.toml): one locked corner's transistors with the other's passives
 CROSSED := ss_cold_rclow ff_hot_rchigh
+CROSSED_BENCHES := trim accuracy
 JOBS    ?= $(shell nproc)
 BENCHES := startup accuracy trim supply vctrl varactor array ldo
 BLOCKS  := bias lco clock drift
@@ -18,7 +19,7 @@ RUNS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 help:
 	@echo "make typ        the startup bench at tt: output frequency, VDD33 current, settle time"
 	@echo "make corners    every bench (sign-off and block benches) at tt, ss_cold and ff_hot, and"
-	@echo "                the trim bench at the crossed corners ss_cold_rclow and ff_hot_rchigh"
+	@echo "                the trim and accuracy benches at the crossed corners ss_cold_rclow and ff_hot_rchigh"
 	@echo "make mismatch   the vctrl bench over 20 fixed-seed mismatch samples at tt, then three"
 	@echo "                fixed-seed tt dies trimmed by the stand-in and read at six temperatures"
 	@echo "make drift      the native drift apportioned (drift_parts) and the varactor branch's Q at"
@@ -47,9 +48,9 @@ corners: pex
 	@set -e; for b in $(BENCHES); do for c in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c -j $(JOBS) --out build/signoff/corners/$$b-$$c \
 	    | tee build/corners/$$b-$$c.txt; done; done
-	@set -e; for c in $(CROSSED); do \
-	  $(SIGNOFF) sim signoff/crossed.toml trim --corner $$c -j $(JOBS) --out build/signoff/corners/trim-$$c \
-	    | tee build/corners/trim-$$c.txt; done
+	@set -e; for b in $(CROSSED_BENCHES); do for c in $(CROSSED); do \
+	  $(SIGNOFF) sim signoff/crossed.toml $$b --corner $$c -j $(JOBS) --out build/signoff/corners/$$b-$$c \
+	    | tee build/corners/$$b-$$c.txt; done; done
 	@set -e; for b in $(BLOCKS); do for c in $(CORNERS); do \
 	  $(SIGNOFF) sim benches/blocks.toml $$b --corner $$c -j $(JOBS) --out build/signoff/corners/$$b-$$c \
 	    | tee build/corners/$$b-$$c.txt; done; done

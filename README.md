@@ -62,7 +62,9 @@ the core was drawn.
 
 At the crossed corners (signoff/crossed.toml, same run; Trim): fmax 932.89 / 837.96 MHz and fmin
 768.63 / 648.90 MHz at ss_cold_rclow / ff_hot_rchigh, met; steps −175.0…188.7 / 137.8…374.5 ppm,
-missed (pending). The drawn cells' own rows (same run): core_gneg 13.4…17.1 mS (at least 4.5),
+missed (pending). The accuracy row there (`signoff sim` runs of the same circuit and codes, not
+yet of a CI run): −587.3…+1188.3 ppm at ss_cold_rclow, missed at −40 °C (pending), and
+−417.2…+909.1 at ff_hot_rchigh, met (Trim, Accuracy at the crossed corners). The drawn cells' own rows (same run): core_gneg 13.4…17.1 mS (at least 4.5),
 tank_span 1.495…1.754 (at least 1.128), met.
 
 What moved them (docs/failures.md, items 61–67). The pairs carried most of the oscillator's native
@@ -318,7 +320,7 @@ was not won back in this round (review D2).
 | layout/ | draw_core.py (gdstk: the cells core and tank), merge_parallel.py (parallel fingers of an extraction as one instance), extract.toml (the extraction-only configuration of `make pex`), plot.py (docs/layout_*.png) |
 | gmid/ | sweep.py: gm/ID tables of nfet_01v8, pfet_01v8, their lvt flavours and g5v0d10v5 |
 | trim/ | codes.spice (the dies' codes) and standin.py, its generator until the model's `make trim` exists |
-| signoff/ | texlo.limits.toml (locked copy), texlo.toml (the locked corners), crossed.toml (the trim rows at the crossed corners), parts/macro.toml (the cells and benches that both include), core.toml, tank.toml, pending |
+| signoff/ | texlo.limits.toml (locked copy), texlo.toml (the locked corners), crossed.toml (the trim and accuracy rows at the crossed corners), parts/macro.toml (the cells and benches that both include), core.toml, tank.toml, pending |
 | tests/ | pytest of the scripts (freq, gmid, standin, opstart, startup) and of the tank's Magic DRC (test_layout_drc.py); faults/ holds planted bugs |
 | docs/ | review.md (review findings and their guards), failures.md (design failures), layout_core.png and layout_tank.png |
 
@@ -369,6 +371,26 @@ ff_hot (31→32) and ff_hot_rchigh (31→32) step over 300 ppm and ss_cold_rclow
 four carries (docs/failures.md, items 75, 79, 80), pending. A smaller fixed MIM raises every step
 in ppm by the tank's lower capacitance at its code (about 8 % at code 0).
 
+**Accuracy at the crossed corners.** signoff/crossed.toml also holds the locked accuracy row at
+the two crossed dies, at their committed codes (`signoff sim` runs of this circuit):
+
+| corner | die codes | accuracy (ppm, −40…105 °C, 2.7 and 3.6 V) | at −40 °C | status |
+|---|---|---|---|---|
+| ss_cold_rclow | 774/29 | −587.3…+1188.3 | +1186.3 / +1188.3 | missed (pending) |
+| ff_hot_rchigh | 150/28 | −417.2…+909.1 | +908.8 / +909.1 | met |
+
+The residual's bow differs by die: a quadratic fit over the six temperatures gives k = +0.087 /
+−0.040 / +0.141 / +0.202 / +0.155 ppm/K² at tt / ss_cold / ff_hot / ss_cold_rclow / ff_hot_rchigh,
+and from each die's own 27 °C point the five residuals span 1818 ppm (−224 at ss_cold … +1594 at
+ss_cold_rclow, both at −40 °C). The row's ±1000 less the ±120 of where a fine code lands in its
+step leaves 1760, and the frozen target offset centres tt's residual, about 265 ppm above the
+middle of the five. Two causes were measured: the frequency's sensitivity to the tail current
+differs by die and in sign (largest where res low raises both ib_core and the coil's Q: swing
+1.20 V at ss_cold_rclow against 0.51 at ss_cold), and the compensation's own curvature grows with
+the slope a die needs. Three attempts (a lower tail TC with a higher varactor bias and a wider
+slope span; the TC between the two crossed dies' best; the offset centred on the five dies) moved
+the miss between the dies and did not close the row (docs/failures.md, items 82–86).
+
 `make mismatch` also trims three tt dies with the kit's mismatch drawn from fixed seeds 1, 2, 3
 (`python3 trim/standin.py --seeds 1,2,3`: each trimmed from its own readings, as above) and reads
 each at the accuracy row's six temperatures at 3.3 V; build/trim/mismatch/dies.txt lists them, and
@@ -389,6 +411,7 @@ schematic circuit before the core was drawn, same method, on the machine of that
 | supply | 6 (3 corners × 2 temperatures, 4 points each) | 2.98 | 17.9 | 14.9 | ≤ 1.5 a point |
 | trim | 3 (14 codes each) | 11.42 | 34.3 | 28.1 | ≤ 10 a corner |
 | trim, crossed corners (signoff/crossed.toml) | 2 | 11.49 | 23.0 | | ≤ 10 a corner |
+| accuracy, crossed corners (signoff/crossed.toml; added after this run, figure of its `signoff sim` runs) | 24 (2 corners × 12 points) | 0.77 | 18.6 | | ≤ 1.5 a point |
 | startup | 3 runs of 3.2 µs at 5 ps, each with its steady-state reading (6 folders) | 24.9 a run | 74.6 | 65.5 | ≤ 20 a run |
 | vctrl | 23 (20 mismatch samples at tt, 3 corners) | 0.81 | 18.6 | 16.8 | |
 | array, ldo, core_g, tank_c | 12 | under 0.1 | 0.1 | 0.1 | |
@@ -398,7 +421,7 @@ schematic circuit before the core was drawn, same method, on the machine of that
 The run is 49.5 CPU-minutes over the budget's 150 and 19.7 minutes over its 30 on 8 cores
 (pending: run-time-budget). The extracted core and tank made every oscillator run slower (the
 accuracy point 0.70 → 0.84 minutes, the startup run 21.8 → 24.9), and the crossed corners'
-trim bench adds 23.0. On a 2-core machine the run would take about 100 minutes of simulation; signoff runs the configurations one after another, and the three startup runs (25
+trim bench adds 23.0; their accuracy row, added since, about 18.6 more (about 218 in all). On a 2-core machine the run would take about 100 minutes of simulation; signoff runs the configurations one after another, and the three startup runs (25
 minutes each) set texlo's end. The frequency benches keep the method of the run-cost
 issue (docs/failures.md, items 58–60): every figure corrected for the trapezoidal rule's error at
 7 ps, two 16-period windows from 120 ns; the trim bench an operating point a code, the startup run

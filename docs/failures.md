@@ -661,3 +661,71 @@ deck where said).
     two differ by more than 1 mV); from those the op converges directly at −40, 27, 85 and
     105 °C, codes 0, 588 and 1023 (scratch ngspice runs), and in the trim bench at
     ss_cold_rclow.
+
+## Accuracy at the crossed corners (issue "Accuracy at slow transistors with low passives")
+
+Runs: `signoff sim` of the accuracy bench (signoff/crossed.toml at the crossed corners,
+signoff/texlo.toml at the locked ones), on the drawn core and tank as extracted; "codes held"
+means the committed die codes on a changed circuit (a screen: the slope is then off, the
+curvature k, a quadratic fit over the six temperatures at 3.6 V, is read), "re-trimmed" means
+trim/standin.py's three rounds on the changed circuit, then the whole row (2.7 and 3.6 V). Dies:
+tt, ss_cold, ff_hot, ss_cold_rclow, ff_hot_rchigh in that order. Scratch copies of the cells;
+nothing below is in the circuit but what item 82 says.
+
+82. **The accuracy row misses at ss with res and cap low (pending).** The row added at the crossed
+    corners (signoff/crossed.toml), committed circuit and codes (774/29, 150/28): ss_cold_rclow
+    −587.3…+1188.3 ppm, 2 of 12 outside (+1186.3 / +1188.3 at −40 °C, 2.7 / 3.6 V);
+    ff_hot_rchigh −417.2…+909.1, met. The dies' curvature spreads: k +0.087 / −0.040 / +0.141 /
+    +0.202 / +0.155 ppm/K², and measured from each die's own 27 °C point the residuals span
+    −224 (ss_cold, −40 °C) … +1594 ppm (ss_cold_rclow, −40 °C): 1818 ppm, where the row's 2000 less
+    the fine code's ±120 of landing leaves 1760, and the one frozen 27 °C target offset (−356,
+    the middle of tt's residual) sits about 265 ppm above the middle of the five. Two causes
+    found. (a) The tail current: with ib_core × 0.78 (codes held) f(27 °C) moved +159 / +287 /
+    +2603 / +5637 / −1725 ppm, so the frequency's sensitivity to the tail current differs by die
+    and in sign, and ib_core's +0.46 %/K makes of it a drift and a bow of each die's own. The
+    dies of high swing are those of res low, where ib_core (V/R on res_high_po) and the coil's Q
+    (its metal 18 % lower) both rise: swing at 27 °C 0.810 / 0.515 / 1.180 / 1.196 / 0.495 V.
+    (b) The compensation's own curvature, which grows as the square of the slope that a die
+    needs: ff_hot_rchigh needs the most (the lossier coil, the varactor's low gain at ff).
+    Item 83 is a screen of the knobs; items 84–86 the three attempts. Not closed: the row stays
+    pending at ss_cold_rclow with the committed circuit's +1188.3 ppm.
+83. **Screens of the knobs (codes held).** ib_core × 0.78 (xmoc 14 fingers, rc × 1.29): k +0.025
+    / −0.075 / +0.141 / +0.147 / +0.155, ss_cold's swing 0.37 V: the spread stays (ss_cold falls
+    as far as ss_cold_rclow). ib_core's TC: pure PTAT (+0.25 %/K) k +0.041 / −0.001 / +0.080 /
+    +0.082 / +0.196, with the swing ±17 % over temperature (C4 asks about ±5 %); +0.65 %/K k −0.149
+    / (ss_cold's −40 °C op ran away, cosh) / +0.247 / +0.381 / +0.091: a lower TC helps the dies of
+    high swing and harms ff_hot_rchigh, a higher the reverse. With +0.37 %/K, the varactor's bias
+    vg − vctrl at 0.25 / 0.287 / 0.32 V: k +0.080 / +0.088 / +0.097 at tt, −0.066 / −0.019 / +0.041
+    at ss_cold, +0.124 / +0.133 / +0.143 at ss_cold_rclow and +0.211 / +0.177 / +0.140 at
+    ff_hot_rchigh: a higher bias draws ss and ff together, but lowers the varactor's gain at ff,
+    so that ff_hot_rchigh needs more slope than the span has.
+84. **Attempt 1: a lower tail TC, the varactor's bias raised, the slope span widened (not
+    kept).** ib_core +0.37 %/K (xmoc 15 fingers, rc 99.6 kΩ; bias bench at tt 19.1 µA), vg −
+    vctrl +0.305 V, S(0) 0.30 and 0.018 mV/K a code (vctrl bench at tt 0.302…0.859 mV/K),
+    re-trimmed (426/8, 328/11, 559/8, 769/9, 143/24): tt −415.7…+615.4, ss_cold −259.6…−83.3,
+    ff_hot −373.1…+576.8, ss_cold_rclow −448.4…+879.7 (met), ff_hot_rchigh −556.9…+1518.3 (2
+    outside): the die of ff with res high now needs S 0.73 mV/K (k +0.216). With the old span
+    (S(31) 0.685) it took code 31, the end, and read −861…+1742 at 3.6 V.
+85. **Attempt 2: the tail TC between the two crossed dies' best (not kept).** As attempt 1 with
+    ib_core +0.42 %/K (xmoc 17 fingers, rc 68.3 kΩ; bias bench 20.0 / 17.5 / 23.7 µA and +0.416 /
+    +0.426 / +0.405 %/K at tt / ss_cold / ff_hot), re-trimmed (425/9, 328/12, 556/10, 762/15,
+    144/23): tt −443.6…+665.0, ss_cold −336.0…−235.4, ff_hot −458.4…+705.1, ss_cold_rclow
+    −496.7…+1113.2 (2 outside), ff_hot_rchigh −730.0…+1147.5 (2 outside: it landed 164 ppm under
+    the target at 27 °C, where the code step 143→144 read 528 ppm). Residual span from each die's
+    27 °C point 1878 ppm (attempt 1: 2075; the committed circuit: 1818): the two crossed dies
+    trade against each other through the TC, and with the frozen offset centred on tt's residual
+    neither circuit holds both.
+86. **Attempt 3: the frozen 27 °C target offset centred on the five dies (not kept).** The
+    committed circuit, trim/standin.py with T27_OFFSET_PPM −621.4 (−356 less 265.4, the middle of
+    the five dies' errors, −657.6…+1188.3), re-trimmed (437/16, 340/20, 567/17, 775/28, 151/28):
+    tt −656.3…+200.4, ss_cold −1015.2…−793.0 (2 outside), ff_hot −691.0…+574.9, ss_cold_rclow
+    −740.6…+1175.5 (2 outside), ff_hot_rchigh −625.6…+705.6. The codes landed elsewhere in their
+    steps: at 27 °C ss_cold 173 ppm under its target (77 under before), ss_cold_rclow 102 over
+    (49 under before, and slope code 28 for 29). A span of 1818 ppm leaves ±91 for where a code
+    lands in its step, about ±120 (a fine step is about 240 ppm), so no offset holds every die
+    through the trim's quantization. What is left is the spread of the dies'
+    curvature itself (item 82: the tail current's share of the frequency, by die, and the
+    compensation's curvature at the die needing the most slope): the swing held over process by
+    an amplitude loop (the seed paper's section II.A; the architecture's alternative to the
+    tail's temperature shaping, review C4), or the second-order term of review D1, both not
+    built.
