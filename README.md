@@ -62,8 +62,8 @@ the core was drawn.
 
 At the crossed corners (signoff/crossed.toml, same run; Trim): fmax 932.89 / 837.96 MHz and fmin
 768.63 / 648.90 MHz at ss_cold_rclow / ff_hot_rchigh, met; steps −175.0…188.7 / 137.8…374.5 ppm,
-missed (pending). The accuracy row there (`signoff sim` runs of the same circuit and codes, not
-yet of a CI run): −587.3…+1188.3 ppm at ss_cold_rclow, missed at −40 °C (pending), and
+missed (pending). The accuracy row there (the clean-clone CI run of d5c4d90, the same circuit
+and codes): −587.3…+1188.3 ppm at ss_cold_rclow, missed at −40 °C (pending), and
 −417.2…+909.1 at ff_hot_rchigh, met (Trim, Accuracy at the crossed corners). The drawn cells' own rows (same run): core_gneg 13.4…17.1 mS (at least 4.5),
 tank_span 1.495…1.754 (at least 1.128), met.
 
@@ -372,7 +372,8 @@ four carries (docs/failures.md, items 75, 79, 80), pending. A smaller fixed MIM 
 in ppm by the tank's lower capacitance at its code (about 8 % at code 0).
 
 **Accuracy at the crossed corners.** signoff/crossed.toml also holds the locked accuracy row at
-the two crossed dies, at their committed codes (`signoff sim` runs of this circuit):
+the two crossed dies, at their committed codes (the clean-clone CI run of d5c4d90; `signoff sim`
+runs gave the same figures):
 
 | corner | die codes | accuracy (ppm, −40…105 °C, 2.7 and 3.6 V) | at −40 °C | status |
 |---|---|---|---|---|
@@ -398,31 +399,33 @@ a die outside ±1000 ppm is listed as such (Results).
 
 ## Run times
 
-CPU-minutes of each bench in the clean-clone CI run of 6f313da (`HOME=$(mktemp -d) CI=true bash
+CPU-minutes of each bench in the clean-clone CI run of d5c4d90 (`HOME=$(mktemp -d) CI=true bash
 .ci/run` in a fresh clone with the shared folder beside it, nothing else running, 8 cores: `make
-test` 2982 s; user time of the whole run 11969 s = 199.5 CPU-minutes, `/usr/bin/time` around
+test` 3399 s; user time of the whole run 14170.6 s = 236.2 CPU-minutes, `/usr/bin/time` around
 `.ci/run`). A bench's figure is the sum of its runs' times from their folders (run.sp to run.log,
-one ngspice thread a run; they add up to 198.7). Beside it, the clean-clone run of 8c10796 (the
-schematic circuit before the core was drawn, same method, on the machine of that session).
+one ngspice thread a run; they add up to 235.5). Beside it, the clean-clone run of 6f313da (the
+same circuit before the crossed corners' accuracy row, same method and machine).
 
-| bench | runs | 6f313da: minutes a run (mean) | 6f313da: CPU-minutes | 8c10796: CPU-minutes | budget |
+| bench | runs | d5c4d90: minutes a run (mean) | d5c4d90: CPU-minutes | 6f313da: CPU-minutes | budget |
 |---|---|---|---|---|---|
-| accuracy | 36 (3 corners × 12 points) | 0.84 | 30.2 | 25.1 | ≤ 1.5 a point |
-| supply | 6 (3 corners × 2 temperatures, 4 points each) | 2.98 | 17.9 | 14.9 | ≤ 1.5 a point |
-| trim | 3 (14 codes each) | 11.42 | 34.3 | 28.1 | ≤ 10 a corner |
-| trim, crossed corners (signoff/crossed.toml) | 2 | 11.49 | 23.0 | | ≤ 10 a corner |
-| accuracy, crossed corners (signoff/crossed.toml; added after this run, figure of its `signoff sim` runs) | 24 (2 corners × 12 points) | 0.77 | 18.6 | | ≤ 1.5 a point |
-| startup | 3 runs of 3.2 µs at 5 ps, each with its steady-state reading (6 folders) | 24.9 a run | 74.6 | 65.5 | ≤ 20 a run |
-| vctrl | 23 (20 mismatch samples at tt, 3 corners) | 0.81 | 18.6 | 16.8 | |
+| accuracy | 36 (3 corners × 12 points) | 0.76 | 27.5 | 30.2 | ≤ 1.5 a point |
+| supply | 6 (3 corners × 2 temperatures, 4 points each) | 3.22 | 19.3 | 17.9 | ≤ 1.5 a point |
+| trim | 3 (14 codes each) | 12.50 | 37.5 | 34.3 | ≤ 10 a corner |
+| trim, crossed corners (signoff/crossed.toml) | 2 | 10.80 | 21.6 | 23.0 | ≤ 10 a corner |
+| accuracy, crossed corners (signoff/crossed.toml) | 24 (2 corners × 12 points) | 0.80 | 19.3 | | ≤ 1.5 a point |
+| startup | 3 runs of 3.2 µs at 5 ps, each with its steady-state reading (6 folders) | 29.9 a run | 89.8 | 74.6 | ≤ 20 a run |
+| vctrl | 23 (20 mismatch samples at tt, 3 corners) | 0.88 | 20.3 | 18.6 | |
 | array, ldo, core_g, tank_c | 12 | under 0.1 | 0.1 | 0.1 | |
-| planted faults (R1 on ldo, R6 on array) | 4 | under 0.1 | 0.1 | 0.0 | |
-| whole run | | 49.7 minutes (`make test`) | 199.5 | 152.4 | ≤ 150 CPU-minutes, ≤ 30 minutes on 8 cores |
+| planted faults (R1 on ldo, R6 on array) | 4 | under 0.1 | 0.1 | 0.1 | |
+| whole run | | 56.6 minutes (`.ci/run`), `make test` 3399 s | 236.2 | 199.5 | ≤ 150 CPU-minutes, ≤ 30 minutes on 8 cores |
 
-The run is 49.5 CPU-minutes over the budget's 150 and 19.7 minutes over its 30 on 8 cores
-(pending: run-time-budget). The extracted core and tank made every oscillator run slower (the
-accuracy point 0.70 → 0.84 minutes, the startup run 21.8 → 24.9), and the crossed corners'
-trim bench adds 23.0; their accuracy row, added since, about 18.6 more (about 218 in all). On a 2-core machine the run would take about 100 minutes of simulation; signoff runs the configurations one after another, and the three startup runs (25
-minutes each) set texlo's end. The frequency benches keep the method of the run-cost
+The run is 86.2 CPU-minutes over the budget's 150 and about 27 minutes over its 30 on 8 cores
+(pending: run-time-budget). The extracted core and tank made every oscillator run slower than on
+the schematic, the crossed corners' trim bench adds 21.6 and their accuracy row 19.3. The three
+startup runs took 89.8 against 74.6 for the same circuit in the run of 6f313da; that difference
+was not looked into. On a 2-core machine the run would take about 120 minutes of simulation;
+signoff runs the configurations one after another, and the three startup runs (about 30 minutes
+each) set texlo's end. The frequency benches keep the method of the run-cost
 issue (docs/failures.md, items 58–60): every figure corrected for the trapezoidal rule's error at
 7 ps, two 16-period windows from 120 ns; the trim bench an operating point a code, the startup run
 5 ps. The varactor bench is not run by `signoff run` (no row uses it); `make corners` runs it.
