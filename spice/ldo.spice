@@ -1,9 +1,12 @@
 * ldo -- TEXLO low-dropout regulator: VDD33 (2.7-3.6 V) -> VDD18 = 1.5*VREF = 1.8 V, 0.23-3 mA.
 * g5v0d10v5 devices only (every node may see VDD33). Five-transistor OTA (NMOS pair, PMOS
 * mirror) drives a PMOS pass device; Miller capacitor with nulling resistor from the pass gate to
-* VDD18 (R2). The OTA tail is mirrored from a resistor fed by VREF, so the loop runs as soon as
-* VREF does, long before VDD33 could start a beta multiplier (R1). Until that tail conducts, a
-* weak PMOS holds the pass gate at VDD33 (R1). VDD18 therefore soft-starts with VREF.
+* VDD18 (R2). The OTA tail is mirrored from a resistor fed by VREF, not from a beta multiplier on
+* VDD33 (R1). Until that tail conducts, a weak PMOS holds the pass gate at VDD33 (R1) and the pass
+* device is off. The hold releases when en, charged through ren, turns xmpu off; the OTA then
+* slews the pass gate on its tail. VDD18 rises only after the hold releases, some time after VREF
+* (ldo bench, VDD33 and VREF ramped together over 1 us: VDD18 first at 1.75 V at 1.21 / 1.88 /
+* 0.79 us at tt / ss_cold / ff_hot, the clean-clone CI run of cf017af).
 * A copy of the pass current adds to the OTA tail (8 x 1/91 of it, less an offset), so the loop's
 * unity-gain frequency rises with the load as the output pole gm_p/(2 pi 100 pF) does: about
 * 18 MHz at the 2.3 mA running load, where VDD18 is within 0.1 mV 45 ns after a 0.1 mA step

@@ -24,12 +24,38 @@ driven by a PTAT/CTAT voltage v_ctrl(T) whose slope a 5-bit code sets.
                             └─────────────┘    coil 10 nH, Q 10 (model)
 ```
 
+## Using the macro
+
+The ports are texlo's: vdd33 (2.7–3.6 V), vss, vref, the codes fc9…fc0 and sc4…sc0 (CMOS levels
+of VDD18: each bit at 0 V or V(vdd18)), vdd18 (the ldo's output, the codes' high level) and clk25
+(100 fF).
+
+- VREF: every figure in this README holds for VREF at exactly 1.2 V at every temperature and
+  supply, from a low-impedance source. VDD18 is 1.5·VREF and sets the varactors' bias, so any
+  drift of VREF moves the output frequency: at tt, 27 °C, 3.3 V with die 0's codes, VREF 1.19 /
+  1.20 / 1.21 V gave VDD18 1.7859 / 1.8009 / 1.8159 V and the output +44.5 / −390.1 / −813.6 ppm,
+  about −43 ppm per mV of VREF (accuracy bench, `signoff sim signoff/texlo.toml accuracy --corner
+  tt --at temp=27 --at vdd=3.3 --at vref=1.19,1.2,1.21` on the circuit of cf017af). The accuracy
+  row keeps 125.4 ppm to spare at ff_hot (+874.6 at −40 °C), about 3 mV of VREF, and is missed at
+  ss_cold_rclow (Results). The ldo also draws its OTA's bias current from VREF through rref
+  (spice/ldo.spice), so a source resistance moves VREF by that current times the resistance.
+- Start-up: the start-up figures need VREF at 1.2 V by the time VDD33 reaches 1.2 V, as
+  benches/startup.sp applies it (VREF rises with VDD33 until 1.2 V); a later reference delays the
+  output by about as much. At ss_cold (2.7 V, −40 °C), with VREF reaching 1.2 V only at the end of
+  the 1 µs ramp (0.56 µs later than the bench's 0.44 µs), the output settled 1.81 µs after the
+  ramp (row: 2 µs), the bias at 2.73 µs, and the run's last 20 periods still read +5535 ppm off
+  the steady state (own row startup_tail, ±100): `signoff sim signoff/texlo.toml startup --corner
+  ss_cold` on a scratch copy of the circuit of cf017af with only VREF's ramp changed, against
+  1.19 µs, 2.11 µs and −9.1 ppm with the bench's VREF (the clean-clone CI run of cf017af).
+- VDD18 rises only after the ldo's pass-gate hold releases, some time after VREF (spice/ldo.spice).
+
 ## Results
 
 Figures of the clean-clone CI run of 6f313da (`HOME=$(mktemp -d) CI=true bash .ci/run` in a
 fresh clone with the shared folder beside it, nothing else running, 8 cores; Run times): SIGNOFF
 PASS core, OPEN tank, crossed and texlo; texlo 17 of 26 spec items passed, every failing row on
 the pending list; the planted R1 fault caught, the R6 fault pending (its row misses without it).
+VREF is 1.2 V from an ideal source, at 1.2 V by the time VDD33 is (Using the macro).
 The core and the tank are drawn and simulated as extracted (The drawn core); the other blocks
 are schematics. Each frequency is corrected for the integration step (How a frequency is
 measured). Die codes: the stand-in trim's three rounds with the tester's counts and the frozen
@@ -42,7 +68,7 @@ the core was drawn.
 | accuracy_stretch (ppm, stretch) | ±500 | met | missed: −657.6 at −40 °C | missed: +874.6 at −40 °C | a stretch row: gates nothing |
 | trim_above, fmax (MHz) | ≥ 824 | 889.21 (858.33) | 886.79 (839.92) | 894.01 (879.60) | met |
 | trim_below, fmin (MHz) | ≤ 776 | 710.61 (708.08) | 679.52 (674.03) | 741.87 (744.34) | met |
-| trim steps (ppm) | 0 … 300 | 48.1–239.9 | 78.4–278.6 | 97.4–432.8 | missed at ff_hot (carry 31→32; pending) |
+| trim steps (ppm) | 0 … 300 | 48.1–239.9 | 78.4–278.6 | 97.4–432.8 | missed at ff_hot on the drawn core (carry 31→32; pending) |
 | vctrl_monotonic | 0 | 0 in 20 samples | | | met |
 | supply_shift (ppm) | ±150 | −0.7 (−40 °C), −2.8 (105 °C) | −0.5, −2.3 | −0.7, −2.4 | met |
 | startup (µs) | ≤ 2 | 0.49 | 1.19 | 0.14 | met |

@@ -37,3 +37,4 @@ its reason. Statuses name the run that set them (see README, "Results").
 | D5 | run cost over a 2-core CI | every frequency figure corrected for the trapezoidal error and the step lengthened where the corrected figures at h and h/2 agree within 3 ppm; 16-period windows; the trim codes inside one transient; the startup step checked the same way | README's run-time table (CPU-minutes of user time per bench, whole run ≤ 150); the step checks recorded (README, How a frequency is measured; docs/failures.md, items 58–60); CI within its limit | built, but for the trim codes in one transient: freq.py and startup.py correct every frequency and period for the step; the frequency benches run at 7 ps (corrected figures at 7 and 3.5 ps within 1.1–2.9 ppm at tt / ss_cold / ff_hot, 27 °C), two 16-period windows from 120 ns; the vctrl bench's continuation and transient steps doubled (figures unchanged); the trim bench keeps an operating point a code (read in one transient, the worst step stayed 24–38 ppm off even 180 ns after a switch: item 59); the startup run stays at 5 ps, its periods corrected (7 and 10 ps moved the last periods at tt 58 and 30 ppm against the step halved: item 60); the whole run's user time is in README, Run times |
 | D6 | the stand-in reads to 0.1 ppm, a tester to 9.8 | the stand-in takes each reading as a tester's count: CLK25 edges in 4096 µs, whole edges (9.77 ppm a count) | the stand-in's readings (count and frequency) in trim/codes.spice's header; tests/test_standin.py | built |
 | X1 | accuracy at ss with res and cap low (issue "Accuracy at slow transistors with low passives") | none kept: three attempts (docs/failures.md, items 84–86) | accuracy row at the crossed corners (signoff/crossed.toml) | pending: +1188.3 ppm at ss_cold_rclow, −40 °C |
+| X2 | VREF's conditions unstated (issue "Documents: what VREF must be") | none: documents | README, Using the macro: VREF exactly 1.2 V, low-impedance, −43 ppm/mV; at 1.2 V when VDD33 is; spice/ldo.spice header corrected | built (signoff sim runs of cf017af) |
