@@ -425,33 +425,34 @@ a die outside ±1000 ppm is listed as such (Results).
 
 ## Run times
 
-CPU-minutes of each bench in the clean-clone CI run of d5c4d90 (`HOME=$(mktemp -d) CI=true bash
+CPU-minutes of each bench in the clean-clone CI run of f559986 (`HOME=$(mktemp -d) CI=true bash
 .ci/run` in a fresh clone with the shared folder beside it, nothing else running, 8 cores: `make
-test` 3399 s; user time of the whole run 14170.6 s = 236.2 CPU-minutes, `/usr/bin/time` around
+test` 2928 s; user time of the whole run 12353.0 s = 205.9 CPU-minutes, `/usr/bin/time` around
 `.ci/run`). A bench's figure is the sum of its runs' times from their folders (run.sp to run.log,
-one ngspice thread a run; they add up to 235.5). Beside it, the clean-clone run of 6f313da (the
-same circuit before the crossed corners' accuracy row, same method and machine).
+one ngspice thread a run; they add up to 205.2). Beside it, the clean-clone run of d5c4d90 (the
+same circuit, same method and machine).
 
-| bench | runs | d5c4d90: minutes a run (mean) | d5c4d90: CPU-minutes | 6f313da: CPU-minutes | budget |
+| bench | runs | f559986: minutes a run (mean) | f559986: CPU-minutes | d5c4d90: CPU-minutes | budget |
 |---|---|---|---|---|---|
-| accuracy | 36 (3 corners × 12 points) | 0.76 | 27.5 | 30.2 | ≤ 1.5 a point |
-| supply | 6 (3 corners × 2 temperatures, 4 points each) | 3.22 | 19.3 | 17.9 | ≤ 1.5 a point |
-| trim | 3 (14 codes each) | 12.50 | 37.5 | 34.3 | ≤ 10 a corner |
-| trim, crossed corners (signoff/crossed.toml) | 2 | 10.80 | 21.6 | 23.0 | ≤ 10 a corner |
-| accuracy, crossed corners (signoff/crossed.toml) | 24 (2 corners × 12 points) | 0.80 | 19.3 | | ≤ 1.5 a point |
-| startup | 3 runs of 3.2 µs at 5 ps, each with its steady-state reading (6 folders) | 29.9 a run | 89.8 | 74.6 | ≤ 20 a run |
-| vctrl | 23 (20 mismatch samples at tt, 3 corners) | 0.88 | 20.3 | 18.6 | |
+| accuracy | 36 (3 corners × 12 points) | 0.77 | 27.8 | 27.5 | ≤ 1.5 a point |
+| supply | 6 (3 corners × 2 temperatures, 4 points each) | 2.72 | 16.3 | 19.3 | ≤ 1.5 a point |
+| trim | 3 (14 codes each) | 10.96 | 32.9 | 37.5 | ≤ 10 a corner |
+| trim, crossed corners (signoff/crossed.toml) | 2 | 10.58 | 21.2 | 21.6 | ≤ 10 a corner |
+| accuracy, crossed corners (signoff/crossed.toml) | 24 (2 corners × 12 points) | 0.73 | 17.5 | 19.3 | ≤ 1.5 a point |
+| startup | 3 runs of 3.2 µs at 5 ps, each with its steady-state reading (6 folders) | 23.8 a run | 71.4 | 89.8 | ≤ 20 a run |
+| vctrl | 23 (20 mismatch samples at tt, 3 corners) | 0.78 | 18.0 | 20.3 | |
 | array, ldo, core_g, tank_c | 12 | under 0.1 | 0.1 | 0.1 | |
 | planted faults (R1 on ldo, R6 on array) | 4 | under 0.1 | 0.1 | 0.1 | |
-| whole run | | 56.6 minutes (`.ci/run`), `make test` 3399 s | 236.2 | 199.5 | ≤ 150 CPU-minutes, ≤ 30 minutes on 8 cores |
+| whole run | | 48.8 minutes (`.ci/run`), `make test` 2928 s | 205.9 | 236.2 | ≤ 150 CPU-minutes, ≤ 30 minutes on 8 cores |
 
-The run is 86.2 CPU-minutes over the budget's 150 and about 27 minutes over its 30 on 8 cores
+The run is 55.9 CPU-minutes over the budget's 150 and about 19 minutes over its 30 on 8 cores
 (pending: run-time-budget). The extracted core and tank made every oscillator run slower than on
-the schematic, the crossed corners' trim bench adds 21.6 and their accuracy row 19.3. The three
-startup runs took 89.8 against 74.6 for the same circuit in the run of 6f313da; that difference
-was not looked into. On a 2-core machine the run would take about 120 minutes of simulation;
-signoff runs the configurations one after another, and the three startup runs (about 30 minutes
-each) set texlo's end. The frequency benches keep the method of the run-cost
+the schematic, the crossed corners' trim bench adds 21.2 and their accuracy row 17.5. The same
+circuit's runs vary from run to run on this machine: the three startup runs took 71.4 here, 89.8
+in the run of d5c4d90 and 74.6 in that of 6f313da; that spread was not looked into. On a 2-core
+machine the run would take about 103 minutes of simulation; signoff runs the configurations one
+after another, and the three startup runs (about 24 minutes each) set texlo's end. The frequency
+benches keep the method of the run-cost
 issue (docs/failures.md, items 58–60): every figure corrected for the trapezoidal rule's error at
 7 ps, two 16-period windows from 120 ns; the trim bench an operating point a code, the startup run
 5 ps. The varactor bench is not run by `signoff run` (no row uses it); `make corners` runs it.
