@@ -98,6 +98,9 @@ pex: tools
 layout: pex
 	@set -e; for c in $(DRAWN); do $(SIGNOFF) run signoff/$$c.toml --only drc,lvs,pex; done
 
+pytest:
+	$(PYTHON) -m pytest -q tests
+
 # each configuration runs whatever the others give; the target fails if any run failed
 signoff: pex
 	@rc=0; for c in $(RUNS); do $(SIGNOFF) run $$c || rc=1; done; exit $$rc

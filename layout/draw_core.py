@@ -1218,7 +1218,9 @@ def slice_cell():
     # rows across the pitch: ptap (li only; its met1 pads are the halves'), ntap (vdd18, met1)
     # in the n-well row, dummy rows 0 and 11 (met3 and met4 strips tied by via3)
     rect(s, "tap", -w, Y_R1 + 4.0, w, Y_R1 + 4.42)
-    rect(s, "psdm", -w, Y_R1 + 3.875, w, Y_R1 + 4.545)
+    # its p+ implant 0.125 past the slice's edges too: the rows join, and the row's two ends in
+    # the first and last slice keep the implant's 0.125 enclosure of the tap (psd.5a)
+    rect(s, "psdm", -w - 0.125, Y_R1 + 3.875, w + 0.125, Y_R1 + 4.545)
     rect(s, "li", -w, Y_R1 + 4.0, w, Y_R1 + 4.42)
     licons(s, -w + 0.12, Y_R1 + 4.12, w - 0.12, Y_R1 + 4.3)
     tap(s, "ntap", -w, Y_R0 - 4.4, w, Y_R0 - 3.98)

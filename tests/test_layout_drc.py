@@ -8,6 +8,11 @@ signoff's drc item fails on the tank whatever is drawn. This test stands in for 
 rules on the drawn tank find nothing but licon.16, every error box inside a varactor gate (poly
 over tap, read from the same GDS) and every gate flagged, and no licon.16 anywhere else. KLayout's deck is still
 judged by signoff (its drc item names only Magic's licon.16).
+
+Neither deck that signoff runs has the implant rules psd.5a/b and nsd.5a/b (psdm and nsdm enclose
+diff and tap by 0.125 um, butting edges exempt): Magic reads the implants into its device types,
+and the kit's KLayout deck (sky130A_mr.drc) checks only the implants' own width and spacing. The
+last test reads them on both drawn cells.
 """
 import os
 import re
@@ -94,3 +99,34 @@ def test_tank_magic_drc_only_varactor_gates(tmp_path):
     hit = {i for b in boxes for i, g in enumerate(gates) if inside(b, g)}
     assert len(hit) == len(gates), (
         f"{len(boxes)} licon.16 boxes hit {len(hit)} of {len(gates)} varactor gates")
+
+
+SDM_ENC = 0.125          # psd.5a/b, nsd.5a/b: implant enclosure of diff and tap
+
+
+def layers(cell, *names):
+    flat = cell.copy("flat").flatten()
+    return [[p for p in flat.polygons if (p.layer, p.datatype) == draw_core.L[n]] for n in names]
+
+
+@pytest.mark.parametrize("name", ["core", "tank"])
+def test_implant_encloses_diff_and_tap(name):
+    """Every diff and tap lies under psdm or nsdm, and the implant reaches 0.125 um past it
+    (square measure) except where it butts active of the other implant."""
+    lib = gdstk.Library(unit=1e-6, precision=5e-9)
+    cell = {"core": draw_core.draw_core, "tank": draw_core.draw_tank}[name](lib)
+    diff, tap, psdm, nsdm = layers(cell, "diff", "tap", "psdm", "nsdm")
+    active = gdstk.boolean(diff, tap, "or")
+    assert active, f"no diff or tap in the drawn {name}"
+    bare = gdstk.boolean(active, gdstk.boolean(psdm, nsdm, "or"), "not")
+    assert not bare, f"{name}: {len(bare)} areas of diff or tap under no implant"
+    misses = {}
+    for imp, own, other in (("psdm", psdm, nsdm), ("nsdm", nsdm, psdm)):
+        act = gdstk.boolean(active, own, "and")
+        butt = gdstk.offset(gdstk.boolean(active, other, "and"), SDM_ENC, join="miter")
+        ring = gdstk.offset(act, SDM_ENC - 0.001, join="miter", tolerance=100)
+        bad = gdstk.boolean(gdstk.boolean(ring, own, "not"), butt, "not")
+        if bad:
+            misses[imp] = [tuple(round(v, 3) for v in p.bounding_box()[0] + p.bounding_box()[1])
+                           for p in bad[:5]]
+    assert not misses, f"{name}: implant short of 0.125 um round diff or tap at {misses}"

@@ -141,7 +141,9 @@ docs/layout_core.png, docs/layout_tank.png (`$PYTHON_EXE layout/plot.py`).
   vss, a p-tap guard ring. Blocks other than core and tank are not drawn.
 - DRC: core clean in both decks; tank clean in KLayout's deck, and in Magic's full rules but
   for licon.16 on every varactor gate, which the kit's rule gives any cap_var_lvt (a 'tool:' row;
-  tests/test_layout_drc.py stands in). LVS matches both cells. Planted layout fault:
+  tests/test_layout_drc.py stands in). Neither deck has the implant rules psd.5a/b and nsd.5a/b
+  (psdm and nsdm 0.125 µm round diff and tap): tests/test_layout_drc.py reads them on both drawn
+  cells, clean. LVS matches both cells. Planted layout fault:
   tests/faults/core_m1_drain_open.patch (M1's diode link left out) fails the core's LVS.
 - One row on each block alone: core_gneg (core_g bench: 15.6 / 17.1 / 13.4 mS at tt / ss_cold /
   ff_hot, at least 4.5) and tank_span (tank_c bench: C(1023)/C(0) 1.604 / 1.754 / 1.495, at least
@@ -347,7 +349,7 @@ was not won back in this round (review D2).
 | gmid/ | sweep.py: gm/ID tables of nfet_01v8, pfet_01v8, their lvt flavours and g5v0d10v5 |
 | trim/ | codes.spice (the dies' codes) and standin.py, its generator until the model's `make trim` exists |
 | signoff/ | texlo.limits.toml (locked copy), texlo.toml (the locked corners), crossed.toml (the trim and accuracy rows at the crossed corners), parts/macro.toml (the cells and benches that both include), core.toml, tank.toml, pending |
-| tests/ | pytest of the scripts (freq, gmid, standin, opstart, startup) and of the tank's Magic DRC (test_layout_drc.py); faults/ holds planted bugs |
+| tests/ | pytest of the scripts (freq, gmid, standin, opstart, startup) and of the drawn cells' DRC where signoff's decks cannot serve (test_layout_drc.py: the tank's Magic rules, both cells' implant enclosure); faults/ holds planted bugs |
 | docs/ | review.md (review findings and their guards), failures.md (design failures), layout_core.png and layout_tank.png |
 
 ## Trim

@@ -729,3 +729,9 @@ nothing below is in the circuit but what item 82 says.
     an amplitude loop (the seed paper's section II.A; the architecture's alternative to the
     tail's temperature shaping, review C4), or the second-order term of review D1, both not
     built.
+87. **The coarse slices' p-tap row ended bare of its implant (psd.5a).** Each slice drew the row's
+    psdm to its own edges, so at the outer ends of the first and last slice the implant stopped
+    at the tap's end, 0.125 µm short (2 sites, ±114.7 µm). Neither deck signoff runs has the
+    rule. Fix: the row's psdm runs 0.125 past each slice's edges (layout/draw_core.py,
+    slice_cell); the extracted netlists are unchanged; tests/test_layout_drc.py reads the
+    implants' enclosure on both cells.

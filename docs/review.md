@@ -38,3 +38,4 @@ its reason. Statuses name the run that set them (see README, "Results").
 | D6 | the stand-in reads to 0.1 ppm, a tester to 9.8 | the stand-in takes each reading as a tester's count: CLK25 edges in 4096 µs, whole edges (9.77 ppm a count) | the stand-in's readings (count and frequency) in trim/codes.spice's header; tests/test_standin.py | built |
 | X1 | accuracy at ss with res and cap low (issue "Accuracy at slow transistors with low passives") | none kept: three attempts (docs/failures.md, items 84–86) | accuracy row at the crossed corners (signoff/crossed.toml) | pending: +1188.3 ppm at ss_cold_rclow, −40 °C |
 | X2 | VREF's conditions unstated (issue "Documents: what VREF must be") | none: documents | README, Using the macro: VREF exactly 1.2 V, low-impedance, −43 ppm/mV; at 1.2 V when VDD33 is; spice/ldo.spice header corrected | built (signoff sim runs of cf017af) |
+| X3 | the tank's p-tap row short of its implant at both ends, psd.5a (issue 29) | the row's psdm 0.125 µm past each slice's edges (layout/draw_core.py, slice_cell) | tests/test_layout_drc.py: psdm and nsdm enclose diff and tap by 0.125 µm on both drawn cells (the rule is in neither of signoff's decks) | built, as a pytest in make test rather than a signoff row: clean on both cells (pytest run of this commit); LVS passes and the extracted netlists are unchanged (make layout) |
